@@ -1,0 +1,48 @@
+# pomelo-dac: build and check everything from source.
+#   make netlist   xschem leaf cells -> build/netlist/*.spice
+#   make benches   regenerate the code-sequence decks from benches/*.codes
+#   make gmid      gm/Id, gm/gds, fT and Id/W tables of nfet_01v8 and pfet_01v8 -> build/gmid/, plot -> docs/plots/
+#   make sim       the main job: the whole DAC at typical (full-scale step and the function sequence), figures and a
+#                  PNG of the step in build/sim/
+#   make test      all that CI does: measurement-code tests, then `signoff run` on every configuration
+#   make clean
+SHELL := /bin/bash
+PYTHON ?= python3
+CELLS := r2r_ladder fb_network ota_main booster_p booster_n cmfb_main bias_casc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist benches gmid sim test unit signoff clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem writes the top of each leaf schematic as a .subckt with the pins in the order of the schematic's pin list.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/netlist $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+benches:
+	$(PYTHON) benches/gen_codes.py
+
+gmid:
+	$(PYTHON) tools/gmid.py
+
+sim: netlist
+	$(PYTHON) tools/sim.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/pomelo.toml
+
+test: netlist
+	$(PYTHON) benches/gen_codes.py --check
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/pomelo.toml 2>&1 | tee build/signoff.log; test "$${PIPESTATUS[0]}" -eq 0
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not pass or stay open"; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+* pomelo-dac cmloop: phase margin of the main amp's common-mode loop (amp outputs -> cmfb_main -> stage-1 sinks ->
+* amp outputs), at code 512, high range. A common-mode double-injection (Tian) probe sits in series at both amp
+* outputs (OUTP = AOUTP + v, OUTN = AOUTN + v; then a current into AOUTP and AOUTN). Post prints pm_deg and f_cm_mhz.
+.include $ROOT/benches/common/supplies.sp
+.include $ROOT/benches/common/buffers.sp
+.include $ROOT/benches/common/code_dc.sp
+.include $ROOT/benches/common/loop_build.sp
+.include $ROOT/benches/common/join_in.sp
+.include $ROOT/benches/common/join_boost.sp
+.param code=512 rhi=1
+vcpp OUTP AOUTP dc 0 ac 1
+vcpn OUTN AOUTN dc 0 ac 1
+icpp 0 AOUTP dc 0 ac 0
+icpn 0 AOUTN dc 0 ac 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 50 1k 2g
+let va1 = (v(outp)+v(outn))/2
+let vn1 = (v(aoutp)+v(aoutn))/2
+alter @vcpp[acmag]=0
+alter @vcpn[acmag]=0
+alter @icpp[acmag]=1
+alter @icpn[acmag]=1
+ac dec 50 1k 2g
+let ia2 = -(i(vcpp)+i(vcpn))/2
+let re_va1 = real(ac1.va1)
+let im_va1 = imag(ac1.va1)
+let re_vn1 = real(ac1.vn1)
+let im_vn1 = imag(ac1.vn1)
+let re_ia2 = real(ia2)
+let im_ia2 = imag(ia2)
+wrdata cmloop.dat re_va1 im_va1 re_vn1 im_vn1 re_ia2 im_ia2
+.endc
+.end

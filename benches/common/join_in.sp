@@ -1,0 +1,3 @@
+* pomelo-dac bench: main amp inputs joined (no probe there)
+vjinp AINP GP 0
+vjinn AINN GN 0

@@ -1,0 +1,28 @@
+* pomelo-dac noise: differential output noise density at 100 kHz, high range, code 512, from ngspice's .noise (a
+* small-signal estimate: ngspice has no periodic noise analysis and its devices are silent in transient; the DAC is
+* static at a fixed code, so .noise applies). The default solver is kept (KLU breaks .noise). Post (benches/post.py)
+* prints vn_100k_nv, the density at 100 kHz in nV/rtHz (log-log interpolation between the sweep's points).
+.include $ROOT/benches/common/supplies.sp
+.include $ROOT/benches/common/buffers.sp
+.include $ROOT/benches/common/code_dc.sp
+.include $ROOT/spice/amp.spice
+.include $ROOT/spice/pomelo_core.spice
+.param code=512 rhi=1
+* The DC solution of the whole DAC needs gmin stepping from a cold start, which the noise analysis's own operating
+* point does not do; more Newton iterations let it converge directly.
+.options itl1=2000
+xdac VDD 0 VREFP VREFN VCM IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 RANGE_HI OUTP OUTN pomelo_core
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+.control
+set num_threads=1
+op
+alter @vrefp_src[acmag]=1
+noise v(outp,outn) vrefp_src dec 10 1k 10meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+let vn = onoise_spectrum
+wrdata noise.dat vn
+.endc
+.end

@@ -1,0 +1,25 @@
+* pomelo-dac openloop: main OTA open-loop gain vod/vid at its own pins, in the DAC at midscale (code 512, high
+* range), with its real load (feedback network, common-mode sense, 2 pF). The loop stays closed at DC; an AC source
+* in series at the amp's inputs excites it and vid is read at the amp pins (design review R5). Post: benches/post.py.
+* Prints gain_db (at 1 Hz), gbw_mhz (|A| = 1), p2_mhz (open-loop phase 135 deg below its DC value).
+.include $ROOT/benches/common/supplies.sp
+.include $ROOT/benches/common/buffers.sp
+.include $ROOT/benches/common/code_dc.sp
+.include $ROOT/benches/common/loop_build.sp
+.include $ROOT/benches/common/join_out.sp
+.include $ROOT/benches/common/join_boost.sp
+.param code=512 rhi=1
+vidp AINP GP dc 0 ac 0.5
+vidn AINN GN dc 0 ac 0.5 180
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 50 1 2g
+let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
+let re_a = real(a)
+let im_a = imag(a)
+wrdata openloop.dat re_a im_a
+.endc
+.end

@@ -1,0 +1,201 @@
+"""Figures of the pomelo-dac benches from the vectors their decks wrote (signoff runs this as each bench's `post`).
+
+Usage: python3 benches/post.py BENCH [RUN_DIR]
+RUN_DIR defaults to $SIGNOFF_DIR. Prints "name = value" lines; exits 1, printing nothing judged, when a figure cannot
+be measured (missing or garbled file, no crossing, never settled).
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m  # noqa: E402
+
+SPAN_HIGH = 1.6          # V, high-range span that the settling band refers to (specification)
+SETTLE_TOL = 0.0005 * SPAN_HIGH   # 0.05 % of the span: 0.8 mV
+
+
+def tian_from(table, prefix):
+    """Loop gain T from the columns PREFIX_va/vn (voltage run) and PREFIX_ia (current run)."""
+    def c(stem):
+        return m.complex_of(table, f"{prefix}{stem}")
+    return m.tian_loop_gain(c("va"), c("vn"), c("ia"))
+
+
+def columns(prefix, stems):
+    return [f"{part}_{prefix}{s}" for s in stems for part in ("re", "im")]
+
+
+def bench_openloop(d):
+    """gain_db (judged) is |A| at 1 Hz and is always decided; gbw_mhz and p2_mhz (judged by no row here; the boost
+    bench judges p2) are printed when the sweep decides them, and a note says so when it does not."""
+    t = m.read_table(os.path.join(d, "openloop.dat"), ["re_a", "im_a"])
+    if t["scale"][0] > 1.5:
+        raise m.MeasureError("the sweep must start at 1 Hz for the DC gain")
+    a = m.complex_of(t, "a")
+    out = {"gain_db": 20 * math.log10(abs(a[0]))}
+    try:
+        _, ugf, p2 = m.open_loop(t["scale"], a)
+        out.update({"gbw_mhz": ugf / 1e6, "p2_mhz": p2 / 1e6})
+    except m.MeasureError as err:
+        print(f"note: gbw_mhz and p2_mhz not measured: {err}")
+    return out
+
+
+def bench_loop(d):
+    t = m.read_table(os.path.join(d, "loop.dat"), columns("", ["va1", "vn1", "vo1", "ia2"]))
+    loop = m.tian_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
+    fc, pm = m.crossover(t["scale"], loop)
+    out = {"pm_deg": pm, "fc_mhz": fc / 1e6}
+    beta = m.complex_of(t, "vn1") / m.complex_of(t, "vo1")
+    try:
+        out["f_in_mhz"] = m.minus3db_frequency(t["scale"], beta) / 1e6
+    except m.MeasureError:
+        print(f"note: the feedback factor stays within 3 dB up to {t['scale'][-1] / 1e6:.0f} MHz; f_in not printed")
+    return out
+
+
+def bench_cmloop(d):
+    t = m.read_table(os.path.join(d, "cmloop.dat"), columns("", ["va1", "vn1", "ia2"]))
+    loop = m.tian_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
+    fc, pm = m.crossover(t["scale"], loop)
+    return {"pm_deg": pm, "f_cm_mhz": fc / 1e6}
+
+
+def bench_boost(d):
+    names = (columns("hi_", ["va", "vn", "vo", "ia"]) + columns("lo_", ["va", "vn", "ia"])
+             + columns("bp_", ["va", "vn", "ia"]) + columns("bn_", ["va", "vn", "ia"])
+             + columns("pc_", ["va", "vn", "ia"]) + columns("nc_", ["va", "vn", "ia"]))
+    t = m.read_table(os.path.join(d, "boost.dat"), names)
+    f = t["scale"]
+    fc_hi, _ = m.crossover(f, tian_from(t, "hi_"))
+    fc_lo, _ = m.crossover(f, tian_from(t, "lo_"))
+    _, _, p2 = m.open_loop(f, m.complex_of(t, "hi_vo") / m.complex_of(t, "hi_va"))
+    ugf_p, pm_p = m.crossover(f, tian_from(t, "bp_"))
+    ugf_n, pm_n = m.crossover(f, tian_from(t, "bn_"))
+    fcm_p, cmpm_p = m.crossover(f, tian_from(t, "pc_"))
+    fcm_n, cmpm_n = m.crossover(f, tian_from(t, "nc_"))
+    fc = max(fc_hi, fc_lo)
+    return {"pm_p_deg": pm_p, "pm_n_deg": pm_n, "cmpm_p_deg": cmpm_p, "cmpm_n_deg": cmpm_n,
+            "cm_ugf_p_mhz": fcm_p / 1e6, "cm_ugf_n_mhz": fcm_n / 1e6, "ugf_p_mhz": ugf_p / 1e6, "ugf_n_mhz": ugf_n / 1e6,
+            "ugf_fc_p": ugf_p / fc, "ugf_fc_n": ugf_n / fc, "p2_ugf_p": p2 / ugf_p, "p2_ugf_n": p2 / ugf_n,
+            "fc_hi_mhz": fc_hi / 1e6, "fc_lo_mhz": fc_lo / 1e6, "p2_mhz": p2 / 1e6}
+
+
+def bench_noise(d):
+    t = m.read_table(os.path.join(d, "noise.dat"), ["vn"])
+    return {"vn_100k_nv": m.density_at(t["scale"], t["vn"], 100e3) * 1e9}
+
+
+def read_finals(path):
+    if not os.path.isfile(path):
+        raise m.MeasureError(f"missing {path}")
+    with open(path) as fh:
+        words = fh.read().split()
+    try:
+        vals = [float(w) for w in words]
+    except ValueError:
+        raise m.MeasureError(f"{path}: unparsed final values") from None
+    if len(vals) != 2:
+        raise m.MeasureError(f"{path}: expected two final values")
+    return vals
+
+
+def bench_settle(d, vdd=None):
+    t = m.read_table(os.path.join(d, "settle.dat"), ["vod", "d9"])
+    v_hi, v_lo = read_finals(os.path.join(d, "settle_final.txt"))
+    if not v_hi > v_lo:
+        raise m.MeasureError("code 1023 does not sit above code 0: polarity is wrong")
+    time, vod, d9 = t["scale"], t["vod"], t["d9"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0")) if vdd is None else vdd
+    if not vdd > 0:
+        raise m.MeasureError("SIGNOFF_VDD is not set")
+    t_rise = m.edge_time(time, d9, vdd / 2, rising=True)
+    t_fall = m.edge_time(time, d9, vdd / 2, rising=False, after=t_rise)
+    rise = m.settling_time(time, vod, t_rise, t_fall, v_hi, SETTLE_TOL)
+    fall = m.settling_time(time, vod, t_fall, time[-1], v_lo, SETTLE_TOL)
+    return [("t_settle_ns", rise * 1e9), ("t_settle_ns", fall * 1e9)]
+
+
+def read_codes(path):
+    steps = []
+    with open(path) as fh:
+        for line in fh:
+            line = line.split("#")[0].strip()
+            if line:
+                code, rng, hold = line.split()
+                steps.append((int(code), int(rng), float(hold) * 1e-6))
+    if not steps:
+        raise m.MeasureError(f"{path}: no steps")
+    return steps
+
+
+def sequence_values(d, name, codes_path):
+    """{range: {code: OUTP-OUTN sampled 10 ns before the end of its hold}}; repeated codes must agree in
+    their first sample only (the first time each code is held in a range is the one judged)."""
+    t = m.read_table(os.path.join(d, f"{name}.dat"), ["vod"])
+    steps = read_codes(codes_path)
+    time, vod = t["scale"], t["vod"]
+    t_end = 0.0
+    out = {0: {}, 1: {}}
+    for code, rng, hold in steps:
+        t_end += hold
+        ts = t_end - 10e-9
+        if ts > time[-1]:
+            raise m.MeasureError(f"{name}: the run stops before the step ending at {t_end:.3g} s")
+        out[rng].setdefault(code, float(m.np.interp(ts, time, vod)))
+    return out
+
+
+def bench_func(d, name="func", codes_path="benches/func.codes"):
+    vals = sequence_values(d, name, codes_path)
+    devs = []
+    spans = {}
+    for rng in (1, 0):
+        if not vals[rng]:
+            continue
+        dev, span, _ = m.endpoint_deviation_lsb(vals[rng])
+        spans[rng] = span
+        devs.extend(dev.values())
+    if not devs:
+        raise m.MeasureError(f"{name}: no codes")
+    out = [("max_dev_lsb", abs(m.worst(devs)))]
+    if name == "func":
+        if 0 not in spans or 1 not in spans:
+            raise m.MeasureError("func needs both ranges")
+        out += [("fs_hi_v", spans[1]), ("fs_lo_v", spans[0])]
+    return out
+
+
+def bench_func_typ(d):
+    return bench_func(d, "func_typ", "benches/func_typ.codes")
+
+
+BENCHES = {"openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
+           "noise": bench_noise, "settle": bench_settle, "func": bench_func, "func_typ": bench_func_typ}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
+        return 2
+    d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not d or not os.path.isdir(d):
+        print("post.py: no run folder (give RUN_DIR or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figs = BENCHES[argv[1]](d)
+    except m.MeasureError as err:
+        print(f"post.py {argv[1]}: cannot measure: {err}", file=sys.stderr)
+        return 1
+    items = figs.items() if isinstance(figs, dict) else figs
+    for name, value in items:
+        if not math.isfinite(value):
+            print(f"post.py {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,52 @@
+* pomelo-dac settle: full-scale code step, high range, 2 pF per output. The code at the buffer inputs goes 0 -> 1023
+* at 0.5 us and 1023 -> 0 at 3 us (edges of 0.1 ns into kit buffers); each hold is 2.5 us (>= 2 us, design review R8).
+* Each final value is the DC operating point of that final code, not the end of its own hold, so a slow tail cannot
+* hide. Post (benches/post.py) prints t_settle_ns twice: rising step, then falling step, each counted from the code
+* edge at the IP's digital inputs (D9 crossing VDD/2) to the last exit from +-0.8 mV (0.05 % of 1.6 V).
+.include $ROOT/benches/common/supplies.sp
+.include $ROOT/benches/common/buffers.sp
+.include $ROOT/spice/amp.spice
+.include $ROOT/spice/pomelo_core.spice
+xdac VDD 0 VREFP VREFN VCM IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 RANGE_HI OUTP OUTN pomelo_core
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+vdir DIR 0 {vdd}
+vdi0 DI0 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi1 DI1 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi2 DI2 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi3 DI3 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi4 DI4 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi5 DI5 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi6 DI6 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi7 DI7 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi8 DI8 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi9 DI9 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+.save v(outp) v(outn) v(d9) v(vdd)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vsup = v(vdd)
+let vod_lo = v(outp)-v(outn)
+echo "vod_final_code0 = $&vod_lo"
+alter @vdi0[dc]=$&vsup
+alter @vdi1[dc]=$&vsup
+alter @vdi2[dc]=$&vsup
+alter @vdi3[dc]=$&vsup
+alter @vdi4[dc]=$&vsup
+alter @vdi5[dc]=$&vsup
+alter @vdi6[dc]=$&vsup
+alter @vdi7[dc]=$&vsup
+alter @vdi8[dc]=$&vsup
+alter @vdi9[dc]=$&vsup
+op
+let vod_hi = v(outp)-v(outn)
+echo "vod_final_code1023 = $&vod_hi"
+echo "$&vod_hi $&op1.vod_lo" > settle_final.txt
+tran 0.1n 5.5u 0 1n
+let vod = v(outp)-v(outn)
+let d9 = v(d9)
+wrdata settle.dat vod d9
+.endc
+.end

@@ -1,0 +1,206 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -800 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -600 -760 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -600 -720 0 0 {name=p3 lab=INP}
+C {ipin.sym} -600 -680 0 0 {name=p4 lab=INN}
+C {opin.sym} -600 -640 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -600 -600 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -600 -560 0 0 {name=p7 lab=VCMREF}
+C {ipin.sym} -600 -520 0 0 {name=p8 lab=VBN}
+C {ipin.sym} -600 -480 0 0 {name=p9 lab=VBNC}
+C {ipin.sym} -600 -440 0 0 {name=p10 lab=VBP}
+C {ipin.sym} -600 -400 0 0 {name=p11 lab=VBPC}
+C {opin.sym} -600 -360 0 0 {name=p12 lab=CMO}
+C {ipin.sym} -600 -320 0 0 {name=p13 lab=CMI}
+T {CMO / CMI: the common-mode loop of this booster, brought out as two ports (CMFB diode node / output sink
+gates) so a bench can break it with a probe; the amplifier joins them.} -600 -290 0 0 0.15 0.15 {}
+T {booster_p: gain booster of the PMOS cascodes of stage 1} -600 -1000 0 0 0.4 0.4 {}
+T {Fully differential folded cascode: NMOS input, PMOS folding sources and cascodes, single NMOS sink at each output; PMOS-input CT-CMFB sets the output CM to VCMREF (= VREFBP).} -600 -950 0 0 0.2 0.2 {}
+T {In the amplifier: INP = BPS1, OUTN -> BPG1, INN = BPS2, OUTP -> BPG2 (inverting from each cascode source to its gate).} -600 -925 0 0 0.2 0.2 {}
+T {VDD current 61 uA (2 x 25 uA folding sources, 2 x 5 uA CMFB). VBNC is not used here: the output branch has no NMOS cascode (headroom).} -600 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TAIL}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=VBN}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {MT: gm/Id 9.4 at tt (code 512); tail, 30 uA from VBN at the convention density (L=1, W=2 per 10 uA)} 70 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M1 L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=F1}
+C {lab_pin.sym} 680 0 0 1 {name=l6 lab=INP}
+C {lab_pin.sym} 720 30 0 0 {name=l7 lab=TAIL}
+C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VSS}
+T {M1: NMOS input (inputs near VDD - 0.30 V), 15 uA, gm/Id 16.5 (gm 0.26 mS sets the loop UGF with the output C), L=1 for offset, W for 1.3 uA/um} 770 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M2 L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 -30 0 0 {name=l9 lab=F2}
+C {lab_pin.sym} 1380 0 0 1 {name=l10 lab=INN}
+C {lab_pin.sym} 1420 30 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=VSS}
+T {M2: gm/Id 16.3 at tt (code 512); as M1} 1470 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MS1 L=1 W=22 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 -30 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 2080 0 0 1 {name=l14 lab=VBP}
+C {lab_pin.sym} 2120 30 0 0 {name=l15 lab=F1}
+C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=VDD}
+T {MS1: gm/Id 9.8 at tt (code 512); folding source from VBP, L=1, W=22 for 25 uA (density +10% because its VSD is 0.26 V against the diode 1.19 V), leaves 10 uA in the output branch} 2170 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MS2 L=1 W=22 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 290 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} -20 320 0 1 {name=l18 lab=VBP}
+C {lab_pin.sym} 20 350 0 0 {name=l19 lab=F2}
+C {lab_pin.sym} 20 320 0 0 {name=l20 lab=VDD}
+T {MS2: gm/Id 9.8 at tt (code 512); as MS1} 70 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 320 0 0 {name=MC1 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 290 0 0 {name=l21 lab=F1}
+C {lab_pin.sym} 680 320 0 1 {name=l22 lab=VBPC}
+C {lab_pin.sym} 720 350 0 0 {name=l23 lab=OUTN}
+C {lab_pin.sym} 720 320 0 0 {name=l24 lab=VDD}
+T {MC1: PMOS cascode on VBPC, 10 uA at the convention density (L=0.5, W=8 per 10 uA), gm/Id 12.6} 770 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=MC2 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 290 0 0 {name=l25 lab=F2}
+C {lab_pin.sym} 1380 320 0 1 {name=l26 lab=VBPC}
+C {lab_pin.sym} 1420 350 0 0 {name=l27 lab=OUTP}
+C {lab_pin.sym} 1420 320 0 0 {name=l28 lab=VDD}
+T {MC2: gm/Id 12.5 at tt (code 512); as MC1} 1470 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 320 0 0 {name=MK1 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 290 0 0 {name=l29 lab=OUTN}
+C {lab_pin.sym} 2080 320 0 1 {name=l30 lab=CMI}
+C {lab_pin.sym} 2120 350 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 2120 320 0 0 {name=l32 lab=VSS}
+T {MK1: single output sink (no cascode: output CM 0.16..0.42 V), 10 uA, gm/Id 19 (Vdsat 80 mV), L=1: its ro sets the gain (about 45 dB)} 2170 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MK2 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 610 0 0 {name=l33 lab=OUTP}
+C {lab_pin.sym} -20 640 0 1 {name=l34 lab=CMI}
+C {lab_pin.sym} 20 670 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 640 0 0 {name=l36 lab=VSS}
+T {MK2: gm/Id 19.0 at tt (code 512); as MK1} 70 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=MT3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 610 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 680 640 0 1 {name=l38 lab=VBP}
+C {lab_pin.sym} 720 670 0 0 {name=l39 lab=T3}
+C {lab_pin.sym} 720 640 0 0 {name=l40 lab=VDD}
+T {MT3: gm/Id 9.2 at tt (code 512); CMFB tail, 5 uA from VBP (L=1, W=8 per 10 uA)} 770 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=MT4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 610 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1380 640 0 1 {name=l42 lab=VBP}
+C {lab_pin.sym} 1420 670 0 0 {name=l43 lab=T4}
+C {lab_pin.sym} 1420 640 0 0 {name=l44 lab=VDD}
+T {MT4: gm/Id 9.2 at tt (code 512); as MT3} 1470 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=ME1 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 610 0 0 {name=l45 lab=T3}
+C {lab_pin.sym} 2080 640 0 1 {name=l46 lab=OUTP}
+C {lab_pin.sym} 2120 670 0 0 {name=l47 lab=DUM}
+C {lab_pin.sym} 2120 640 0 0 {name=l48 lab=VDD}
+T {ME1: CMFB PMOS pair (output CM is low), 2.5 uA, gm/Id 14.7, L=1 for matching} 2170 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=ME2 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 930 0 0 {name=l49 lab=T3}
+C {lab_pin.sym} -20 960 0 1 {name=l50 lab=VCMREF}
+C {lab_pin.sym} 20 990 0 0 {name=l51 lab=CMO}
+C {lab_pin.sym} 20 960 0 0 {name=l52 lab=VDD}
+T {ME2: gm/Id 14.9 at tt (code 512); CMFB pair, reference side; feeds the CMO diode} 70 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 960 0 0 {name=ME3 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 930 0 0 {name=l53 lab=T4}
+C {lab_pin.sym} 680 960 0 1 {name=l54 lab=OUTN}
+C {lab_pin.sym} 720 990 0 0 {name=l55 lab=DUM}
+C {lab_pin.sym} 720 960 0 0 {name=l56 lab=VDD}
+T {ME3: gm/Id 14.5 at tt (code 512); as ME1} 770 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=ME4 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 930 0 0 {name=l57 lab=T4}
+C {lab_pin.sym} 1380 960 0 1 {name=l58 lab=VCMREF}
+C {lab_pin.sym} 1420 990 0 0 {name=l59 lab=CMO}
+C {lab_pin.sym} 1420 960 0 0 {name=l60 lab=VDD}
+T {ME4: gm/Id 14.9 at tt (code 512); as ME2} 1470 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MD1 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 930 0 0 {name=l61 lab=CMO}
+C {lab_pin.sym} 2080 960 0 1 {name=l62 lab=CMO}
+C {lab_pin.sym} 2120 990 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 2120 960 0 0 {name=l64 lab=VSS}
+T {MD1: gm/Id 18.9 at tt (code 512); CMFB diode, 5 uA, half of MK: sinks = 2 x diode current. Output CM up -> more diode current -> more sink current} 2170 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MD2 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1250 0 0 {name=l65 lab=DUM}
+C {lab_pin.sym} -20 1280 0 1 {name=l66 lab=DUM}
+C {lab_pin.sym} 20 1310 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 20 1280 0 0 {name=l68 lab=VSS}
+T {MD2: gm/Id 18.4 at tt (code 512); balancing diode for the sensing side (equal VDS on both pair halves)} 70 1320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1280 0 0 {name=CO1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 1250 0 0 {name=l69 lab=OUTN}
+C {lab_pin.sym} 700 1310 0 0 {name=l70 lab=VSS}
+T {CO1: MIM 12x12 um (about 0.3 pF): with gm(M1) sets the loop UGF near 54 MHz and makes it insensitive to the main cascode size} 770 1320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1280 0 0 {name=CO2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1250 0 0 {name=l71 lab=OUTP}
+C {lab_pin.sym} 1400 1310 0 0 {name=l72 lab=VSS}
+T {CO2: as CO1} 1470 1320 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1280 0 0 {name=CW1 m=1 value=6f}
+C {lab_pin.sym} 2100 1250 0 0 {name=l73 lab=OUTN}
+C {lab_pin.sym} 2100 1310 0 0 {name=l74 lab=VSS}
+T {CW1: wire load, output inside the cell, about 60 um at 0.1 fF/um} 2170 1320 0 0 0.15 0.15 {}
+C {capa.sym} 0 1600 0 0 {name=CW2 m=1 value=6f}
+C {lab_pin.sym} 0 1570 0 0 {name=l75 lab=OUTP}
+C {lab_pin.sym} 0 1630 0 0 {name=l76 lab=VSS}
+T {CW2: wire load, about 60 um} 70 1640 0 0 0.15 0.15 {}
+C {capa.sym} 700 1600 0 0 {name=CW3 m=1 value=4f}
+C {lab_pin.sym} 700 1570 0 0 {name=l77 lab=CMI}
+C {lab_pin.sym} 700 1630 0 0 {name=l78 lab=VSS}
+T {CW3: wire load, CMI across both sinks, about 40 um} 770 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1400 1600 0 0 {name=CW4 m=1 value=3f}
+C {lab_pin.sym} 1400 1570 0 0 {name=l79 lab=F1}
+C {lab_pin.sym} 1400 1630 0 0 {name=l80 lab=VSS}
+T {CW4: wire load, folding node, about 30 um} 1470 1640 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1600 0 0 {name=CW5 m=1 value=3f}
+C {lab_pin.sym} 2100 1570 0 0 {name=l81 lab=F2}
+C {lab_pin.sym} 2100 1630 0 0 {name=l82 lab=VSS}
+T {CW5: wire load, folding node, about 30 um} 2170 1640 0 0 0.15 0.15 {}

@@ -1,0 +1,193 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cmfb_main: resistive CM sense, degenerated error pair, mirrored x k into the stage-1 sinks of ota_main} -400 -1000 0 0 0.4 0.4 {}
+T {Sign: output CM up -> SNS up -> ME2 (VCM side) current down -> CMC down -> less sink current in stage 1.} -400 -960 0 0 0.2 0.2 {}
+T {CMC diode current = 2 x I(ME2) - 10 uA: ~7 uA nominal, ~16-19 uA at full range; trim in ota_main = 13 x diode: ~100 uA nominal, 215-255 uA at full range.} -400 -935 0 0 0.2 0.2 {}
+T {G_cm per side = 2 x 13 x Gm_e ~ 0.55 mS (~0.3 gm1) at DC, more above the RD-CD zero; f_cm ~ G_cm / (2 pi Cc) ~10 MHz at tt.} -400 -910 0 0 0.2 0.2 {}
+T {Supply: error pair 2 x 9 uA + PMOS mirrors 2 x 17 uA ~ 53 uA at tt (the fixed CMC sinks are part of the mirror current).} -400 -885 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -640 0 0 {name=p3 lab=OUTP}
+C {ipin.sym} -400 -610 0 0 {name=p4 lab=OUTN}
+C {ipin.sym} -400 -580 0 0 {name=p5 lab=VCM}
+C {opin.sym} -400 -550 0 0 {name=p6 lab=CMC1}
+C {opin.sym} -400 -520 0 0 {name=p7 lab=CMC2}
+C {ipin.sym} -400 -490 0 0 {name=p8 lab=VBN}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RS1 W=1 L=370 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
+T {RSx: CM sense ~121 kOhm (>= 100 kOhm) per output, res_high_po 1 um
+wide (CM only)} 60 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RS2 W=1 L=370 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -30 0 1 {name=l4 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 700 30 0 1 {name=l5 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {RSx: CM sense ~121 kOhm (>= 100 kOhm) per output, res_high_po 1 um
+wide (CM only)} 760 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CS1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 1 {name=l7 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1400 30 0 1 {name=l8 sig_type=std_logic lab=SNS}
+T {CSx: feed-forward MIM ~0.21 pF across each sense resistor: sense node
+flat past f_cm against the ME1 gate} 1460 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CS2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 1 {name=l9 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2100 30 0 1 {name=l10 sig_type=std_logic lab=SNS}
+T {CSx: feed-forward MIM ~0.21 pF across each sense resistor: sense node
+flat past f_cm against the ME1 gate} 2160 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=ME1 L=1 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2820 -30 0 1 {name=l11 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 2780 0 0 0 {name=l12 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 2820 30 0 1 {name=l13 sig_type=std_logic lab=SE1}
+C {lab_pin.sym} 2820 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {MEx: error pair 10 uA each, gm/Id ~22 (weak inversion: source = VCM -
+VGS stays above the tail Vdsat at ss_cold; ME2 reaches ~17 uA at full
+range)} 2860 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=ME2 L=1 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3520 -30 0 1 {name=l15 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 3480 0 0 0 {name=l16 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3520 30 0 1 {name=l17 sig_type=std_logic lab=SE2}
+C {lab_pin.sym} 3520 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {MEx: error pair 10 uA each, gm/Id ~22 (weak inversion: source = VCM -
+VGS stays above the tail Vdsat at ss_cold; ME2 reaches ~17 uA at full
+range)} 3560 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=RD W=1 L=82 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 320 0 1 {name=l19 sig_type=std_logic lab=SE1}
+C {lab_pin.sym} 0 380 0 1 {name=l20 sig_type=std_logic lab=SE2}
+C {lab_pin.sym} -20 350 0 0 {name=l21 sig_type=std_logic lab=VSS}
+T {RD: degeneration ~27 kOhm between the split sources: Gm_e = 1/(2/gm +
+RD) ~ 27 uS, so G_cm = 2 x 14 x Gm_e ~ 0.6 mS (~0.35 gm1)} 60 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 350 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 320 0 1 {name=l22 sig_type=std_logic lab=SE1}
+C {lab_pin.sym} 700 380 0 1 {name=l23 sig_type=std_logic lab=SE2}
+T {CD: ~0.3 pF MIM across RD: zero at 1/(2 pi RD CD) ~20 MHz in the CM
+loop, against the CMC-node pole (trim gates)} 760 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 350 0 0 {name=MET1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 320 0 1 {name=l24 sig_type=std_logic lab=SE1}
+C {lab_pin.sym} 1380 350 0 0 {name=l25 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1420 380 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 350 0 1 {name=l27 sig_type=std_logic lab=VSS}
+T {METx: gm/Id 9.3 at tt (code 512); error-pair tails, 1 VBN unit each (10 uA), split so RD carries
+signal current only} 1460 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 350 0 0 {name=MET2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 320 0 1 {name=l28 sig_type=std_logic lab=SE2}
+C {lab_pin.sym} 2080 350 0 0 {name=l29 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2120 380 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 350 0 1 {name=l31 sig_type=std_logic lab=VSS}
+T {METx: gm/Id 9.3 at tt (code 512); error-pair tails, 1 VBN unit each (10 uA), split so RD carries
+signal current only} 2160 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 350 0 0 {name=MPA L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2820 380 0 1 {name=l32 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 2780 350 0 0 {name=l33 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 2820 320 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 350 0 1 {name=l35 sig_type=std_logic lab=VDD}
+T {MPA/MPB: gm/Id 10.1 at tt (code 512); PMOS diode loads 10 uA, short L for a high pole (gm/C); MPA
+is the matching dummy for the sense side} 2860 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 350 0 0 {name=MPB L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3520 380 0 1 {name=l36 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 3480 350 0 0 {name=l37 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 3520 320 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3520 350 0 1 {name=l39 sig_type=std_logic lab=VDD}
+T {MPA/MPB: gm/Id 10.1 at tt (code 512); PMOS diode loads 10 uA, short L for a high pole (gm/C); MPA
+is the matching dummy for the sense side} 3560 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPM1 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 730 0 1 {name=l40 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} -20 700 0 0 {name=l41 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 20 670 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 700 0 1 {name=l43 sig_type=std_logic lab=VDD}
+T {MPMx: gm/Id 9.9 at tt (code 512); PMOS mirror x2 from MPB into each CMC node (20 uA nominal, ~40
+uA at full range)} 60 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MPM2 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 730 0 1 {name=l44 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} 680 700 0 0 {name=l45 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 720 670 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 700 0 1 {name=l47 sig_type=std_logic lab=VDD}
+T {MPMx: gm/Id 9.9 at tt (code 512); PMOS mirror x2 from MPB into each CMC node (20 uA nominal, ~40
+uA at full range)} 760 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MND1 L=1.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 670 0 1 {name=l48 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} 1380 700 0 0 {name=l49 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} 1420 730 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 700 0 1 {name=l51 sig_type=std_logic lab=VSS}
+T {MNDx: gm/Id 10.2 at tt (code 512); CMC diode ~7 uA nominal, 3/1.5 = the trim finger in ota_main
+(same L=1.5): trim ratio k = 13} 1460 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MND2 L=1.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 670 0 1 {name=l52 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} 2080 700 0 0 {name=l53 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} 2120 730 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 700 0 1 {name=l55 sig_type=std_logic lab=VSS}
+T {MNDx: gm/Id 10.2 at tt (code 512); CMC diode ~7 uA nominal, 3/1.5 = the trim finger in ota_main
+(same L=1.5): trim ratio k = 13} 2160 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 700 0 0 {name=RCT W=2 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 670 0 1 {name=l56 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} 2800 730 0 1 {name=l57 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} 2780 700 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {RCT: ~0.5 kOhm tie between CMC1 and CMC2 (<< 2/gm of the diodes, ~20
+kOhm): diode and mirror noise of the two branches reaches the trims as
+common mode, not in antiphase} 2860 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=MNF1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3520 670 0 1 {name=l59 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} 3480 700 0 0 {name=l60 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3520 730 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 700 0 1 {name=l62 sig_type=std_logic lab=VSS}
+T {MNFx: gm/Id 9.5 at tt (code 512); fixed 10 uA (1 VBN unit) taken from each CMC node: diode = 2
+I(ME2) - 10 uA, so full range is ~2.3x nominal (start-up)} 3560 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MNF2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1020 0 1 {name=l63 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} -20 1050 0 0 {name=l64 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 1080 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1050 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {MNFx: gm/Id 9.5 at tt (code 512); fixed 10 uA (1 VBN unit) taken from each CMC node: diode = 2
+I(ME2) - 10 uA, so full range is ~2.3x nominal (start-up)} 60 1090 0 0 0.16 0.16 {}
+C {capa.sym} 700 1050 0 0 {name=CW_SNS m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 700 1020 0 1 {name=l67 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 700 1080 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {wire load: sense node ~100 um} 760 1090 0 0 0.16 0.16 {}
+C {capa.sym} 1400 1050 0 0 {name=CW_CMC1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 1020 0 1 {name=l69 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} 1400 1080 0 1 {name=l70 sig_type=std_logic lab=VSS}
+T {wire load: to ota_main trims ~150 um} 1460 1090 0 0 0.16 0.16 {}
+C {capa.sym} 2100 1050 0 0 {name=CW_CMC2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1020 0 1 {name=l71 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} 2100 1080 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {wire load: to ota_main trims ~150 um} 2160 1090 0 0 0.16 0.16 {}

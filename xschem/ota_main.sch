@@ -1,0 +1,301 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota_main: gain-boosted folded-cascode stage 1, NMOS common-source stage 2, Miller Cc + Rz} -400 -1000 0 0 0.4 0.4 {}
+T {Side 1 = INP -> M11 -> BPS1, BPG1, X1, BNG1, BNS1, CMC1 -> M21 -> OUTP; side 2 = INN -> M12 -> BPS2, BPG2, X2, BNG2, BNS2, CMC2 -> M22 -> OUTN.} -400 -960 0 0 0.2 0.2 {}
+T {INP to OUTP is non-inverting. Booster wiring in amp (inverting, crossed): booster_p INP=BPS1 INN=BPS2 OUTN->BPG1 OUTP->BPG2; booster_n INP=BNS1 INN=BNS2 OUTN->BNG1 OUTP->BNG2.} -400 -935 0 0 0.2 0.2 {}
+T {Currents at tt: tail 160 uA, folding 2 x 191 uA, cascodes 2 x 111 uA (sink 9 + trim ~101), stage 2 2 x 148 uA: ~0.68 mA from VDD.} -400 -910 0 0 0.2 0.2 {}
+T {Start-up: sinks at full CM trim (215-255 uA + 10 uA) exceed the 191 uA folding source at every corner, so X falls and stage 2 releases with both outputs at 0 V.} -400 -885 0 0 0.2 0.2 {}
+T {Bias convention: VBN unit nfet 2/1 at 10 uA, VBP unit pfet 8/1 at 10 uA; main cascodes at the VREFBP/VREFBN densities.} -400 -860 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -640 0 0 {name=p3 lab=INP}
+C {ipin.sym} -400 -610 0 0 {name=p4 lab=INN}
+C {opin.sym} -400 -580 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -400 -550 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -400 -520 0 0 {name=p7 lab=CMC1}
+C {ipin.sym} -400 -490 0 0 {name=p8 lab=CMC2}
+C {ipin.sym} -400 -460 0 0 {name=p9 lab=VBN}
+C {ipin.sym} -400 -430 0 0 {name=p10 lab=VBP}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=BPS1}
+C {iopin.sym} -400 -370 0 0 {name=p12 lab=BPS2}
+C {ipin.sym} -400 -340 0 0 {name=p13 lab=BPG1}
+C {ipin.sym} -400 -310 0 0 {name=p14 lab=BPG2}
+C {iopin.sym} -400 -280 0 0 {name=p15 lab=BNS1}
+C {iopin.sym} -400 -250 0 0 {name=p16 lab=BNS2}
+C {ipin.sym} -400 -220 0 0 {name=p17 lab=BNG1}
+C {ipin.sym} -400 -190 0 0 {name=p18 lab=BNG2}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT L=1 W=32 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {MT: tail 160 uA = 16 VBN units (2/1 per 10 uA, bias convention, gm/Id
+~9); L=1 for ro. VDS = 0.93 V - VGS(M1x) = 0.21 V at ss_cold, Vdsat +
+59 mV} 60 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M11 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=BPS1}
+C {lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {M1x: input pair 80 uA each, gm/Id ~21 (weak inversion: low VGS leaves
+the tail its headroom at input CM 0.93 V, ss_cold); 160/0.5 = 80 um2
+for flicker; L=0.5 keeps Cgs ~0.35 pF for the summing-node pole (160/1
+was 2 nV quieter, 9 deg less PM)} 760 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPF1 L=1 W=160 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 30 0 1 {name=l9 sig_type=std_logic lab=BPS1}
+C {lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1420 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {MPFx: PMOS folding source 200 uA = 20 VBP units (8/1 per 10 uA, gm/Id
+~10), 160 um2 for flicker; 200 uA > Itail so the cascode keeps 40 uA
+with the pair fully switched} 1460 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MPC1 L=0.5 W=96 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 30 0 1 {name=l13 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=BPG1}
+C {lab_pin.sym} 2120 -30 0 1 {name=l15 sig_type=std_logic lab=BPS1}
+C {lab_pin.sym} 2120 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {MPCx: PMOS cascode ~110-120 uA at the contract density (8 um per 10
+uA, L=0.5, gm/Id ~13) so VREFBP puts BPS at VDD-0.30 V; gate from
+booster_p (gate load ~0.25 pF)} 2160 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNC1 L=0.5 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2820 -30 0 1 {name=l17 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 2780 0 0 0 {name=l18 sig_type=std_logic lab=BNG1}
+C {lab_pin.sym} 2820 30 0 1 {name=l19 sig_type=std_logic lab=BNS1}
+C {lab_pin.sym} 2820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {MNCx: NMOS cascode ~110-120 uA at the contract density (2 um per 10
+uA, L=0.5, gm/Id ~13) so VREFBN puts BNS at 0.30 V; gate from
+booster_n (gate load ~0.08 pF)} 2860 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MNS1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3520 -30 0 1 {name=l21 sig_type=std_logic lab=BNS1}
+C {lab_pin.sym} 3480 0 0 0 {name=l22 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3520 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {MNSx: gm/Id 9.4 at tt (code 512); fixed NMOS sink, 1 VBN unit (10 uA): a floor of sink current
+when the CM trim is off} 3560 40 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MNT1 L=1.5 W=39 nf=13 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 320 0 1 {name=l25 sig_type=std_logic lab=BNS1}
+C {lab_pin.sym} -20 350 0 0 {name=l26 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} 20 380 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 350 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {MNTx: gm/Id 10.2 at tt (code 512); CM trim, 13 x the 3/1.5 CMC diode finger in cmfb_main (same
+L=1.5): ~100 uA nominal, 215-255 uA at full range > 192 uA folding
+source (no latch with outputs at 0 V); L=1.5 for flicker} 60 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=M21 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 320 0 1 {name=l29 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 680 350 0 0 {name=l30 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 720 380 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 350 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {M2x: stage 2 NMOS common source, 150 uA, gm/Id ~16 (gm2 ~2.4 mS sets
+the output pole); W sets X = VGS = 0.70 V at tt (0.67..0.75 over
+corners)} 760 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 350 0 0 {name=MP21 L=1 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 380 0 1 {name=l33 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1380 350 0 0 {name=l34 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1420 320 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 350 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {MP2x: gm/Id 9.8 at tt (code 512); stage 2 PMOS load 150 uA = 15 VBP units (8/1 per 10 uA), L=1 for
+ro; VSD - Vdsat >= 0.18 V at OUT = 1.3 V, ss_hot} 1460 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 350 0 0 {name=RZ1 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 320 0 1 {name=l37 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 2100 380 0 1 {name=l38 sig_type=std_logic lab=Z1}
+C {lab_pin.sym} 2080 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
+T {RZx: nulling resistor ~0.61 kOhm, above 1/gm2 (0.42 kOhm): left-half-
+plane zero near the output pole (~130 MHz)} 2160 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 350 0 0 {name=CC1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 320 0 1 {name=l40 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2800 380 0 1 {name=l41 sig_type=std_logic lab=Z1}
+T {CCx: Miller cap 7.2 pF (60x60 um, 2 fF/um2): GBW = gm1/(2 pi Cc) ~36
+MHz at tt; slew (Itail/2)/Cc ~11 V/us per output} 2860 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 350 0 0 {name=M12 L=0.5 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3520 320 0 1 {name=l42 sig_type=std_logic lab=BPS2}
+C {lab_pin.sym} 3480 350 0 0 {name=l43 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 3520 380 0 1 {name=l44 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 3520 350 0 1 {name=l45 sig_type=std_logic lab=VSS}
+T {M1x: input pair 80 uA each, gm/Id ~21 (weak inversion: low VGS leaves
+the tail its headroom at input CM 0.93 V, ss_cold); 160/0.5 = 80 um2
+for flicker; L=0.5 keeps Cgs ~0.35 pF for the summing-node pole (160/1
+was 2 nV quieter, 9 deg less PM)} 3560 390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPF2 L=1 W=160 nf=20 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 730 0 1 {name=l46 sig_type=std_logic lab=BPS2}
+C {lab_pin.sym} -20 700 0 0 {name=l47 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 670 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 700 0 1 {name=l49 sig_type=std_logic lab=VDD}
+T {MPFx: PMOS folding source 200 uA = 20 VBP units (8/1 per 10 uA, gm/Id
+~10), 160 um2 for flicker; 200 uA > Itail so the cascode keeps 40 uA
+with the pair fully switched} 60 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MPC2 L=0.5 W=96 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 730 0 1 {name=l50 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 680 700 0 0 {name=l51 sig_type=std_logic lab=BPG2}
+C {lab_pin.sym} 720 670 0 1 {name=l52 sig_type=std_logic lab=BPS2}
+C {lab_pin.sym} 720 700 0 1 {name=l53 sig_type=std_logic lab=VDD}
+T {MPCx: PMOS cascode ~110-120 uA at the contract density (8 um per 10
+uA, L=0.5, gm/Id ~13) so VREFBP puts BPS at VDD-0.30 V; gate from
+booster_p (gate load ~0.25 pF)} 760 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MNC2 L=0.5 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 670 0 1 {name=l54 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 1380 700 0 0 {name=l55 sig_type=std_logic lab=BNG2}
+C {lab_pin.sym} 1420 730 0 1 {name=l56 sig_type=std_logic lab=BNS2}
+C {lab_pin.sym} 1420 700 0 1 {name=l57 sig_type=std_logic lab=VSS}
+T {MNCx: NMOS cascode ~110-120 uA at the contract density (2 um per 10
+uA, L=0.5, gm/Id ~13) so VREFBN puts BNS at 0.30 V; gate from
+booster_n (gate load ~0.08 pF)} 1460 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MNS2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 670 0 1 {name=l58 sig_type=std_logic lab=BNS2}
+C {lab_pin.sym} 2080 700 0 0 {name=l59 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2120 730 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 700 0 1 {name=l61 sig_type=std_logic lab=VSS}
+T {MNSx: gm/Id 9.4 at tt (code 512); fixed NMOS sink, 1 VBN unit (10 uA): a floor of sink current
+when the CM trim is off} 2160 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MNT2 L=1.5 W=39 nf=13 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2820 670 0 1 {name=l62 sig_type=std_logic lab=BNS2}
+C {lab_pin.sym} 2780 700 0 0 {name=l63 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} 2820 730 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 700 0 1 {name=l65 sig_type=std_logic lab=VSS}
+T {MNTx: gm/Id 10.2 at tt (code 512); CM trim, 13 x the 3/1.5 CMC diode finger in cmfb_main (same
+L=1.5): ~100 uA nominal, 215-255 uA at full range > 192 uA folding
+source (no latch with outputs at 0 V); L=1.5 for flicker} 2860 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=M22 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3520 670 0 1 {name=l66 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 3480 700 0 0 {name=l67 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 3520 730 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 700 0 1 {name=l69 sig_type=std_logic lab=VSS}
+T {M2x: stage 2 NMOS common source, 150 uA, gm/Id ~16 (gm2 ~2.4 mS sets
+the output pole); W sets X = VGS = 0.70 V at tt (0.67..0.75 over
+corners)} 3560 740 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=MP22 L=1 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1080 0 1 {name=l70 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} -20 1050 0 0 {name=l71 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 1020 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1050 0 1 {name=l73 sig_type=std_logic lab=VDD}
+T {MP2x: gm/Id 9.8 at tt (code 512); stage 2 PMOS load 150 uA = 15 VBP units (8/1 per 10 uA), L=1 for
+ro; VSD - Vdsat >= 0.18 V at OUT = 1.3 V, ss_hot} 60 1090 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 700 1050 0 0 {name=RZ2 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1020 0 1 {name=l74 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 700 1080 0 1 {name=l75 sig_type=std_logic lab=Z2}
+C {lab_pin.sym} 680 1050 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {RZx: nulling resistor ~0.61 kOhm, above 1/gm2 (0.42 kOhm): left-half-
+plane zero near the output pole (~130 MHz)} 760 1090 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1050 0 0 {name=CC2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1020 0 1 {name=l77 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1400 1080 0 1 {name=l78 sig_type=std_logic lab=Z2}
+T {CCx: Miller cap 7.2 pF (60x60 um, 2 fF/um2): GBW = gm1/(2 pi Cc) ~36
+MHz at tt; slew (Itail/2)/Cc ~11 V/us per output} 1460 1090 0 0 0.16 0.16 {}
+C {capa.sym} 2100 1050 0 0 {name=CW_X1 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1020 0 1 {name=l79 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 2100 1080 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {wire load: X1 route ~100 um (0.1 fF/um)} 2160 1090 0 0 0.16 0.16 {}
+C {capa.sym} 2800 1050 0 0 {name=CW_X2 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2800 1020 0 1 {name=l81 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 2800 1080 0 1 {name=l82 sig_type=std_logic lab=VSS}
+T {wire load: X2 route ~100 um} 2860 1090 0 0 0.16 0.16 {}
+C {capa.sym} 3500 1050 0 0 {name=CW_OUTP m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3500 1020 0 1 {name=l83 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 3500 1080 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {wire load: OUTP to pad side and cmfb ~300 um} 3560 1090 0 0 0.16 0.16 {}
+C {capa.sym} 0 1400 0 0 {name=CW_OUTN m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1370 0 1 {name=l85 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 0 1430 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {wire load: OUTN ~300 um} 60 1440 0 0 0.16 0.16 {}
+C {capa.sym} 700 1400 0 0 {name=CW_BPG1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 700 1370 0 1 {name=l87 sig_type=std_logic lab=BPG1}
+C {lab_pin.sym} 700 1430 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {wire load: booster_p output route ~150 um} 760 1440 0 0 0.16 0.16 {}
+C {capa.sym} 1400 1400 0 0 {name=CW_BPG2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 1370 0 1 {name=l89 sig_type=std_logic lab=BPG2}
+C {lab_pin.sym} 1400 1430 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {wire load: booster_p output route ~150 um} 1460 1440 0 0 0.16 0.16 {}
+C {capa.sym} 2100 1400 0 0 {name=CW_BNG1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1370 0 1 {name=l91 sig_type=std_logic lab=BNG1}
+C {lab_pin.sym} 2100 1430 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {wire load: booster_n output route ~150 um} 2160 1440 0 0 0.16 0.16 {}
+C {capa.sym} 2800 1400 0 0 {name=CW_BNG2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2800 1370 0 1 {name=l93 sig_type=std_logic lab=BNG2}
+C {lab_pin.sym} 2800 1430 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {wire load: booster_n output route ~150 um} 2860 1440 0 0 0.16 0.16 {}
+C {capa.sym} 3500 1400 0 0 {name=CW_BPS1 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3500 1370 0 1 {name=l95 sig_type=std_logic lab=BPS1}
+C {lab_pin.sym} 3500 1430 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {wire load: to booster_p input ~100 um} 3560 1440 0 0 0.16 0.16 {}
+C {capa.sym} 0 1750 0 0 {name=CW_BPS2 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1720 0 1 {name=l97 sig_type=std_logic lab=BPS2}
+C {lab_pin.sym} 0 1780 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {wire load: to booster_p input ~100 um} 60 1790 0 0 0.16 0.16 {}
+C {capa.sym} 700 1750 0 0 {name=CW_BNS1 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 700 1720 0 1 {name=l99 sig_type=std_logic lab=BNS1}
+C {lab_pin.sym} 700 1780 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {wire load: to booster_n input ~100 um} 760 1790 0 0 0.16 0.16 {}
+C {capa.sym} 1400 1750 0 0 {name=CW_BNS2 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1400 1720 0 1 {name=l101 sig_type=std_logic lab=BNS2}
+C {lab_pin.sym} 1400 1780 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {wire load: to booster_n input ~100 um} 1460 1790 0 0 0.16 0.16 {}
+C {capa.sym} 2100 1750 0 0 {name=CW_CMC1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 1720 0 1 {name=l103 sig_type=std_logic lab=CMC1}
+C {lab_pin.sym} 2100 1780 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {wire load: from cmfb_main ~150 um} 2160 1790 0 0 0.16 0.16 {}
+C {capa.sym} 2800 1750 0 0 {name=CW_CMC2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2800 1720 0 1 {name=l105 sig_type=std_logic lab=CMC2}
+C {lab_pin.sym} 2800 1780 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {wire load: from cmfb_main ~150 um} 2860 1790 0 0 0.16 0.16 {}
+C {capa.sym} 3500 1750 0 0 {name=CW_INP m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3500 1720 0 1 {name=l107 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 3500 1780 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {wire load: input ~50 um} 3560 1790 0 0 0.16 0.16 {}
+C {capa.sym} 0 2100 0 0 {name=CW_INN m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2070 0 1 {name=l109 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 0 2130 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {wire load: input ~50 um} 60 2140 0 0 0.16 0.16 {}

@@ -1,0 +1,68 @@
+# booster_n
+
+Gain booster of stage 1's NMOS cascodes. Ports: `VDD VSS INP INN OUTP OUTN VCMREF VBN VBNC VBP VBPC`.
+Schematic: `xschem/booster_n.sch`. In the amplifier it is wired inverting: INP = BNS1, OUTN -> BNG1,
+INN = BNS2, OUTP -> BNG2 (pomelo-dac: design review, R6). VCMREF = VREFBN from bias_casc.
+
+## Topology
+
+This is the mirror image of booster_p. It is a fully differential folded cascode ("Design of Cryogenic Fully
+Differential Gain Boosting-OTA by the gm/Id methodology used for a 14 bit Pipelined-SAR ADC", section IV),
+because its inputs sit at 0.30 V while its outputs sit at 0.30 V + VGS (1.07-1.18 V).
+
+- Input: PMOS pair M1/M2 (W=14, L=0.5, nf=2; 9.5 uA each, gm/Id 14.7, gm 0.14 mS). L=0.5 keeps the gate
+  capacitance on BNS small. Tail MT is 20 uA from VBP.
+- Folding: NMOS sinks MS1/MS2 (W=4, L=1, 20 uA) on VBN, and NMOS cascodes MC1/MC2 (W=2, L=0.5, 10 uA) on VBNC.
+- Output load: PMOS sources ML1/ML2 (W=8, L=1, 10 uA) driven by the CMFB, under PMOS cascodes MPC1/MPC2 (W=8,
+  L=0.5) on VBPC. ML runs at the VBP density, so VBPC leaves it 0.25 V. Both sides are cascoded, so the gain
+  is about 64 dB.
+- Loop bandwidth: a MIM of 6x6 um (about 0.08 pF) on each output, with gm(M1), sets the UGF near 55 MHz.
+- CT-CMFB: two NMOS pairs ME1..ME4 (W=4, L=1, about 4.6 uA each, gm/Id 16) with 10 uA tails (MT3/MT4, VBN).
+  The reference-side drains feed the PMOS diode MD1 (W=8, L=1), which mirrors 1:1 into ML. The sensing side
+  feeds the balancing diode MD2. Sign: output CM up -> less MD1 current -> less load current -> output CM
+  down.
+- Supply: about 56 uA from VDD at tt (19 uA tail, 2 x 9.3 uA loads, 2 x 9.3 uA CMFB).
+- Wire loads: 6 fF on each output, 4 fF on CMC, 3 fF on each folding node.
+
+## Measured (schematic netlist from xschem, ngspice 45, 2026-12-20)
+
+The bench is an AC analysis on a copy of the part of stage 1 that booster_n regulates:
+- NMOS sinks W=10, L=1 on VBN (about 50 uA), with 0.1 pF at each BNS node.
+- NMOS cascodes W=10, L=0.5 up to X held at 0.7 V.
+- 0.2 pF of extra load on each BNG.
+- bias_casc from 10 uA.
+
+The loops are broken by Tian probes as for booster_p (differential loop at the outputs; CMFB loop between
+MD1's node and the ML gates).
+
+| figure | tt 1.8 V 27 C | ss 1.71 V -40 C | ff 1.89 V -40 C |
+|---|---|---|---|
+| differential loop UGF | 54.6 MHz | 58.8 MHz | 68.2 MHz |
+| differential loop PM | 82.0 deg | 82.2 deg | 81.2 deg |
+| loop gain at 1 kHz | 62.5 dB | 61.5 dB | 63.6 dB |
+| booster DC gain (loop / source-follower factor 0.82) | 64.2 dB | 63.2 dB | 65.3 dB |
+| CMFB loop UGF / PM | 30.7 MHz / 64.6 deg | 21.2 MHz / 78.8 deg | 36.9 MHz / 62.3 deg |
+| VCMREF (= VREFBN) / output CM | 1.112 / 1.105 V | 1.180 / 1.155 V | 1.066 / 1.066 V |
+| BNS (cascode source) | 0.295 V | 0.297 V | 0.256 V |
+
+- Sensitivity to the main cascode and sink size at tt (the whole copy scaled):
+  - Half size: UGF 55.1 MHz, PM 78.1 deg.
+  - Double size: UGF 53.1 MHz, PM 83.9 deg.
+  - CMFB PM: 63.7 deg at half size, 66.0 deg at double size.
+- Output CM range at tt: VCMREF swept from a bench source.
+  - Gain >= 57 dB for VCMREF from 0.8 V to 1.4 V.
+  - Gain >= 62 dB from 0.8 V to 1.3 V.
+- Start-up (transient, 1.2 us): both outputs were forced by switches (10 Ohm) and released at 200 ns.
+  - Four forced states: both at VDD, both at VSS, and each crossed pair.
+  - In every case the outputs returned to the free operating point. They were within 10 mV of it 33-62 ns
+    after release, at tt, ss_cold and ff_cold.
+  - No latch found.
+
+## Not checked, and open
+
+- UGF at ff_cold is 68.2 MHz, above the 45-65 MHz plan. It must be held against the real p2 at ff_cold.
+  Reducing gm(M1) or raising the output MIM would lower it, at the cost of the tt and ss figures.
+- ss_cold: the output CM is 25 mV below VCMREF, and the CMFB loop gain falls to 25 dB. At 1.71 V the load and
+  its cascode have only 0.53 V between them.
+- The copy of stage 1 is only a copy. X is held by a source. Not run: the loop with the real ota_main,
+  mismatch, noise, ss_hot, and slew recovery.

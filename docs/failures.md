@@ -1,0 +1,141 @@
+# Design failures
+
+## r2r_ladder: N ladder with no conducting switch
+- Block: r2r_ladder.
+- Symptom: with the references swapped (N ladder: VREFP port at 0.6 V, VREFN port at 1.4 V), the MSB leg's
+  switch node followed the ladder instead of its reference (2.5 % of the AC signal at the switch node). The
+  feedback factor read 0.512 where 0.500 was expected. Schematic, tt, 2026-12-20.
+- Cause: the first cut had a PMOS-led switch to VREFP and an NMOS-led switch to VREFN, with minimum partners.
+  In the N instance the PMOS sits at 0.6 V (VSG 0.6 V) and the NMOS at 1.4 V (VGS 0.4 V), so both are off.
+- Fix: both switches of a leg are full TGs with equal halves (PMOS 384/0.15, NMOS 120/0.15). The PMOS half
+  carries a leg at 1.4 V and the NMOS half a leg at 0.6 V, in either instance.
+
+## r2r_ladder: 50 Ohm switches in uncompensated 2R legs
+- Block: r2r_ladder.
+- Symptom: an ideal-resistor model of the ladder with 50 Ohm in every 2R leg gives DNL 0.85 LSB and INL 0.42 LSB
+  (endpoint line) against the 0.1 LSB goal. R_L is +0.17 %.
+- Cause: Ron in series with 2R breaks the R-2R ratio (the leg is 2R + Ron, the series element only R). Ron/2R
+  of 0.25 % is multiplied up to about 0.4 % of the MSB weight.
+- Fix: shorten each leg unit by half the mean Ron (L 121.91 um against 122 um), so leg + switch = 2R at tt.
+  Cut Ron to 15 / 13.7 Ohm, so that the corner spread of bit-1 against bit-0 Ron (not compensable) stays
+  below 0.1 LSB: 0.093 LSB INL at ff_cold, the worst of the corners run.
+
+## fb_network: summing-node pole from poly-to-substrate capacitance
+- Block: fb_network.
+- Symptom: the feedback factor had a pole near 23 MHz (tt). The phase was -45 / -56 degrees at 18 / 24 MHz in
+  the high range and -37 / -45 degrees in the low range. With Ca = 1.66 pF (planned for about 0.5 pF of input)
+  it was still about -21 degrees.
+- Cause: the res_high_po units (W = 4 um for matching) carry about 53 fF each to substrate. That is about 1.6 pF
+  spread along each ladder, more than the amplifier's 0.5 pF gate.
+- Fix: Ca = 5.29 pF, Cb = 2.65 pF (36 x 36 um MIM units). The network now adds about 1.35-1.4 pF per output at
+  tt, which is left to the placement of the amplifier's output pole.
+
+## booster_p: operating point aborted by a model bin
+- Block: booster_p (the same holds for any nfet_01v8 cell).
+- Symptom: `.op` aborted with "Fatal: Dsub = -0.197 is negative" on the tail, an nfet_01v8 W=4 L=1 nf=2.
+  Every later analysis in the deck was empty. Schematic, tt, 2026-12-20.
+- Cause: the kit's model bin for 2 um fingers at L=1 with nf=2 has a negative Dsub. The same width with
+  nf=1 is valid.
+- Fix: the tail is drawn as nf=1 (W=4 or 6). Before use, every W/L/nf combination in the cell was run alone
+  through `.op` and checked for a "Fatal" line.
+
+## booster_p: DC gain at the 40 dB edge
+- Block: booster_p.
+- Symptom: the first cut (10 uA input pair, no output capacitor) gave 40.1 dB of booster gain. Its loop UGF
+  was 62 MHz, at the top of the window. Schematic, tt, 2026-12-20.
+- Cause: the gain is gm(input) x ro(output sink). The sink cannot be cascoded (headroom), and a longer L buys
+  almost no ro at this gm/Id in the kit (gm/gds 158 at L=1, 167 at L=2).
+- Fix: the input pair runs 15.6 uA at gm/Id 16.5 (gm 0.26 mS), with a 0.3 pF MIM on each output to bring the
+  UGF back to 53 MHz. Gain is now 44.5 dB at tt. The UGF also moves less with the main cascode size
+  (52.7/51.1 MHz at half/double size).
+
+## booster_p: output CM 37-44 mV below VCMREF
+- Block: booster_p.
+- Symptom: the output CM sat 37-44 mV below VREFBP, and BPS 25 mV below VDD - 0.30 V. Schematic, tt,
+  2026-12-20.
+- Cause: the folding sources at VBP density run at 0.26 V VSD and give 8 % less than the VBP diode. That left
+  7.6 uA for the output branch against the 10 uA that the CMFB diode mirrors. The CMFB pair had to unbalance to
+  match.
+- Fix: folding sources W=22 (10 % above the density). The output CM is now 9 mV below VREFBP, and BPS is at
+  VDD - 0.302 V.
+
+## bias_casc: VBNC and VBPC left 0.4 V on the sinks
+- Block: bias_casc.
+- Symptom: with the triode devices under the cascode copies at W/L = 0.5/2 (NMOS) and 2/2 (PMOS), a unit
+  sink under a VBNC cascode had 0.41 V of VDS, and the PMOS source 0.37 V of VSD. The convention asks
+  0.25 V. Schematic, tt, 2026-12-20.
+- Cause: the triode devices were too narrow.
+- Fix: W/L = 1/2 (NMOS) and 4.4/2 (PMOS). The results are 0.250/0.251 V at tt and 0.209/0.211 V at ss_cold
+  (Vdsat 0.144/0.151 V).
+
+## booster_p: gain 37 dB at ss_cold (open)
+- Block: booster_p.
+- Symptom: the booster's DC gain is 37.0 dB at ss, 1.71 V, -40 C (40 dB targeted). Its output CM is 0.151 V.
+  Schematic, 2026-12-20.
+- Cause: VREFBP is only 0.16 V at ss_cold (the main PMOS cascode needs VSG of about 1.25 V with body effect at
+  a 1.41 V source). The single output sink has 0.15 V of VDS and loses ro.
+- Fix: not yet made. Candidates are a lower BPS target at that corner, or a longer output sink with the CMFB
+  pole kept high. Check first with the real ota_main.
+
+## ota_main / cmfb_main: start-up latch with both outputs at 0 V
+- Block: ota_main with cmfb_main.
+- Symptom: the DC operating point of the first cut settled in the latch at tt. Both outputs were at 0.01 V,
+  X1/X2 at 1.50 V, and each input device carried 7 uA. Schematic, tt, 2026-12-20.
+- Cause: the sinks at full CM trim could take only 171 uA (trim) + 9 uA (VBN sink), below the 187 uA of the
+  folding source. The degenerated error pair reached only 1.64x its nominal current. At full range its split
+  tails lose headroom: their sources sit at VCM - VGS, and one tail ran at VDS 0.13 V.
+- Fix: each CMC node gets a fixed 10 uA VBN sink and a x2 PMOS mirror, so the diode carries 2 I(ME2) - 10 uA.
+  The error pair is wider (40/1) for a lower VGS. The full range is now 2.2-2.6x nominal: 215-255 uA of trim
+  against a 191 uA folding source. From both outputs held at 0 V and released, the amplifier recovers at tt,
+  ss_cold, ss_hot and ff_cold, and the latch guess no longer holds as an operating point.
+
+## ota_main / cmfb_main: differential noise from the CM trims
+- Block: ota_main with cmfb_main.
+- Symptom: input-referred noise of 152 nV/rtHz at 100 kHz, tt, against a 30 nV/rtHz plan. Schematic, .noise,
+  2026-12-20.
+- Cause: each side's trim mirrored its own CMC diode x14. The diode, the fixed sink and the PMOS mirror of each
+  branch are small devices (2-8 um^2). Their flicker reached the two sides' sinks independently, that is as a
+  differential signal: 90 % of the output noise power.
+- Fix: RCT (res_high_po, 0.5 kOhm) ties CMC1 to CMC2, so the two branches' noise reaches the trims as common
+  mode. Trims and CMC diodes moved to L = 1.5. The result is 28 nV/rtHz at tt and 27-31 nV/rtHz over the corners.
+
+## cmfb_main: CM phase margin lost to the trim gates
+- Block: cmfb_main.
+- Symptom: CM loop PM fell to 55 deg at tt, from 64-70 deg, when the trims went to L = 1.5. Schematic,
+  2026-12-20.
+- Cause: the tied CMC nodes carry about 2 x 0.45 pF of trim gate on about 0.17 mS of diode gm. That is a pole
+  near 24 MHz, only 2.5x f_cm.
+- Fix: CD, a 0.3 pF MIM across the degeneration resistor RD, puts a zero near 20 MHz in the error pair. CM PM is
+  now 76 deg at tt and 71 deg at ff_cold, with a gain margin of 22 dB.
+
+## inl bench: bit weights summed by the model missed 0.6 LSB
+- Block: the inl bench and the model's static part.
+- Symptom: INL from summed single-bit steps was 0.33-0.62 LSB over 20 samples at tt; from DC runs of every code
+  it was 0.17-0.39 LSB. `superposition_lsb` (each code against the sum of its bits' steps) was 0.60 LSB at tt.
+  Schematic, `signoff sim signoff/pomelo.toml inl --corner tt`, 2026-12-20.
+- Cause: the two ladders draw a code-dependent current through the references' source resistance (none at code 0,
+  about 40 uA for any single bit), so every single-bit step carries about 100 uV of reference drop that the
+  full-scale code does not repeat ten times. A sum of bit weights is not the ladder's transfer.
+- Fix: the inl bench runs every code of both ladders on the shared references (1 Ohm each, as in all benches),
+  and the model keeps one LP - LN value per code.
+
+## openloop / boost: p2 read from the phase at 1 Hz, and undefined at ss_hot
+- Block: the measurement code (benches/measure.py, open_loop).
+- Symptom: p2 came out about 30 % high at tt, and at ss_hot the benches stopped with "open-loop phase never falls
+  135 deg within the sweep". Schematic, `signoff run`, 2026-12-20.
+- Cause: two. The dominant pole sits near 1 Hz in a 145 dB amplifier, so the phase at 1 Hz is already about
+  -33 deg, and the drop was counted from there. At ss_hot the nulling resistor's zero cancels the output pole:
+  the phase stops at -116 deg near 190 MHz and returns towards 0 over a -20 dB feed-forward floor.
+- Fix: the drop counts from the DC phase (the multiple of 180 deg nearest the first point, A being real at DC),
+  and where the phase turns back before -135 deg, p2 is the frequency of its lowest point. Tests of both cases.
+  The sweeps went from 20 to 50 points a decade, so a notch cannot hide between two points.
+
+## whole DAC: no DC solution from a cold start at -40 C
+- Block: amp (all its cells together).
+- Symptom: at ss_cold and ff_cold every stepping method failed and ngspice's transient fallback gave the operating
+  point; in the start-up bench's ramp deck it ended with VBP near 0 V and the output common mode at 0.45-0.74 V,
+  a non-physical state. Schematic, `signoff run`, 2026-12-20.
+- Cause: many high-gain loops (main amplifier, two boosters, three common-mode loops) with bias nets that start at
+  0 V; more Newton iterations and more gmin or source steps did not help.
+- Fix: a `.nodeset` at the typical operating point inside amp_core (spice/amp.spice): an initial guess only, which
+  changes no solution. The start-up bench also refuses a reference operating point that is not a working state.
