@@ -63,23 +63,49 @@ def bench_cmloop(d):
 
 
 def bench_boost(d):
+    """Every loop of the run is measured on its own: a loop that cannot be measured leaves out its own figures
+    (and the ratios built on them), with a note, and the others are still printed. Nothing is printed for it."""
     names = (columns("hi_", ["va", "vn", "vo", "ia"]) + columns("lo_", ["va", "vn", "ia"])
              + columns("bp_", ["va", "vn", "ia"]) + columns("bn_", ["va", "vn", "ia"])
              + columns("pc_", ["va", "vn", "ia"]) + columns("nc_", ["va", "vn", "ia"]))
     t = m.read_table(os.path.join(d, "boost.dat"), names)
     f = t["scale"]
-    fc_hi, _ = m.crossover(f, tian_from(t, "hi_"))
-    fc_lo, _ = m.crossover(f, tian_from(t, "lo_"))
-    _, _, p2 = m.open_loop(f, m.complex_of(t, "hi_vo") / m.complex_of(t, "hi_va"))
-    ugf_p, pm_p = m.crossover(f, tian_from(t, "bp_"))
-    ugf_n, pm_n = m.crossover(f, tian_from(t, "bn_"))
-    fcm_p, cmpm_p = m.crossover(f, tian_from(t, "pc_"))
-    fcm_n, cmpm_n = m.crossover(f, tian_from(t, "nc_"))
-    fc = max(fc_hi, fc_lo)
-    return {"pm_p_deg": pm_p, "pm_n_deg": pm_n, "cmpm_p_deg": cmpm_p, "cmpm_n_deg": cmpm_n,
-            "cm_ugf_p_mhz": fcm_p / 1e6, "cm_ugf_n_mhz": fcm_n / 1e6, "ugf_p_mhz": ugf_p / 1e6, "ugf_n_mhz": ugf_n / 1e6,
-            "ugf_fc_p": ugf_p / fc, "ugf_fc_n": ugf_n / fc, "p2_ugf_p": p2 / ugf_p, "p2_ugf_n": p2 / ugf_n,
-            "fc_hi_mhz": fc_hi / 1e6, "fc_lo_mhz": fc_lo / 1e6, "p2_mhz": p2 / 1e6}
+    got = {}
+
+    def attempt(key, fn):
+        try:
+            got[key] = fn()
+        except m.MeasureError as err:
+            print(f"note: {key} not measured: {err}")
+
+    attempt("hi", lambda: m.crossover(f, tian_from(t, "hi_")))
+    attempt("lo", lambda: m.crossover(f, tian_from(t, "lo_")))
+    attempt("p2", lambda: m.open_loop(f, m.complex_of(t, "hi_vo") / m.complex_of(t, "hi_va"))[2])
+    for key in ("bp", "bn", "pc", "nc"):
+        attempt(key, lambda key=key: m.crossover(f, tian_from(t, key + "_")))
+    out = {}
+    if "hi" in got:
+        out["fc_hi_mhz"] = got["hi"][0] / 1e6
+    if "lo" in got:
+        out["fc_lo_mhz"] = got["lo"][0] / 1e6
+    if "p2" in got:
+        out["p2_mhz"] = got["p2"] / 1e6
+    for key, side in (("bp", "p"), ("bn", "n")):
+        if key in got:
+            ugf, pm = got[key]
+            out[f"pm_{side}_deg"] = pm
+            out[f"ugf_{side}_mhz"] = ugf / 1e6
+            if "hi" in got and "lo" in got:
+                out[f"ugf_fc_{side}"] = ugf / max(got["hi"][0], got["lo"][0])
+            if "p2" in got:
+                out[f"p2_ugf_{side}"] = got["p2"] / ugf
+    for key, side in (("pc", "p"), ("nc", "n")):
+        if key in got:
+            out[f"cmpm_{side}_deg"] = got[key][1]
+            out[f"cm_ugf_{side}_mhz"] = got[key][0] / 1e6
+    if not out:
+        raise m.MeasureError("no loop of the run could be measured")
+    return out
 
 
 def bench_noise(d):

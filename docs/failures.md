@@ -139,3 +139,14 @@
   0 V; more Newton iterations and more gmin or source steps did not help.
 - Fix: a `.nodeset` at the typical operating point inside amp_core (spice/amp.spice): an initial guess only, which
   changes no solution. The start-up bench also refuses a reference operating point that is not a working state.
+
+## booster_n: common-mode loop at 40 deg in the DAC at ff_cold
+- Block: booster_n.
+- Symptom: in the whole DAC, booster_n's own common-mode loop had 45.1 deg at tt and 40.3 deg at ff_cold (limit
+  45 deg), with its UGF at 57 / 70 MHz; its differential loop crossed at 120 / 156 MHz, leaving p2 / UGF at 1.53
+  at ff_cold. Schematic, `signoff run signoff/pomelo.toml` (bench boost), 2026-12-20.
+- Cause: the cell was sized on a copy of stage 1 whose cascodes carried 50 uA at a larger gate load than the real
+  ones (116 uA, about 0.08 pF at BNG); both loops of the booster ran about twice as fast in the DAC, and its
+  output MIMs (6x6 um, about 0.08 pF) were the smallest in the amplifier.
+- Fix: output MIMs 12x12 um (about 0.3 pF, as in booster_p). In the DAC: differential UGF 34-63 MHz (UGF / fc
+  2.0-2.3, p2 / UGF 3.8-6.9), common-mode loop 62.6-78.3 deg over the four corners.

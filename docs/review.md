@@ -15,9 +15,9 @@ figures are in the README's table.
 | R3 main common-mode loop above the output pole | cmfb_main: degenerated low-gain error pair mirrored into stage 1's sinks; row `cm_phase_margin` (bench `cmloop`, Tian probe at the amp outputs) | PM 78.0 deg, f_cm 9.2 MHz |
 | R4 start-up latch with both outputs at a rail | sinks plus CM trim take 225-265 uA against 191 uA folding sources (ota_main design note); row `startup` (bench `startup`: supply ramp and restarts from each forced state of the review, both ranges) | see the README's table |
 | R5 loop benches cannot excite the loop through the top cell | `openloop`, `loop`, `cmloop`, `boost` build the DAC from two r2r_ladder, fb_network and amp_core (spice/amp.spice), whose loops are on ports, with the source or probe in series at the amp's pins | - |
-| R6 booster sign and bias pins | crossed wiring in amp_core (spice/amp.spice); booster ports VBNC/VBPC; planted fault `booster_n_straight` must fail `ota_dc_gain` | gain_db = 145.0 dB with crossed wiring |
+| R6 booster sign and bias pins | crossed wiring in amp_core (spice/amp.spice); booster ports VBNC/VBPC; rows `booster_n_phase_margin`, `booster_p_phase_margin` (bench `boost`: a loop that is positive feedback at DC reads a margin of 0 or less); planted fault `booster_n_straight` (booster_n wired straight) fails `ota_dc_gain` | crossed: gain_db = 145.0 dB, booster loops 74 / 85 deg. Straight: at ss_cold and ff_cold the operating point latches and gain_db reads -31.9 / -34.1 dB; at tt the DC solution sits on the unstable equilibrium, gain_db still reads 146.6 dB and the booster_n loop -94.6 deg. A DC-based bench can sit on an unstable equilibrium: the loop benches, not the gain alone, show a wrong sign. |
 | R7 headroom with the kit's PMOS threshold | NMOS common-source stage 2; booster_p's output a single NMOS sink; project row `headroom` (least VDS - Vdsat, codes 0, 512, 1023) | margin_mv = 78.2 (booster_n output loads) |
-| R8 slow doublet could pass settling; booster window ungated | `settle` judges against the DC operating point of each final code, holds 2.5 us; `boost` measures both booster loops, fc in both ranges and p2 in one run; rows `booster_*_above_crossover`, `booster_*_below_p2` | t_settle 176 / 179 ns; UGF/fc 3.28 (P) 5.46 (N); p2/UGF 4.16 (P) 2.50 (N) |
+| R8 slow doublet could pass settling; booster window ungated | `settle` judges against the DC operating point of each final code, holds 2.5 us; `boost` measures both booster loops, fc in both ranges and p2 in one run; rows `booster_*_above_crossover`, `booster_*_below_p2` | t_settle 176 / 179 ns; UGF/fc 3.28 (P) 2.14 (N); p2/UGF 3.80 (P) 5.90 (N) |
 
 ## Second review of the plan (cases found by reading; each was run as said)
 

@@ -16,7 +16,9 @@ because its inputs sit at 0.30 V while its outputs sit at 0.30 V + VGS (1.07-1.1
 - Output load: PMOS sources ML1/ML2 (W=8, L=1, 10 uA) driven by the CMFB, under PMOS cascodes MPC1/MPC2 (W=8,
   L=0.5) on VBPC. ML runs at the VBP density, so VBPC leaves it 0.25 V. Both sides are cascoded, so the gain
   is about 64 dB.
-- Loop bandwidth: a MIM of 6x6 um (about 0.08 pF) on each output, with gm(M1), sets the UGF near 55 MHz.
+- Loop bandwidth: a MIM of 12x12 um (about 0.3 pF) on each output, with gm(M1), sets the UGF near 47 MHz in the
+  DAC at tt. The first cut had 6x6 um; in the DAC its common-mode loop had only 40 deg at ff_cold (see below and
+  the design failures).
 - CT-CMFB: two NMOS pairs ME1..ME4 (W=4, L=1, about 4.6 uA each, gm/Id 16) with 10 uA tails (MT3/MT4, VBN).
   The reference-side drains feed the PMOS diode MD1 (W=8, L=1), which mirrors 1:1 into ML. The sensing side
   feeds the balancing diode MD2. Sign: output CM up -> less MD1 current -> less load current -> output CM
@@ -33,7 +35,8 @@ The bench is an AC analysis on a copy of the part of stage 1 that booster_n regu
 - bias_casc from 10 uA.
 
 The loops are broken by Tian probes as for booster_p (differential loop at the outputs; CMFB loop between
-MD1's node and the ML gates).
+MD1's node and the ML gates). The table below is of the first cut (6x6 um output MIMs) on that copy; the figures
+of the cell as it is now, in the whole DAC, follow it.
 
 | figure | tt 1.8 V 27 C | ss 1.71 V -40 C | ff 1.89 V -40 C |
 |---|---|---|---|
@@ -58,10 +61,23 @@ MD1's node and the ML gates).
     after release, at tt, ss_cold and ff_cold.
   - No latch found.
 
+In the whole DAC (the project's boost bench, `signoff sim signoff/pomelo.toml boost --corner C`, schematic,
+2026-12-20), with the 12x12 um output MIMs:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| differential loop UGF | 47.0 MHz | 34.4 MHz | 47.7 MHz | 63.1 MHz |
+| differential loop PM | 85.4 deg | 86.2 deg | 85.8 deg | 84.5 deg |
+| CMFB loop UGF / PM | 27.2 MHz / 66.5 deg | 20.3 MHz / 70.4 deg | 18.7 MHz / 78.3 deg | 34.8 MHz / 62.6 deg |
+| UGF over the worse range's crossover | 2.14 | 2.09 | 2.03 | 2.32 |
+| main amplifier's p2 over UGF | 5.90 | 5.30 | 6.90 | 3.80 |
+
+With the 6x6 um MIMs the same bench gave a UGF of 120 MHz at tt and 156 MHz at ff_cold (p2 over UGF 1.53 there)
+and a CMFB loop of 57 MHz / 45.1 deg at tt and 70 MHz / 40.3 deg at ff_cold: the real main cascodes carry more
+current than the copy, and the copy's BNG load was larger than the real one.
+
 ## Not checked, and open
 
-- UGF at ff_cold is 68.2 MHz, above the 45-65 MHz plan. It must be held against the real p2 at ff_cold.
-  Reducing gm(M1) or raising the output MIM would lower it, at the cost of the tt and ss figures.
 - ss_cold: the output CM is 25 mV below VCMREF, and the CMFB loop gain falls to 25 dB. At 1.71 V the load and
   its cascode have only 0.53 V between them.
 - The copy of stage 1 is only a copy. X is held by a source. Not run: the loop with the real ota_main,
