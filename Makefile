@@ -12,7 +12,7 @@ CELLS := r2r_ladder fb_network ota_main booster_p booster_n cmfb_main bias_casc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist benches gmid sim test unit signoff clean
+.PHONY: all netlist benches plotlib gmid sim test unit signoff clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -26,10 +26,13 @@ build/netlist/%.spice: xschem/%.sch
 benches:
 	$(PYTHON) benches/gen_codes.py
 
-gmid:
+plotlib:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib numpy
+
+gmid: plotlib
 	$(PYTHON) tools/gmid.py
 
-sim: netlist
+sim: netlist plotlib
 	$(PYTHON) tools/sim.py
 
 unit:

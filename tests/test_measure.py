@@ -216,21 +216,19 @@ def write(path, text):
         fh.write(text)
 
 
-def test_read_table_missing_garbled_and_short(tmp_path):
+@pytest.mark.parametrize("text, column", [
+    (None, "a"),                                   # missing file
+    ("time a\n0 1\n1 x\n2 3\n", "a"),           # garbled number
+    ("time a\n0 1\n1 2\n2 3\n", "b"),           # no such column
+    ("time a\n0 1\n", "a"),                      # one row only
+    ("time a\n0 1\n1 2 5\n2 3\n", "a"),         # a row longer than the header
+])
+def test_read_table_refuses_bad_input(tmp_path, text, column):
+    path = tmp_path / "t.dat"
+    if text is not None:
+        write(path, text)
     with pytest.raises(m.MeasureError):
-        m.read_table(str(tmp_path / "none.dat"), ["a"])
-    write(tmp_path / "g.dat", "time a\n0 1\n1 x\n2 3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_table(str(tmp_path / "g.dat"), ["a"])
-    write(tmp_path / "c.dat", "time a\n0 1\n1 2\n2 3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_table(str(tmp_path / "c.dat"), ["b"])
-    write(tmp_path / "s.dat", "time a\n0 1\n")
-    with pytest.raises(m.MeasureError):
-        m.read_table(str(tmp_path / "s.dat"), ["a"])
-    write(tmp_path / "r.dat", "time a\n0 1\n1 2 5\n2 3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_table(str(tmp_path / "r.dat"), ["a"])
+        m.read_table(str(path), [column])
 
 
 def settle_files(d, tau_r, tau_f, v_hi=0.799, v_lo=-0.8):

@@ -2,8 +2,7 @@
 
 Sweeps VGS at |VDS| = 0.6 V, 27 C, tt, for W = 10 um and L in LENGTHS, and writes build/gmid/{nfet,pfet}_L{L}.csv
 with columns vgs, id_per_w (A/um), gm_id (1/V), gm_gds, ft (Hz). The device quantities come from ngspice's operating
-point values (gm, gds, cgg). With matplotlib present it also draws docs/plots/gmid.png (gm/Id against Id/W and
-gm/gds and fT against gm/Id).
+point values (gm, gds, cgg), and draws docs/plots/gmid.png (gm/Id against Id/W, gm/gds and fT against gm/Id).
 """
 import os
 import subprocess
@@ -66,13 +65,7 @@ def sweep(dev, l):
 
 
 def plot(data):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        print("matplotlib missing: tables written, plot not drawn")
-        return
+    from plotting import plt
     fig, ax = plt.subplots(1, 3, figsize=(11, 3.4))
     for (dev, l), rows in data.items():
         ls = "-" if dev.startswith("n") else "--"

@@ -21,13 +21,7 @@ def run(bench):
 def plot_step():
     d = "build/signoff/pomelo.sim.settle/spec/settle/tt"
     t = m.read_table(os.path.join(d, "settle.dat"), ["vod", "d9"])
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        print("matplotlib missing: no plot")
-        return
+    from plotting import plt
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.2))
     for a, (t0, label) in zip(ax, [(0.5e-6, "rising, code 0 -> 1023"), (3.0e-6, "falling, code 1023 -> 0")]):
         sel = (t["scale"] > t0 - 0.05e-6) & (t["scale"] < t0 + 0.5e-6)

@@ -1,0 +1,78 @@
+"""Write the README's table of results from a signoff run's values (build/signoff/pomelo/spec/values.csv) and the
+locked limits (signoff/pomelo.limits.toml), plus the project's own rows (signoff/pomelo.toml).
+
+Usage: python3 tools/results_table.py [VALUES_CSV] > table.md
+Each row gets its limit, its worst value at each corner (over ranges and mismatch samples), where the values come
+from (schematic or extracted), and its state: met, missed, stretch, or pending (no value: the part is not built).
+"""
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def rows_of(path):
+    with open(path, "rb") as fh:
+        return tomllib.load(fh).get("spec", [])
+
+
+def worst(row, values):
+    """The value nearest its limit (the largest against a max, the smallest against a min)."""
+    if "max" in row:
+        return max(values)
+    return min(values)
+
+
+def holds(row, v):
+    return ("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    return (f">= {row['min']:g}" if "min" in row else f"<= {row['max']:g}") + unit
+
+
+def main(argv):
+    values_path = argv[1] if len(argv) > 1 else "build/signoff/pomelo/spec/values.csv"
+    rows = rows_of("signoff/pomelo.limits.toml") + rows_of("signoff/pomelo.toml")
+    vals = defaultdict(lambda: defaultdict(list))
+    kinds = defaultdict(set)
+    with open(values_path) as fh:
+        for rec in csv.DictReader(fh):
+            corner = rec["where"].split()[0].split("_range")[0].split("_sample")[0]
+            try:
+                vals[rec["row"]][corner].append(float(rec["value"]))
+            except ValueError:
+                raise SystemExit(f"{values_path}: unreadable value {rec['value']!r} in row {rec['row']}")
+            kinds[rec["row"]].add(rec["netlist"])
+    out = ["| row | limit | " + " | ".join(CORNERS) + " | from | state |",
+           "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows:
+        name = row["name"]
+        cells, states = [], []
+        for corner in CORNERS:
+            got = vals[name].get(corner)
+            if got:
+                v = worst(row, got)
+                cells.append(f"{v:.6g}")
+                states.append(holds(row, v))
+            else:
+                cells.append("-")
+        if not states:
+            state = "no value: part not built (pending)"
+        elif row.get("stretch"):
+            state = "stretch: " + ("met" if all(states) else "missed")
+        else:
+            state = "met" if all(states) else "missed"
+        src = ", ".join(sorted(kinds[name])) or "-"
+        out.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {src} | {state} |")
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

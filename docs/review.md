@@ -23,6 +23,6 @@ figures are in the README's table.
 
 | case | finding | what was run, and what covers it |
 |---|---|---|
-| 1 the reference source impedance adds INL that summed bit weights cannot see | held | The inl bench first summed bit weights; at 1 Ohm its `superposition_lsb` (sum of single-bit steps against each code's own DC run) is 0.60 LSB at tt, almost all of it the code-dependent drop on the shared references. The benches feed the references through 1 Ohm (the datasheet's limit at the pins), and the inl bench runs every code of both ladders on the shared references (1024 operating points a sample) so the model's ladder table holds that drop. Row `inl`. |
+| 1 the reference source impedance adds INL that summed bit weights cannot see | held | The inl bench first summed bit weights; at 1 Ohm its `superposition_lsb` (sum of single-bit steps against each code's own DC run) is 0.60 LSB at tt, almost all of it the code-dependent drop on the shared references. With the plan's 10 Ohm the `inl` bench gives 1.81 LSB at tt without mismatch (0.18 LSB at 1 Ohm). The benches feed the references through 1 Ohm (the limit the datasheet will state at the pins), and the inl bench runs every code of both ladders on the shared references (1024 operating points a sample) so the model's ladder table holds that drop. Row `inl`. |
 | 2 the sequencer acts on a change of range_in | not built yet | The sequencer is not built. Its rule, written into its pending entry: a sequence starts whenever the registered range request differs from range_hi (after reset, and again at the end of each sequence), and range_hi is set to the request, never toggled; its bench must hold range_in at 0 through reset and reverse a request while busy. |
 | 3 the common-mode loop cannot pull the amplifier out of the state with both outputs low | held | The first cut of ota_main/cmfb_main latched with both outputs at 0 V (design failures). Fixed: folding sources 191 uA, sinks with the CM trim at full range 225-265 uA. Row `startup`, cases `out_low` in both ranges. |
