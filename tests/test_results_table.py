@@ -16,7 +16,11 @@ def test_worst_against_a_max_and_a_min_in_both_orders():
     assert rt.worst({"max": 250}, [230.0, 176.0]) == 230.0
     assert rt.worst({"min": 60}, [98.5, 85.4]) == 85.4
     assert rt.worst({"min": 60}, [85.4, 98.5]) == 85.4
-    assert rt.worst({"min": 1.998, "max": 2.002}, [1.9999, 2.0001]) in (1.9999, 2.0001)
+    band = {"min": 1.998, "max": 2.002}
+    assert rt.worst(band, [1.9995, 2.0012]) == 2.0012          # nearer the upper bound
+    assert rt.worst(band, [2.0012, 1.9995]) == 2.0012
+    assert rt.worst(band, [1.9985, 2.0012]) == 1.9985          # nearer the lower bound
+    assert rt.worst(band, [2.0030, 1.9985]) == 2.0030          # past a bound beats any value inside
 
 
 def test_holds_at_both_bounds():

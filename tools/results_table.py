@@ -19,7 +19,10 @@ def rows_of(path):
 
 
 def worst(row, values):
-    """The value nearest its limit (the largest against a max, the smallest against a min)."""
+    """The value nearest its limit: the largest against a lone max, the smallest against a lone min, and against a
+    band the one nearest (or furthest past) either bound."""
+    if "min" in row and "max" in row:
+        return min(values, key=lambda v: min(v - row["min"], row["max"] - v))
     if "max" in row:
         return max(values)
     return min(values)

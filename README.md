@@ -34,7 +34,8 @@ devices (`make gmid`, tt, 27 °C, schematic) are in `docs/plots/gmid.png`.
 Every transistor row of the specification is met at all four locked corners, on schematic netlists (junction
 areas and estimated wire loads included; nothing is extracted yet). The figures below come from
 `signoff run signoff/pomelo.toml` (through `.ci/run` on a clean clone of commit 0e7e1bf, 2026-12-20, 7 minutes on 8
-cores); the commits after it change no circuit, bench or limit. Each cell is the worst value at that corner over
+cores); the commits after it change no circuit, bench or limit, and the same run on a clean clone of 7b20710 gave
+identical figures. Each cell is the worst value at that corner over
 both ranges and, for `inl`, over 20 fixed-seed mismatch samples (typical corner only, as the row asks). The table is
 written by `tools/results_table.py` from that run's `build/signoff/pomelo/spec/values.csv`. The verdict of the run is
 SIGNOFF OPEN: the rows with no value belong to parts not built yet, listed in `signoff/pending`. `headroom` is the
@@ -83,8 +84,9 @@ The planted fault `booster_n_straight` (booster_n wired straight instead of cros
 the open-loop gain falls to about −32 dB at ss_cold and ff_cold.
 
 `docs/plots/step.png` (written by `make sim`, tt, schematic, 2026-12-20) shows the full-scale step in both
-directions: about 80 ns of slewing, then the linear tail. The small wrong-way kick at each edge is the switch-gate
-drive of the ladders coupling into the summing nodes (no row bounds it; its glitch energy is not yet measured).
+directions: about 80 ns of slewing, then the linear tail. Each edge shows a small wrong-way kick before the slew; its
+cause was not investigated (the ladders' switch-gate drive is the likely source), no row bounds it, and its glitch
+energy is not yet measured.
 
 Conditions of every figure: VREFP = 1.4 V and VREFN = 0.6 V, each from a source of 1 Ω with 100 nF at the pins;
 IBIAS = 10 µA; VCM = 0.9 V; 2 pF on each output; digital inputs from kit buffers (sky130_fd_sc_hd__buf_2). The

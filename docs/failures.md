@@ -149,4 +149,5 @@
   ones (116 uA, about 0.08 pF at BNG); both loops of the booster ran about twice as fast in the DAC, and its
   output MIMs (6x6 um, about 0.08 pF) were the smallest in the amplifier.
 - Fix: output MIMs 12x12 um (about 0.3 pF, as in booster_p). In the DAC: differential UGF 34-63 MHz (UGF / fc
-  2.0-2.3, p2 / UGF 3.8-6.9), common-mode loop 62.6-78.3 deg over the four corners.
+  2.0-2.3, p2 / UGF 3.8-6.9), common-mode loop 62.6-78.4 deg over the four corners
+  (`signoff run` through `.ci/run`, clean clone of 0e7e1bf).

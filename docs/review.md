@@ -1,8 +1,9 @@
 # pomelo-dac: review table
 
 Each finding of the design review of the plan (pomelo-dac: design review) and of the second review of the plan, with
-the bench, row or test that covers it and its figure at the typical corner. Figures are from the schematic
-(`signoff sim signoff/pomelo.toml BENCH --corner tt`, 2026-12-20) unless the line says otherwise; the corner
+the bench, row or test that covers it and its figure at the typical corner. Figures are from the schematic, from
+`signoff run signoff/pomelo.toml` through `.ci/run` on a clean clone of commit 0e7e1bf (2026-12-20), unless the line says
+otherwise; the corner
 figures are in the README's table.
 
 ## Design review of the plan
@@ -16,8 +17,8 @@ figures are in the README's table.
 | R4 start-up latch with both outputs at a rail | sinks plus CM trim take 225-265 uA against 191 uA folding sources (ota_main design note); row `startup` (bench `startup`: supply ramp and restarts from each forced state of the review, both ranges) | see the README's table |
 | R5 loop benches cannot excite the loop through the top cell | `openloop`, `loop`, `cmloop`, `boost` build the DAC from two r2r_ladder, fb_network and amp_core (spice/amp.spice), whose loops are on ports, with the source or probe in series at the amp's pins | - |
 | R6 booster sign and bias pins | crossed wiring in amp_core (spice/amp.spice); booster ports VBNC/VBPC; rows `booster_n_phase_margin`, `booster_p_phase_margin` (bench `boost`: a loop that is positive feedback at DC reads a margin of 0 or less); planted fault `booster_n_straight` (booster_n wired straight) fails `ota_dc_gain` | crossed: gain_db = 145.0 dB, booster loops 74 / 85 deg. Straight: at ss_cold and ff_cold the operating point latches and gain_db reads -31.9 / -34.1 dB; at tt the DC solution sits on the unstable equilibrium, gain_db still reads 146.6 dB and the booster_n loop -94.6 deg. A DC-based bench can sit on an unstable equilibrium: the loop benches, not the gain alone, show a wrong sign. |
-| R7 headroom with the kit's PMOS threshold | NMOS common-source stage 2; booster_p's output a single NMOS sink; project row `headroom` (least VDS - Vdsat, codes 0, 512, 1023) | margin_mv = 78.2 (booster_n output loads) |
-| R8 slow doublet could pass settling; booster window ungated | `settle` judges against the DC operating point of each final code, holds 2.5 us; `boost` measures both booster loops, fc in both ranges and p2 in one run; rows `booster_*_above_crossover`, `booster_*_below_p2` | t_settle 176 / 179 ns; UGF/fc 3.28 (P) 2.14 (N); p2/UGF 3.80 (P) 5.90 (N) |
+| R7 headroom with the kit's PMOS threshold | NMOS common-source stage 2; booster_p's output a single NMOS sink; project row `headroom` (least VDS - Vdsat, codes 0, 512, 1023) | margin_mv = 77.6 at code 512 (booster_n's output loads ML1/ML2); 51.6 at ss_cold |
+| R8 slow doublet could pass settling; booster window ungated | `settle` judges against the DC operating point of each final code, holds 2.5 us; `boost` measures both booster loops, fc in both ranges and p2 in one run; rows `booster_*_above_crossover`, `booster_*_below_p2` | t_settle 176 / 179 ns; UGF/fc 3.28 (P) 2.14 (N); p2/UGF 3.85 (P) 5.90 (N) |
 
 ## Second review of the plan (cases found by reading; each was run as said)
 

@@ -61,18 +61,18 @@ of the cell as it is now, in the whole DAC, follow it.
     after release, at tt, ss_cold and ff_cold.
   - No latch found.
 
-In the whole DAC (the project's boost bench, `signoff sim signoff/pomelo.toml boost --corner C`, schematic,
-2026-12-20), with the 12x12 um output MIMs:
+In the whole DAC (the project's boost bench in `signoff run signoff/pomelo.toml`, through `.ci/run` on a clean clone
+of commit 0e7e1bf, schematic, 2026-12-20), with the 12x12 um output MIMs:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| differential loop UGF | 47.0 MHz | 34.4 MHz | 47.7 MHz | 63.1 MHz |
+| differential loop UGF | 47.0 MHz | 34.4 MHz | 47.8 MHz | 63.1 MHz |
 | differential loop PM | 85.4 deg | 86.2 deg | 85.8 deg | 84.5 deg |
-| CMFB loop UGF / PM | 27.2 MHz / 66.5 deg | 20.3 MHz / 70.4 deg | 18.7 MHz / 78.3 deg | 34.8 MHz / 62.6 deg |
+| CMFB loop UGF / PM | 27.2 MHz / 66.5 deg | 20.3 MHz / 70.4 deg | 18.6 MHz / 78.4 deg | 34.8 MHz / 62.6 deg |
 | UGF over the worse range's crossover | 2.14 | 2.09 | 2.03 | 2.32 |
 | main amplifier's p2 over UGF | 5.90 | 5.30 | 6.90 | 3.80 |
 
-With the 6x6 um MIMs the same bench gave a UGF of 120 MHz at tt and 156 MHz at ff_cold (p2 over UGF 1.53 there)
+With the 6x6 um MIMs the same bench (an earlier `signoff run` of the same day) gave a UGF of 120 MHz at tt and 156 MHz at ff_cold (p2 over UGF 1.53 there)
 and a CMFB loop of 57 MHz / 45.1 deg at tt and 70 MHz / 40.3 deg at ff_cold: the real main cascodes carry more
 current than the copy, and the copy's BNG load was larger than the real one.
 
