@@ -11,8 +11,10 @@ PYTHON ?= python3
 CELLS := r2r_ladder fb_network ota_main booster_p booster_n cmfb_main bias_casc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := ota_main booster_p booster_n cmfb_main
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist benches plotlib gmid sim test unit signoff clean
+.PHONY: all netlist layout benches plotlib gmid sim test unit signoff clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -22,6 +24,14 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# each script places the kit's device generators and writes CELL.mag with its device cells (named CELL_*) beside it
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	@test -f $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 benches:
 	$(PYTHON) benches/gen_codes.py

@@ -20,6 +20,21 @@ xota VDD VSS INP INN AOUTP AOUTN CMC1 CMC2 VBN VBP BPS1 BPS2 BPG1 BPG2 BNS1 BNS2
 xbp VDD VSS BPS1 BPS2 BPO2 BPO1 VREFBP VBN VBNC VBP VBPC BPCMO BPCMI booster_p
 xbn VDD VSS BNS1 BNS2 BNO2 BNO1 VREFBN VBN VBNC VBP VBPC BNCMO BNCMI booster_n
 xcm VDD VSS OUTP OUTN VCM CMC1 CMC2 VBN cmfb_main
+* estimated wire loads of the routes between the cells (each cell's own wiring comes from its extraction)
+cwoutp OUTP VSS 30f
+cwoutn OUTN VSS 30f
+cwinp INP VSS 5f
+cwinn INN VSS 5f
+cwbpg1 BPG1 VSS 15f
+cwbpg2 BPG2 VSS 15f
+cwbng1 BNG1 VSS 15f
+cwbng2 BNG2 VSS 15f
+cwbps1 BPS1 VSS 10f
+cwbps2 BPS2 VSS 10f
+cwbns1 BNS1 VSS 10f
+cwbns2 BNS2 VSS 10f
+cwcmc1 CMC1 VSS 15f
+cwcmc2 CMC2 VSS 15f
 * Initial guess for the DC solution of the amplifier's loops (tt values; the bias nets, which converge alone, are left
 * free). It changes no solution, only where Newton starts: from a cold start at -40 C every stepping method fails on
 * this many high-gain loops, and ngspice's transient fallback can end in a non-physical state.

@@ -202,23 +202,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CO2 model=cap_mim_m3_1 W=12 L
 C {lab_pin.sym} 0 1570 0 0 {name=l79 lab=OUTP}
 C {lab_pin.sym} 0 1630 0 0 {name=l80 lab=VSS}
 T {CO2: as CO1} 70 1640 0 0 0.15 0.15 {}
-C {capa.sym} 700 1600 0 0 {name=CW1 m=1 value=6f}
-C {lab_pin.sym} 700 1570 0 0 {name=l81 lab=OUTN}
-C {lab_pin.sym} 700 1630 0 0 {name=l82 lab=VSS}
 T {CW1: wire load, output inside the cell, about 60 um at 0.1 fF/um} 770 1640 0 0 0.15 0.15 {}
-C {capa.sym} 1400 1600 0 0 {name=CW2 m=1 value=6f}
-C {lab_pin.sym} 1400 1570 0 0 {name=l83 lab=OUTP}
-C {lab_pin.sym} 1400 1630 0 0 {name=l84 lab=VSS}
 T {CW2: wire load, about 60 um} 1470 1640 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1600 0 0 {name=CW3 m=1 value=4f}
-C {lab_pin.sym} 2100 1570 0 0 {name=l85 lab=CMI}
-C {lab_pin.sym} 2100 1630 0 0 {name=l86 lab=VSS}
 T {CW3: wire load, CMI across both loads, about 40 um} 2170 1640 0 0 0.15 0.15 {}
-C {capa.sym} 0 1920 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 0 1890 0 0 {name=l87 lab=F1}
-C {lab_pin.sym} 0 1950 0 0 {name=l88 lab=VSS}
 T {CW4: wire load, folding node, about 30 um} 70 1960 0 0 0.15 0.15 {}
-C {capa.sym} 700 1920 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} 700 1890 0 0 {name=l89 lab=F2}
-C {lab_pin.sym} 700 1950 0 0 {name=l90 lab=VSS}
 T {CW5: wire load, folding node, about 30 um} 770 1960 0 0 0.15 0.15 {}

@@ -184,23 +184,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1280 0 0 {name=CO2 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1400 1250 0 0 {name=l71 lab=OUTP}
 C {lab_pin.sym} 1400 1310 0 0 {name=l72 lab=VSS}
 T {CO2: as CO1} 1470 1320 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1280 0 0 {name=CW1 m=1 value=6f}
-C {lab_pin.sym} 2100 1250 0 0 {name=l73 lab=OUTN}
-C {lab_pin.sym} 2100 1310 0 0 {name=l74 lab=VSS}
 T {CW1: wire load, output inside the cell, about 60 um at 0.1 fF/um} 2170 1320 0 0 0.15 0.15 {}
-C {capa.sym} 0 1600 0 0 {name=CW2 m=1 value=6f}
-C {lab_pin.sym} 0 1570 0 0 {name=l75 lab=OUTP}
-C {lab_pin.sym} 0 1630 0 0 {name=l76 lab=VSS}
 T {CW2: wire load, about 60 um} 70 1640 0 0 0.15 0.15 {}
-C {capa.sym} 700 1600 0 0 {name=CW3 m=1 value=4f}
-C {lab_pin.sym} 700 1570 0 0 {name=l77 lab=CMI}
-C {lab_pin.sym} 700 1630 0 0 {name=l78 lab=VSS}
 T {CW3: wire load, CMI across both sinks, about 40 um} 770 1640 0 0 0.15 0.15 {}
-C {capa.sym} 1400 1600 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 1400 1570 0 0 {name=l79 lab=F1}
-C {lab_pin.sym} 1400 1630 0 0 {name=l80 lab=VSS}
 T {CW4: wire load, folding node, about 30 um} 1470 1640 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1600 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} 2100 1570 0 0 {name=l81 lab=F2}
-C {lab_pin.sym} 2100 1630 0 0 {name=l82 lab=VSS}
 T {CW5: wire load, folding node, about 30 um} 2170 1640 0 0 0.15 0.15 {}

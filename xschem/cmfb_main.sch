@@ -179,15 +179,3 @@ C {lab_pin.sym} 20 1080 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1050 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {MNFx: gm/Id 9.5 at tt (code 512); fixed 10 uA (1 VBN unit) taken from each CMC node: diode = 2
 I(ME2) - 10 uA, so full range is ~2.3x nominal (start-up)} 60 1090 0 0 0.16 0.16 {}
-C {capa.sym} 700 1050 0 0 {name=CW_SNS m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 1020 0 1 {name=l67 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 700 1080 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {wire load: sense node ~100 um} 760 1090 0 0 0.16 0.16 {}
-C {capa.sym} 1400 1050 0 0 {name=CW_CMC1 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 1020 0 1 {name=l69 sig_type=std_logic lab=CMC1}
-C {lab_pin.sym} 1400 1080 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {wire load: to ota_main trims ~150 um} 1460 1090 0 0 0.16 0.16 {}
-C {capa.sym} 2100 1050 0 0 {name=CW_CMC2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1020 0 1 {name=l71 sig_type=std_logic lab=CMC2}
-C {lab_pin.sym} 2100 1080 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {wire load: to ota_main trims ~150 um} 2160 1090 0 0 0.16 0.16 {}

@@ -235,67 +235,3 @@ C {lab_pin.sym} 1400 1020 0 1 {name=l77 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1400 1080 0 1 {name=l78 sig_type=std_logic lab=Z2}
 T {CCx: Miller cap 7.2 pF (60x60 um, 2 fF/um2): GBW = gm1/(2 pi Cc) ~36
 MHz at tt; slew (Itail/2)/Cc ~11 V/us per output} 1460 1090 0 0 0.16 0.16 {}
-C {capa.sym} 2100 1050 0 0 {name=CW_X1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1020 0 1 {name=l79 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 2100 1080 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {wire load: X1 route ~100 um (0.1 fF/um)} 2160 1090 0 0 0.16 0.16 {}
-C {capa.sym} 2800 1050 0 0 {name=CW_X2 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 1020 0 1 {name=l81 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 2800 1080 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {wire load: X2 route ~100 um} 2860 1090 0 0 0.16 0.16 {}
-C {capa.sym} 3500 1050 0 0 {name=CW_OUTP m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3500 1020 0 1 {name=l83 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 3500 1080 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {wire load: OUTP to pad side and cmfb ~300 um} 3560 1090 0 0 0.16 0.16 {}
-C {capa.sym} 0 1400 0 0 {name=CW_OUTN m=1 value=30f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1370 0 1 {name=l85 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 0 1430 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {wire load: OUTN ~300 um} 60 1440 0 0 0.16 0.16 {}
-C {capa.sym} 700 1400 0 0 {name=CW_BPG1 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 1370 0 1 {name=l87 sig_type=std_logic lab=BPG1}
-C {lab_pin.sym} 700 1430 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {wire load: booster_p output route ~150 um} 760 1440 0 0 0.16 0.16 {}
-C {capa.sym} 1400 1400 0 0 {name=CW_BPG2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 1370 0 1 {name=l89 sig_type=std_logic lab=BPG2}
-C {lab_pin.sym} 1400 1430 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {wire load: booster_p output route ~150 um} 1460 1440 0 0 0.16 0.16 {}
-C {capa.sym} 2100 1400 0 0 {name=CW_BNG1 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1370 0 1 {name=l91 sig_type=std_logic lab=BNG1}
-C {lab_pin.sym} 2100 1430 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {wire load: booster_n output route ~150 um} 2160 1440 0 0 0.16 0.16 {}
-C {capa.sym} 2800 1400 0 0 {name=CW_BNG2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 1370 0 1 {name=l93 sig_type=std_logic lab=BNG2}
-C {lab_pin.sym} 2800 1430 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {wire load: booster_n output route ~150 um} 2860 1440 0 0 0.16 0.16 {}
-C {capa.sym} 3500 1400 0 0 {name=CW_BPS1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3500 1370 0 1 {name=l95 sig_type=std_logic lab=BPS1}
-C {lab_pin.sym} 3500 1430 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {wire load: to booster_p input ~100 um} 3560 1440 0 0 0.16 0.16 {}
-C {capa.sym} 0 1750 0 0 {name=CW_BPS2 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1720 0 1 {name=l97 sig_type=std_logic lab=BPS2}
-C {lab_pin.sym} 0 1780 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {wire load: to booster_p input ~100 um} 60 1790 0 0 0.16 0.16 {}
-C {capa.sym} 700 1750 0 0 {name=CW_BNS1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 1720 0 1 {name=l99 sig_type=std_logic lab=BNS1}
-C {lab_pin.sym} 700 1780 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {wire load: to booster_n input ~100 um} 760 1790 0 0 0.16 0.16 {}
-C {capa.sym} 1400 1750 0 0 {name=CW_BNS2 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1400 1720 0 1 {name=l101 sig_type=std_logic lab=BNS2}
-C {lab_pin.sym} 1400 1780 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {wire load: to booster_n input ~100 um} 1460 1790 0 0 0.16 0.16 {}
-C {capa.sym} 2100 1750 0 0 {name=CW_CMC1 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 1720 0 1 {name=l103 sig_type=std_logic lab=CMC1}
-C {lab_pin.sym} 2100 1780 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {wire load: from cmfb_main ~150 um} 2160 1790 0 0 0.16 0.16 {}
-C {capa.sym} 2800 1750 0 0 {name=CW_CMC2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 1720 0 1 {name=l105 sig_type=std_logic lab=CMC2}
-C {lab_pin.sym} 2800 1780 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {wire load: from cmfb_main ~150 um} 2860 1790 0 0 0.16 0.16 {}
-C {capa.sym} 3500 1750 0 0 {name=CW_INP m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3500 1720 0 1 {name=l107 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 3500 1780 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {wire load: input ~50 um} 3560 1790 0 0 0.16 0.16 {}
-C {capa.sym} 0 2100 0 0 {name=CW_INN m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2070 0 1 {name=l109 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 0 2130 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {wire load: input ~50 um} 60 2140 0 0 0.16 0.16 {}

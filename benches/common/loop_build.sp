@@ -7,6 +7,7 @@
 *   BNG1 / BNO1, BNG2 / BNO2    NMOS cascode gates / booster_n outputs
 *   BPCMI / BPCMO, BNCMI / BNCMO  each booster's common-mode control input / its CM amplifier's output
 * Loads: 2 pF per output (the specification's load). Inner nets of the amp: xamp.xcore.NET (xamp.xcore.xota.NET).
+.include $ROOT/benches/common/leaves.sp
 .include $ROOT/spice/amp.spice
 xlp VDD 0 VREFP VREFN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 LP r2r_ladder
 xln VDD 0 VREFN VREFP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 LN r2r_ladder
