@@ -15,6 +15,9 @@ Definitions (pomelo-dac: specification, "Reading the rows"):
   feedback) has its phase counted from -180 deg, so its margin reads zero or negative.
 - settling: the last time at which |v - final| exceeds the tolerance, counted from the code edge.
 - deviation from the endpoint line: the line through the outputs at codes 0 and 1023; LSB = span / 1023.
+- working point: a DC solution can sit on an unstable equilibrium. A deck that reads a figure at a DC point also runs
+  a transient from that point with small current kicks into each loop; the point is the working one when every
+  probed net ends the transient within a window of its value at the start.
 """
 import math
 import os
@@ -163,6 +166,24 @@ def density_at(f, v, f0):
     if np.any(v <= 0):
         raise MeasureError("a noise density is not positive")
     return 10 ** np.interp(math.log10(f0), np.log10(f), np.log10(v))
+
+
+def kick_deviation(table, names):
+    """Largest |v(end) - v(start)| over the named columns of a kicked transient, with the column that gives it."""
+    if table["scale"].size < 2:
+        raise MeasureError("kicked transient holds fewer than two points")
+    devs = {n: abs(float(table[n][-1] - table[n][0])) for n in names}
+    name = max(devs, key=devs.get)
+    return devs[name], name
+
+
+def check_working_point(table, names, window):
+    """Raise unless every named net of a kicked transient ends within window of where it started."""
+    dev, name = kick_deviation(table, names)
+    if not dev <= window:
+        raise MeasureError(f"not the working point: {name} moved {dev * 1e3:.3g} mV after the kicks "
+                           f"(window {window * 1e3:.3g} mV)")
+    return dev
 
 
 # ---- transients ------------------------------------------------------------------------------------------------

@@ -8,6 +8,7 @@
 .include $ROOT/benches/common/loop_build.sp
 .include $ROOT/benches/common/join_out.sp
 .include $ROOT/benches/common/join_boost.sp
+.include $ROOT/benches/common/kick_loop.sp
 .param code=512 rhi=1
 vidp AINP GP dc 0 ac 0.5
 vidn AINN GN dc 0 ac 0.5 180
@@ -21,5 +22,16 @@ let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let re_a = real(a)
 let im_a = imag(a)
 wrdata openloop.dat re_a im_a
+tran 1n 2u
+let vod = v(aoutp)-v(aoutn)
+let vcm = (v(aoutp)+v(aoutn))/2
+let x1 = v(xamp.xota.x1)
+let x2 = v(xamp.xota.x2)
+let bpg1 = v(bpg1)
+let bpg2 = v(bpg2)
+let bng1 = v(bng1)
+let bng2 = v(bng2)
+wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+wrnodev settled.ic
 .endc
 .end

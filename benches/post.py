@@ -6,6 +6,8 @@ be measured (missing or garbled file, no crossing, never settled).
 """
 import math
 import os
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +15,14 @@ import measure as m  # noqa: E402
 
 SPAN_HIGH = 1.6          # V, high-range span that the settling band refers to (specification)
 SETTLE_TOL = 0.0005 * SPAN_HIGH   # 0.05 % of the span: 0.8 mV
+KICK_WINDOW = 1e-3       # V; a working point returns to within microvolts of itself after the kicks
+KICK_NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
+
+
+def working_point(d, stem="kick"):
+    """Refuse a DC figure unless the kicked transient of its deck returned to the operating point."""
+    t = m.read_table(os.path.join(d, f"{stem}.dat"), KICK_NETS)
+    return m.check_working_point(t, KICK_NETS, KICK_WINDOW)
 
 
 def tian_from(table, prefix):
@@ -26,12 +36,82 @@ def columns(prefix, stems):
     return [f"{part}_{prefix}{s}" for s in stems for part in ("re", "im")]
 
 
+SETTLED_CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vod = v(aoutp)-v(aoutn)
+let vcm = (v(aoutp)+v(aoutn))/2
+let x1 = v(xamp.xota.x1)
+let x2 = v(xamp.xota.x2)
+let bpg1 = v(bpg1)
+let bpg2 = v(bpg2)
+let bng1 = v(bng1)
+let bng2 = v(bng2)
+wrdata settled_op.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+ac dec 50 1 2g
+let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
+let re_a = real(a)
+let im_a = imag(a)
+wrdata openloop_settled.dat re_a im_a
+.endc
+.end
+"""
+
+
+def settled_deck(run_text, ic_text, control):
+    """The run's deck with its kicks removed, its control replaced, and a .nodeset at every node's value from the
+    end of the kicked transient (wrnodev's .ic lines), so that the operating point is the state the circuit
+    settled in."""
+    parts = re.split(r"^\.control\b", run_text, flags=re.M | re.I)
+    if len(parts) != 2:
+        raise m.MeasureError("the run's deck does not hold exactly one .control block")
+    netlist = [ln for ln in parts[0].splitlines() if not re.match(r"ik(bn|bp|x|out)\s", ln, re.I)]
+    nodesets = [re.sub(r"^\.ic\b", ".nodeset", ln) for ln in ic_text.splitlines() if ln.startswith(".ic ")]
+    if not nodesets:
+        raise m.MeasureError("the settled state holds no node")
+    return "\n".join(netlist + nodesets) + "\n" + control
+
+
+def rerun_settled(d):
+    """Open-loop gain about the state that the kicked transient ended in (a second ngspice run in the run folder)."""
+    try:
+        run_text = open(os.path.join(d, "run.sp")).read()
+        ic_text = open(os.path.join(d, "settled.ic")).read()
+    except OSError as err:
+        raise m.MeasureError(f"cannot rebuild the deck at the settled state: {err}") from None
+    path = os.path.join(d, "settled.sp")
+    with open(path, "w") as fh:
+        fh.write(settled_deck(run_text, ic_text, SETTLED_CONTROL))
+    with open(os.path.join(d, "settled.log"), "w") as log:
+        r = subprocess.run(["ngspice", "-b", "settled.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
+    if r.returncode != 0:
+        raise m.MeasureError("ngspice failed on the deck at the settled state (settled.log)")
+    kick = m.read_table(os.path.join(d, "kick.dat"), KICK_NETS)
+    op = read_point(os.path.join(d, "settled_op.dat"), KICK_NETS)
+    for n in KICK_NETS:
+        if abs(op[n] - kick[n][-1]) > KICK_WINDOW:
+            raise m.MeasureError(f"the operating point at the settled state is not where the transient ended ({n})")
+    return m.read_table(os.path.join(d, "openloop_settled.dat"), ["re_a", "im_a"])
+
+
 def bench_openloop(d):
     """gain_db (judged) is |A| at 1 Hz and is always decided; gbw_mhz and p2_mhz (judged by no row here; the boost
-    bench judges p2) are printed when the sweep decides them, and a note says so when it does not."""
+    bench judges p2) are printed when the sweep decides them, and a note says so when it does not.
+
+    When the kicked transient shows that the DC solution is not the working point, the gain is measured again about
+    the state the circuit settled in, which is what the amplifier does on silicon."""
     t = m.read_table(os.path.join(d, "openloop.dat"), ["re_a", "im_a"])
     if t["scale"][0] > 1.5:
         raise m.MeasureError("the sweep must start at 1 Hz for the DC gain")
+    try:
+        working_point(d)
+    except m.MeasureError as err:
+        if "not the working point" not in str(err):
+            raise
+        print(f"note: {err}; gain measured about the state the circuit settled in")
+        t = rerun_settled(d)
     a = m.complex_of(t, "a")
     out = {"gain_db": 20 * math.log10(abs(a[0]))}
     try:
@@ -40,6 +120,33 @@ def bench_openloop(d):
     except m.MeasureError as err:
         print(f"note: gbw_mhz and p2_mhz not measured: {err}")
     return out
+
+
+def read_point(path, names):
+    """One row of values written by wrdata from an operating point (its first column is an index)."""
+    if not os.path.isfile(path):
+        raise m.MeasureError(f"missing data file {path}")
+    with open(path) as fh:
+        lines = [ln.split() for ln in fh if ln.strip()]
+    if len(lines) != 2:
+        raise m.MeasureError(f"{path}: expected a header and one row")
+    header, row = lines
+    try:
+        vals = [float(x) for x in row]
+    except ValueError:
+        raise m.MeasureError(f"{path}: unparsed line") from None
+    if len(vals) != len(header):
+        raise m.MeasureError(f"{path}: the row does not match the header {header}")
+    missing = [n for n in names if n not in header]
+    if missing:
+        raise m.MeasureError(f"{path}: no column {missing[0]}")
+    return {n: vals[header.index(n)] for n in names}
+
+
+def bench_offset(d):
+    working_point(d)
+    p = read_point(os.path.join(d, "offset_op.dat"), ["vod", "vcm_err"])
+    return {"offset_mv": p["vod"] * 1e3, "cm_err_mv": p["vcm_err"] * 1e3}
 
 
 def bench_loop(d):
@@ -197,7 +304,7 @@ def bench_func_typ(d):
     return bench_func(d, "func_typ", "benches/func_typ.codes")
 
 
-BENCHES = {"openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
+BENCHES = {"offset": bench_offset, "openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
            "noise": bench_noise, "settle": bench_settle, "func": bench_func, "func_typ": bench_func_typ}
 
 

@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {M0: reference diode, the 10 uA from IBIAS. Unit NMOS of the bias convention: L=1 for mirror accuracy, W=2 (5 uA/um, gm/Id 9.4)} 70 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 680 0 0 1 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 720 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VSS}
 T {MN1: gm/Id 9.4 at tt (code 512); copies 10 uA into the VBP diode; unit NMOS, L=1, W=2} 770 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP0 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP0 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 1380 0 0 1 {name=l10 lab=VBP}
 C {lab_pin.sym} 1420 30 0 0 {name=l11 lab=VBP}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=VDD}
 T {MP0: VBP diode, unit PMOS of the convention: L=1, W=8 for 10 uA (1.25 uA/um, gm/Id 9.8)} 1470 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP1 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP1 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 2080 0 0 1 {name=l14 lab=VBP}
 C {lab_pin.sym} 2120 30 0 0 {name=l15 lab=VBN}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=VDD}
 T {MP1: gm/Id 9.8 at tt (code 512); feeds 10 uA to the VBN diode; unit PMOS} 2170 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN0 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -61,18 +61,18 @@ C {lab_pin.sym} 3520 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {MEx: error pair 10 uA each, gm/Id ~22 (weak inversion: source = VCM -
 VGS stays above the tail Vdsat at ss_cold; ME2 reaches ~17 uA at full
 range)} 3560 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=RD W=1 L=82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=RD W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 320 0 1 {name=l19 sig_type=std_logic lab=SE1}
 C {lab_pin.sym} 0 380 0 1 {name=l20 sig_type=std_logic lab=SE2}
 C {lab_pin.sym} -20 350 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {RD: degeneration ~27 kOhm between the split sources: Gm_e = 1/(2/gm +
 RD) ~ 27 uS, so G_cm = 2 x 14 x Gm_e ~ 0.6 mS (~0.35 gm1)} 60 390 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 350 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 350 0 0 {name=CD model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 320 0 1 {name=l22 sig_type=std_logic lab=SE1}
 C {lab_pin.sym} 700 380 0 1 {name=l23 sig_type=std_logic lab=SE2}
 T {CD: ~0.3 pF MIM across RD: zero at 1/(2 pi RD CD) ~20 MHz in the CM
 loop, against the CMC-node pole (trim gates)} 760 390 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 350 0 0 {name=MET1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 350 0 0 {name=MET1 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1420 380 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 T {METx: gm/Id 9.3 at tt (code 512); error-pair tails, 1 VBN unit each (10 uA), split so RD carries
 signal current only} 1460 390 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 350 0 0 {name=MET2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 350 0 0 {name=MET2 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 2120 380 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 350 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {METx: gm/Id 9.3 at tt (code 512); error-pair tails, 1 VBN unit each (10 uA), split so RD carries
 signal current only} 2160 390 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 350 0 0 {name=MPA L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2800 350 0 0 {name=MPA L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 2820 320 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 350 0 1 {name=l35 sig_type=std_logic lab=VDD}
 T {MPA/MPB: gm/Id 10.1 at tt (code 512); PMOS diode loads 10 uA, short L for a high pole (gm/C); MPA
 is the matching dummy for the sense side} 2860 390 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 350 0 0 {name=MPB L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3500 350 0 0 {name=MPB L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 3520 320 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3520 350 0 1 {name=l39 sig_type=std_logic lab=VDD}
 T {MPA/MPB: gm/Id 10.1 at tt (code 512); PMOS diode loads 10 uA, short L for a high pole (gm/C); MPA
 is the matching dummy for the sense side} 3560 390 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPM1 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPM1 L=1 W=24 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 20 670 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 700 0 1 {name=l43 sig_type=std_logic lab=VDD}
 T {MPMx: gm/Id 9.9 at tt (code 512); PMOS mirror x2 from MPB into each CMC node (20 uA nominal, ~40
 uA at full range)} 60 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MPM2 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MPM2 L=1 W=24 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 2780 700 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {RCT: ~0.5 kOhm tie between CMC1 and CMC2 (<< 2/gm of the diodes, ~20
 kOhm): diode and mirror noise of the two branches reaches the trims as
 common mode, not in antiphase} 2860 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=MNF1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=MNF1 L=2 W=3.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 3520 730 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 700 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {MNFx: gm/Id 9.5 at tt (code 512); fixed 10 uA (1 VBN unit) taken from each CMC node: diode = 2
 I(ME2) - 10 uA, so full range is ~2.3x nominal (start-up)} 3560 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MNF2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MNF2 L=2 W=3.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
