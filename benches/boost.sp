@@ -1,9 +1,9 @@
 * pomelo-dac boost: the booster window, in one run (design review R8), at code 512:
-*   the main differential loop in both ranges (Tian probe at the amp inputs) -> fc in each range;
+*   the main differential loop in both ranges (Middlebrook probe at the amp inputs) -> fc in each range;
 *   the main open-loop gain from the same high-range run -> p2 (phase 135 deg below its DC value);
-*   each booster's differential loop around its cascodes (Tian probe between the booster outputs BPO/BNO and the
+*   each booster's differential loop around its cascodes (Middlebrook probe between the booster outputs BPO/BNO and the
 *   cascode gates BPG/BNG) -> its unity-gain frequency and phase margin;
-*   each booster's own common-mode loop (Tian probe between its CM amplifier's output CMO and CM control CMI).
+*   each booster's own common-mode loop (Middlebrook probe between its CM amplifier's output CMO and CM control CMI).
 * Post (benches/post.py) prints pm_p_deg, pm_n_deg, cmpm_p_deg, cmpm_n_deg, ugf_p_mhz, ugf_n_mhz, ugf_fc_p, ugf_fc_n (UGF over the worse
 * range's crossover), p2_ugf_p, p2_ugf_n, fc_hi_mhz, fc_lo_mhz, p2_mhz.
 .include $ROOT/benches/common/supplies.sp
@@ -41,7 +41,7 @@ op
 alter @vprp[acmag]=0.5
 alter @vprn[acmag]=0.5
 alter @vprn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va = v(ainp)-v(ainn)
 let vn = v(gp)-v(gn)
 let vo = v(aoutp)-v(aoutn)
@@ -50,7 +50,7 @@ alter @vprn[acmag]=0
 alter @iprp[acmag]=0.5
 alter @iprn[acmag]=0.5
 alter @iprn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia = -(i(vprp)-i(vprn))
 alter @iprp[acmag]=0
 alter @iprn[acmag]=0
@@ -61,7 +61,7 @@ op
 alter @vprp[acmag]=0.5
 alter @vprn[acmag]=0.5
 alter @vprn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va = v(ainp)-v(ainn)
 let vn = v(gp)-v(gn)
 alter @vprp[acmag]=0
@@ -69,7 +69,7 @@ alter @vprn[acmag]=0
 alter @iprp[acmag]=0.5
 alter @iprn[acmag]=0.5
 alter @iprn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia = -(i(vprp)-i(vprn))
 alter @iprp[acmag]=0
 alter @iprn[acmag]=0
@@ -80,7 +80,7 @@ op
 alter @vpbp[acmag]=0.5
 alter @vpbn[acmag]=0.5
 alter @vpbn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va = v(bpg1)-v(bpg2)
 let vn = v(bpo1)-v(bpo2)
 alter @vpbp[acmag]=0
@@ -88,7 +88,7 @@ alter @vpbn[acmag]=0
 alter @ipbp[acmag]=0.5
 alter @ipbn[acmag]=0.5
 alter @ipbn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia = -(i(vpbp)-i(vpbn))
 alter @ipbp[acmag]=0
 alter @ipbn[acmag]=0
@@ -96,7 +96,7 @@ alter @ipbn[acmag]=0
 alter @vnbp[acmag]=0.5
 alter @vnbn[acmag]=0.5
 alter @vnbn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va = v(bng1)-v(bng2)
 let vn = v(bno1)-v(bno2)
 alter @vnbp[acmag]=0
@@ -104,28 +104,28 @@ alter @vnbn[acmag]=0
 alter @inbp[acmag]=0.5
 alter @inbn[acmag]=0.5
 alter @inbn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia = -(i(vnbp)-i(vnbn))
 alter @inbp[acmag]=0
 alter @inbn[acmag]=0
 * -- booster_p common-mode loop (ac9, ac10)
 alter @vpcm[acmag]=1
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va = v(bpcmi)
 let vn = v(bpcmo)
 alter @vpcm[acmag]=0
 alter @ipcm[acmag]=1
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia = -i(vpcm)
 alter @ipcm[acmag]=0
 * -- booster_n common-mode loop (ac11, ac12)
 alter @vncm[acmag]=1
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va = v(bncmi)
 let vn = v(bncmo)
 alter @vncm[acmag]=0
 alter @incm[acmag]=1
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia = -i(vncm)
 * -- write every run's vectors against the common frequency scale
 let re_hi_va = real(ac1.va)

@@ -1,5 +1,5 @@
 * pomelo-dac cmloop: phase margin of the main amp's common-mode loop (amp outputs -> cmfb_main -> stage-1 sinks ->
-* amp outputs), at code 512, high range. A common-mode double-injection (Tian) probe sits in series at both amp
+* amp outputs), at code 512, high range. A common-mode double-injection (Middlebrook) probe sits in series at both amp
 * outputs (OUTP = AOUTP + v, OUTN = AOUTN + v; then a current into AOUTP and AOUTN). Post prints pm_deg and f_cm_mhz.
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
@@ -17,14 +17,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va1 = (v(outp)+v(outn))/2
 let vn1 = (v(aoutp)+v(aoutn))/2
 alter @vcpp[acmag]=0
 alter @vcpn[acmag]=0
 alter @icpp[acmag]=1
 alter @icpn[acmag]=1
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia2 = -(i(vcpp)+i(vcpn))/2
 let re_va1 = real(ac1.va1)
 let im_va1 = imag(ac1.va1)

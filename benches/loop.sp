@@ -1,6 +1,6 @@
 * pomelo-dac loop: phase margin and crossover of the differential loop, in the range {range_hi} (1: high, 0: low),
 * at code 512. The loop is built from the leaf cells and broken at the amp inputs by a differential double-injection
-* (Tian) probe: run 1 injects a differential voltage in series (AINP = GP + 0.5, AINN = GN - 0.5), run 2 a
+* (Middlebrook) probe: run 1 injects a differential voltage in series (AINP = GP + 0.5, AINN = GN - 0.5), run 2 a
 * differential current into GP/GN. Post (benches/post.py) prints pm_deg, fc_mhz and f_in_mhz (the -3 dB frequency of
 * the feedback factor from the amp outputs to its inputs: the summing-node pole, design review R1).
 .include $ROOT/benches/common/supplies.sp
@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let va1 = v(ainp)-v(ainn)
 let vn1 = v(gp)-v(gn)
 let vo1 = v(aoutp)-v(aoutn)
@@ -28,7 +28,7 @@ alter @vprn[acmag]=0
 alter @iprp[acmag]=0.5
 alter @iprn[acmag]=0.5
 alter @iprn[acphase]=180
-ac dec 50 1k 2g
+ac dec 50 0.01 2g
 let ia2 = -(i(vprp)-i(vprn))
 let re_va1 = real(ac1.va1)
 let im_va1 = imag(ac1.va1)

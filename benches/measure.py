@@ -5,7 +5,7 @@ that the specification's rows judge. Every function raises MeasureError when its
 not decide the figure (no crossing, never settled): an undecided figure is never printed as a pass.
 
 Definitions (pomelo-dac: specification, "Reading the rows"):
-- loop gain T is the return ratio from a double-injection (Tian) probe: a voltage source in series from the return
+- loop gain T is the return ratio from a double-injection (Middlebrook) probe: a voltage source in series from the return
   side n to the forward side a (v(a) = v(n) + Vi) and a current source into n. Run 1 injects voltage, run 2 current:
       Tv = -v(n)/v(a)           (run 1)
       Ti = (1 - ia)/ia          (run 2; ia = current leaving n towards a)
@@ -67,7 +67,7 @@ def complex_of(table, stem):
 
 # ---- loop gain and stability -----------------------------------------------------------------------------------
 
-def tian_loop_gain(va1, vn1, ia2):
+def middlebrook_loop_gain(va1, vn1, ia2):
     """Return ratio T from the two runs of a double-injection probe (see the module text)."""
     va1, vn1, ia2 = (np.asarray(x, dtype=complex) for x in (va1, vn1, ia2))
     if np.any(va1 == 0) or np.any(ia2 == 0):
@@ -94,6 +94,22 @@ def _log_interp_crossing(f, y, level, k):
     return 10 ** (math.log10(f[k]) + frac * (math.log10(f[k + 1]) - math.log10(f[k])))
 
 
+DC_PHASE_TOL_DEG = 10.0  # the first point of a sweep must lie this close to a multiple of 180 deg
+
+
+def dc_phase_deg(ph0):
+    """The DC phase (a multiple of 180 deg) of a response whose unwrapped phase at the sweep's first point is ph0.
+
+    A loop or amplifier gain is real at DC. The sweep must start well below the dominant pole (two decades give
+    0.6 deg), or the DC phase is a guess: at -89.9 deg a 0.2 deg rotation would flip it between 0 and -180.
+    """
+    k = round(ph0 / 180.0)
+    if abs(ph0 - 180.0 * k) > DC_PHASE_TOL_DEG:
+        raise MeasureError(f"the sweep starts too close to a pole: phase {ph0:.1f} deg at the first point "
+                           f"is not within {DC_PHASE_TOL_DEG:g} deg of a multiple of 180")
+    return 180.0 * k
+
+
 def crossover(f, t):
     """(fc, pm_deg) of a loop gain T: first downward crossing of |T| = 1 and 180 + phase(T) there."""
     f = np.asarray(f, dtype=float)
@@ -108,9 +124,11 @@ def crossover(f, t):
     k = below[0] - 1
     fc = _log_interp_crossing(f, mag_db, 0.0, k)
     ph = unwrapped_phase_deg(t)
-    if ph[0] > 90.0:
-        # T < 0 at low frequency is positive feedback: count its phase from -180 deg, so the margin reads <= 0
-        ph = ph - 360.0
+    dc = dc_phase_deg(ph[0])
+    ph = ph - dc
+    if round(dc / 180.0) % 2:
+        # T < 0 at DC is positive feedback: count its phase from -180 deg, so the margin reads <= 0
+        ph = ph - 180.0
     ph_fc = np.interp(math.log10(fc), np.log10(f[k:k + 2]), ph[k:k + 2])
     return fc, 180.0 + ph_fc
 
@@ -130,9 +148,8 @@ def open_loop(f, a):
 
     dc gain is |A| at the lowest frequency; p2 is the frequency where the phase has fallen 135 deg below its DC
     value (the plan's definition of the first non-dominant pole in a one-dominant-pole amplifier), or, when a
-    zero turns the phase back up before it gets there, the frequency of the phase's lowest point. A is real at DC,
-    so its DC phase is the multiple of 180 deg nearest the phase at the lowest frequency: a dominant pole can have
-    turned the phase by up to 90 deg there already (it sits near 1 Hz in a 140 dB amplifier).
+    zero turns the phase back up before it gets there, the frequency of the phase's lowest point. The sweep must
+    start well below the dominant pole (dc_phase_deg).
     """
     f = np.asarray(f, dtype=float)
     a = np.asarray(a, dtype=complex)
@@ -144,7 +161,7 @@ def open_loop(f, a):
     k = below[0] - 1
     ugf = _log_interp_crossing(f, mag_db, 0.0, k)
     ph = unwrapped_phase_deg(a)
-    drop = 180.0 * round(ph[0] / 180.0) - ph
+    drop = dc_phase_deg(ph[0]) - ph
     past = np.nonzero(drop >= 135.0)[0]
     if past.size:
         j = past[0] - 1
@@ -155,6 +172,11 @@ def open_loop(f, a):
     if k == len(f) - 1 or drop[-1] > drop[k] - 5.0:
         raise MeasureError("open-loop phase neither falls 135 deg nor turns back within the sweep")
     return gain_db, ugf, f[k]
+
+
+def magnitude_at(f, h, f0):
+    """|h| at f0, interpolated in log-log between the sweep's points."""
+    return density_at(f, np.abs(np.asarray(h, dtype=complex)), f0)
 
 
 def density_at(f, v, f0):

@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 50 1 2g
+ac dec 50 0.01 2g
 let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let re_a = real(a)
 let im_a = imag(a)

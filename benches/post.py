@@ -25,11 +25,11 @@ def working_point(d, stem="kick"):
     return m.check_working_point(t, KICK_NETS, KICK_WINDOW)
 
 
-def tian_from(table, prefix):
+def middlebrook_from(table, prefix):
     """Loop gain T from the columns PREFIX_va/vn (voltage run) and PREFIX_ia (current run)."""
     def c(stem):
         return m.complex_of(table, f"{prefix}{stem}")
-    return m.tian_loop_gain(c("va"), c("vn"), c("ia"))
+    return m.middlebrook_loop_gain(c("va"), c("vn"), c("ia"))
 
 
 def columns(prefix, stems):
@@ -50,7 +50,7 @@ let bpg2 = v(bpg2)
 let bng1 = v(bng1)
 let bng2 = v(bng2)
 wrdata settled_op.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
-ac dec 50 1 2g
+ac dec 50 0.01 2g
 let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let re_a = real(a)
 let im_a = imag(a)
@@ -97,14 +97,12 @@ def rerun_settled(d):
 
 
 def bench_openloop(d):
-    """gain_db (judged) is |A| at 1 Hz and is always decided; gbw_mhz and p2_mhz (judged by no row here; the boost
+    """gain_db (judged) is |A| at 1 Hz (the sweep starts two decades lower) and is always decided; gbw_mhz and p2_mhz (judged by no row here; the boost
     bench judges p2) are printed when the sweep decides them, and a note says so when it does not.
 
     When the kicked transient shows that the DC solution is not the working point, the gain is measured again about
     the state the circuit settled in, which is what the amplifier does on silicon."""
     t = m.read_table(os.path.join(d, "openloop.dat"), ["re_a", "im_a"])
-    if t["scale"][0] > 1.5:
-        raise m.MeasureError("the sweep must start at 1 Hz for the DC gain")
     try:
         working_point(d)
     except m.MeasureError as err:
@@ -113,7 +111,7 @@ def bench_openloop(d):
         print(f"note: {err}; gain measured about the state the circuit settled in")
         t = rerun_settled(d)
     a = m.complex_of(t, "a")
-    out = {"gain_db": 20 * math.log10(abs(a[0]))}
+    out = {"gain_db": 20 * math.log10(m.magnitude_at(t["scale"], a, 1.0))}
     try:
         _, ugf, p2 = m.open_loop(t["scale"], a)
         out.update({"gbw_mhz": ugf / 1e6, "p2_mhz": p2 / 1e6})
@@ -151,7 +149,7 @@ def bench_offset(d):
 
 def bench_loop(d):
     t = m.read_table(os.path.join(d, "loop.dat"), columns("", ["va1", "vn1", "vo1", "ia2"]))
-    loop = m.tian_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
+    loop = m.middlebrook_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
     fc, pm = m.crossover(t["scale"], loop)
     out = {"pm_deg": pm, "fc_mhz": fc / 1e6}
     beta = m.complex_of(t, "vn1") / m.complex_of(t, "vo1")
@@ -164,7 +162,7 @@ def bench_loop(d):
 
 def bench_cmloop(d):
     t = m.read_table(os.path.join(d, "cmloop.dat"), columns("", ["va1", "vn1", "ia2"]))
-    loop = m.tian_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
+    loop = m.middlebrook_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
     fc, pm = m.crossover(t["scale"], loop)
     return {"pm_deg": pm, "f_cm_mhz": fc / 1e6}
 
@@ -185,11 +183,11 @@ def bench_boost(d):
         except m.MeasureError as err:
             print(f"note: {key} not measured: {err}")
 
-    attempt("hi", lambda: m.crossover(f, tian_from(t, "hi_")))
-    attempt("lo", lambda: m.crossover(f, tian_from(t, "lo_")))
+    attempt("hi", lambda: m.crossover(f, middlebrook_from(t, "hi_")))
+    attempt("lo", lambda: m.crossover(f, middlebrook_from(t, "lo_")))
     attempt("p2", lambda: m.open_loop(f, m.complex_of(t, "hi_vo") / m.complex_of(t, "hi_va"))[2])
     for key in ("bp", "bn", "pc", "nc"):
-        attempt(key, lambda key=key: m.crossover(f, tian_from(t, key + "_")))
+        attempt(key, lambda key=key: m.crossover(f, middlebrook_from(t, key + "_")))
     out = {}
     if "hi" in got:
         out["fc_hi_mhz"] = got["hi"][0] / 1e6

@@ -41,22 +41,22 @@ def known_loop(gm=1e-3, ro=100e3, co=1e-12, rf=10e3, rg=10e3, cin=0.5e-12):
     return np.array(va1), np.array(vn1), np.array(ia2), gm * zo * zg / (rf + zg)
 
 
-def test_tian_matches_the_analytic_return_ratio():
+def test_middlebrook_matches_the_analytic_return_ratio():
     va1, vn1, ia2, t_true = known_loop()
-    t = m.tian_loop_gain(va1, vn1, ia2)
+    t = m.middlebrook_loop_gain(va1, vn1, ia2)
     assert np.allclose(t, t_true, rtol=1e-6, atol=1e-9)
 
 
-def test_tian_is_not_the_voltage_ratio_alone():
+def test_middlebrook_is_not_the_voltage_ratio_alone():
     # with a 0.5 pF gate on a 5 kOhm node, voltage injection alone is off by far more than 10 % near crossover
     va1, vn1, ia2, t_true = known_loop()
     k = np.argmin(abs(abs(t_true) - 1))
     assert abs(-vn1[k] / va1[k] - t_true[k]) > 0.1 * abs(t_true[k])
 
 
-def test_tian_refuses_a_probe_outside_the_loop():
+def test_middlebrook_refuses_a_probe_outside_the_loop():
     with pytest.raises(m.MeasureError):
-        m.tian_loop_gain([0, 0, 0], [1, 1, 1], [0.5, 0.5, 0.5])
+        m.middlebrook_loop_gain([0, 0, 0], [1, 1, 1], [0.5, 0.5, 0.5])
 
 
 def one_pole(a0, fp):
@@ -117,26 +117,48 @@ def test_open_loop_gain_ugf_and_p2():
     assert p2half == pytest.approx(p2m / 2, rel=0.02)
 
 
-def test_open_loop_p2_with_the_dominant_pole_below_the_first_point():
-    # a 145 dB amplifier has its dominant pole near 1 Hz: the phase at the first point is already -45 deg,
-    # and p2 must still be where the second pole adds its 45 deg (phase -135 deg from DC), not 135 deg further on
-    f = np.logspace(0, 10, 1001)
+def test_open_loop_p2_with_the_sweep_two_decades_below_the_dominant_pole():
+    # a 145 dB amplifier has its dominant pole near 1 Hz; swept from 0.01 Hz, p2 is where the second pole adds its
+    # 45 deg (phase -135 deg from DC)
+    f = np.logspace(-2, 10, 1201)
     a = 10 ** (145 / 20) / (1 + 1j * f / 1.0) / (1 + 1j * f / 150e6)
     _, _, p2 = m.open_loop(f, a)
     assert p2 == pytest.approx(150e6, rel=0.01)
 
 
+def test_a_sweep_that_starts_above_the_dominant_pole_is_refused():
+    # dominant pole 500x below the first point plus a small lag: the first phase is -89.9 deg less the lag, and a
+    # 0.2 deg rotation would move the assumed DC phase by 180 deg (p2 and the loop's sign both hinge on it)
+    f = np.logspace(3, 10, 701)
+    for lag_hz in (20e9, 5e9):
+        a = 1e6 / (1 + 1j * f / 2.0) / (1 + 1j * f / lag_hz) / (1 + 1j * f / 150e6)
+        with pytest.raises(m.MeasureError, match="too close to a pole"):
+            m.open_loop(f, a)
+        with pytest.raises(m.MeasureError, match="too close to a pole"):
+            m.crossover(f, a / 1e3)
+
+
+def test_a_positive_feedback_loop_with_a_low_doublet_is_not_passed():
+    # T < 0 at DC with a small doublet below the first decade: counted from -180 deg, its margin is not positive
+    f = np.logspace(-2, 10, 1201)
+    t = -1e4 / (1 + 1j * f / 10.0) * (1 + 1j * f / 1e3) / (1 + 1j * f / 1.1e3) / (1 + 1j * f / 1e8)
+    _, pm = m.crossover(f, t)
+    assert pm <= 0
+    _, pm_neg = m.crossover(f, -t)
+    assert pm_neg > 80
+
+
 def test_open_loop_p2_where_a_zero_turns_the_phase_back():
     # a feed-forward path (as through a Miller capacitor) adds zeros that stop the phase short of -135 deg and turn
     # it back to 0 at high frequency; p2 is then the phase's lowest point
-    f = np.logspace(0, 10, 2001)
+    f = np.logspace(-2, 10, 2401)
     a = 1e7 / (1 + 1j * f / 1.0) / (1 + 1j * f / 50e6) + 0.04
     ph = np.degrees(np.unwrap(np.angle(a)))
     assert ph.min() > -135
     _, _, p2 = m.open_loop(f, a)
     assert p2 == pytest.approx(f[np.argmin(ph)], rel=0.01)
     with pytest.raises(m.MeasureError):      # a phase still falling at the sweep's end decides nothing
-        m.open_loop(f[:1530], a[:1530])
+        m.open_loop(f[:1730], a[:1730])
 
 
 def test_open_loop_inverted_amplifier_is_not_mistaken():
@@ -291,13 +313,59 @@ def test_density_at_interpolates_in_log_log_and_refuses_outside():
         m.density_at(f, -v, 1e5)
 
 
-def openloop_file(d, a, f):
+def openloop_file(d, a, f, moved=0.0):
     write(os.path.join(d, "openloop.dat"),
           "frequency re_a im_a\n" + "".join(f"{x:.9e} {v.real:.9e} {v.imag:.9e}\n" for x, v in zip(f, a)))
+    kick_file(d, moved)
+
+
+def kick_file(d, moved, net="bng1"):
+    """A kicked transient whose named net ends `moved` volts from where it started; the others return."""
+    names = post.KICK_NETS
+    start = [0.9, 0.9, 0.7, 0.7, 0.35, 0.35, 1.1, 1.1]
+    end = [v + (moved if n == net else 1e-6) for n, v in zip(names, start)]
+    rows = [[0.0] + start, [1e-6] + start, [2e-6] + end]
+    write(os.path.join(d, "kick.dat"),
+          "time " + " ".join(names) + "\n" + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in rows))
+
+
+def test_working_point_window_and_its_worst_net(tmp_path):
+    kick_file(str(tmp_path), 0.4e-3)
+    assert post.working_point(str(tmp_path)) == pytest.approx(0.4e-3, rel=1e-3)
+    kick_file(str(tmp_path), -2e-3, net="x2")
+    with pytest.raises(m.MeasureError, match="x2 moved 2 mV"):
+        post.working_point(str(tmp_path))
+    kick_file(str(tmp_path), 2e-3, net="vcm")
+    with pytest.raises(m.MeasureError, match="vcm moved"):
+        post.working_point(str(tmp_path))
+    os.remove(os.path.join(str(tmp_path), "kick.dat"))
+    with pytest.raises(m.MeasureError, match="missing"):
+        post.working_point(str(tmp_path))
+
+
+def test_post_openloop_refuses_a_point_it_cannot_rebuild(tmp_path):
+    # the kicks moved the outputs and there is no run deck to measure the settled state with: no figure
+    f = np.logspace(-2, 9, 551)
+    openloop_file(str(tmp_path), 10 ** (145 / 20) / (1 + 1j * f / 1.0) / (1 + 1j * f / 150e6), f, moved=0.5)
+    with pytest.raises(m.MeasureError, match="settled state"):
+        post.bench_openloop(str(tmp_path))
+
+
+def test_settled_deck_drops_the_kicks_and_sets_every_node():
+    run = "* t\nx1 a b sub\nikbn 0 BNO1 dc 0 pulse(0 1u 100n)\nikout 0 OUTP dc 0\nikbpx 0 q 1\n.control\nop\n.endc\n.end\n"
+    ic = "* state\n.ic v(a) = 1\n.ic v(xamp.x1) = 0.25\n"
+    deck = post.settled_deck(run, ic, ".control\nac\n.endc\n.end\n")
+    assert "ikbn" not in deck and "ikout" not in deck and "ikbpx 0 q 1" in deck
+    assert ".nodeset v(a) = 1" in deck and ".nodeset v(xamp.x1) = 0.25" in deck
+    assert deck.count(".control") == 1 and "\nac\n" in deck
+    with pytest.raises(m.MeasureError):
+        post.settled_deck(run.replace(".control", "*"), ic, ".control\n.endc\n")
+    with pytest.raises(m.MeasureError):
+        post.settled_deck(run, "* nothing\n", ".control\n.endc\n")
 
 
 def test_post_openloop_prints_the_gain_even_when_the_amplifier_is_dead(tmp_path):
-    f = np.logspace(0, 9, 451)
+    f = np.logspace(-2, 9, 551)
     openloop_file(str(tmp_path), 10 ** (145 / 20) / (1 + 1j * f / 1.0) / (1 + 1j * f / 150e6), f)
     figs = post.bench_openloop(str(tmp_path))
     assert figs["gain_db"] == pytest.approx(145 - 3.01, abs=0.05)

@@ -100,14 +100,14 @@ mult=1}
 C {lab_pin.sym} 400 -280 0 1 {name=l25 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 400 -220 0 1 {name=l26 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 380 -250 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -600 0 0 {name=CAP1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -600 0 0 {name=CAP1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -630 0 1 {name=l28 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 800 -570 0 1 {name=l29 sig_type=std_logic lab=tp}
 T {CAP1: Ca = 2 units across Ra (feed-forward); bottom plate (c1) on the tap node} 860 -610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CAP2 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CAP2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 1 {name=l30 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 1000 -570 0 1 {name=l31 sig_type=std_logic lab=tp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CBP model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CBP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l32 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 800 -270 0 1 {name=l33 sig_type=std_logic lab=OUTN}
 T {CBP: Cb = 1 unit across Rb (Rb*Cb = Ra*Ca, same unit as Ca for a ratio that tracks); bottom plate on the output} 860 -310 0 0 0.15 0.15 {}
@@ -253,14 +253,14 @@ mult=1}
 C {lab_pin.sym} 2400 -280 0 1 {name=l76 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2400 -220 0 1 {name=l77 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2380 -250 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -600 0 0 {name=CAN1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -600 0 0 {name=CAN1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -630 0 1 {name=l79 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 2800 -570 0 1 {name=l80 sig_type=std_logic lab=tn}
 T {CAN1: Ca = 2 units across Ra (feed-forward); bottom plate (c1) on the tap node} 2860 -610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -600 0 0 {name=CAN2 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -600 0 0 {name=CAN2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -630 0 1 {name=l81 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 3000 -570 0 1 {name=l82 sig_type=std_logic lab=tn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=CBN model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=CBN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -330 0 1 {name=l83 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2800 -270 0 1 {name=l84 sig_type=std_logic lab=OUTP}
 T {CBN: Cb = 1 unit across Rb (Rb*Cb = Ra*Ca, same unit as Ca for a ratio that tracks); bottom plate on the output} 2860 -310 0 0 0.15 0.15 {}

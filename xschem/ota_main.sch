@@ -126,7 +126,7 @@ C {lab_pin.sym} 1420 320 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 350 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {MP2x: gm/Id 9.8 at tt (code 512); stage 2 PMOS load 150 uA = 15 VBP units (8/1 per 10 uA), L=1 for
 ro; VSD - Vdsat >= 0.18 V at OUT = 1.3 V, ss_hot} 1460 390 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 350 0 0 {name=RZ1 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 350 0 0 {name=RZ1 W=2 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 320 0 1 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2100 380 0 1 {name=l38 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 2080 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 20 1020 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1050 0 1 {name=l73 sig_type=std_logic lab=VDD}
 T {MP2x: gm/Id 9.8 at tt (code 512); stage 2 PMOS load 150 uA = 15 VBP units (8/1 per 10 uA), L=1 for
 ro; VSD - Vdsat >= 0.18 V at OUT = 1.3 V, ss_hot} 60 1090 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 700 1050 0 0 {name=RZ2 W=2 L=2.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1050 0 0 {name=RZ2 W=2 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1020 0 1 {name=l74 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 700 1080 0 1 {name=l75 sig_type=std_logic lab=Z2}
 C {lab_pin.sym} 680 1050 0 0 {name=l76 sig_type=std_logic lab=VSS}
