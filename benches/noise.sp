@@ -7,6 +7,7 @@
 .include $ROOT/benches/common/code_dc.sp
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/pomelo_core.spice
+.include $ROOT/benches/common/kick_core.sp
 .param code=512 rhi=1
 * The DC solution of the whole DAC needs gmin stepping from a cold start, which the noise analysis's own operating
 * point does not do; more Newton iterations let it converge directly.
@@ -24,5 +25,9 @@ set wr_singlescale
 set wr_vecnames
 let vn = onoise_spectrum
 wrdata noise.dat vn
+setplot op1
+tran 1n 1u
+set kickfile = kick
+.include $ROOT/benches/common/kick_write.sp
 .endc
 .end

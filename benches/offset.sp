@@ -21,7 +21,8 @@ let vod = v(outp)-v(outn)
 let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
 let vlad = v(xdac.lp)-v(xdac.ln)
 wrdata offset_op.dat vod vcm_err vlad
-tran 1n 2u
+tran 1n 1u
+set kickfile = kick
 .include $ROOT/benches/common/kick_write.sp
 .endc
 .end

@@ -21,7 +21,7 @@ KICK_NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
 
 def working_point(d, stem="kick"):
     """Refuse a DC figure unless the kicked transient of its deck returned to the operating point."""
-    t = m.read_table(os.path.join(d, f"{stem}.dat"), KICK_NETS)
+    t = m.read_table(os.path.join(d, stem if os.path.isfile(os.path.join(d, stem)) else f"{stem}.dat"), KICK_NETS)
     return m.check_working_point(t, KICK_NETS, KICK_WINDOW)
 
 
@@ -147,6 +147,64 @@ def bench_offset(d):
     return {"offset_mv": p["vod"] * 1e3, "cm_err_mv": p["vcm_err"] * 1e3}
 
 
+def read_labelled(path, labels):
+    """{label: value} from lines "LABEL VALUE"; every label must be there once."""
+    if not os.path.isfile(path):
+        raise m.MeasureError(f"missing {path}")
+    out = {}
+    with open(path) as fh:
+        for line in fh:
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 or words[0] in out:
+                raise m.MeasureError(f"{path}: unparsed or repeated line {line.strip()!r}")
+            try:
+                out[words[0]] = float(words[1])
+            except ValueError:
+                raise m.MeasureError(f"{path}: unparsed value in {line.strip()!r}") from None
+    missing = [x for x in labels if x not in out]
+    if missing:
+        raise m.MeasureError(f"{path}: no value for {missing[0]}")
+    return out
+
+
+def bench_ratio(d):
+    points = ("h0", "h1023", "l1023", "l0")
+    for p in points:
+        working_point(d, f"kick_{p}")
+    v = read_labelled(os.path.join(d, "ratio_points.txt"), points)
+    fs_hi = v["h1023"] - v["h0"]
+    fs_lo = v["l1023"] - v["l0"]
+    if not (fs_hi > 0 and fs_lo > 0):
+        raise m.MeasureError(f"a span is not positive (high {fs_hi:.4g} V, low {fs_lo:.4g} V)")
+    return {"fs_hi_v": fs_hi, "fs_lo_v": fs_lo, "fs_ratio": fs_hi / fs_lo}
+
+
+def bench_headroom(d):
+    """margin_mv: the least VDS - Vdsat over every device and code of headroom.txt ("CODE DEVICE MARGIN_MV")."""
+    for code in (512, 0, 1023):
+        working_point(d, f"kick_{code}")
+    path = os.path.join(d, "headroom.txt")
+    if not os.path.isfile(path):
+        raise m.MeasureError(f"missing {path}")
+    rows = []
+    with open(path) as fh:
+        for line in fh:
+            words = line.split()
+            if not words:
+                continue
+            try:
+                rows.append((int(words[0]), words[1], float(words[2])))
+            except (ValueError, IndexError):
+                raise m.MeasureError(f"{path}: unparsed line {line.strip()!r}") from None
+    if len({(c, n) for c, n, _ in rows}) != len(rows) or len({c for c, _, _ in rows}) != 3:
+        raise m.MeasureError(f"{path}: devices repeated or a code missing")
+    code, name, least = min(rows, key=lambda r: r[2])
+    print(f"note: least margin {least:.1f} mV at {name}, code {code}")
+    return {"margin_mv": least}
+
+
 def bench_loop(d):
     t = m.read_table(os.path.join(d, "loop.dat"), columns("", ["va1", "vn1", "vo1", "ia2"]))
     loop = m.middlebrook_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
@@ -214,6 +272,7 @@ def bench_boost(d):
 
 
 def bench_noise(d):
+    working_point(d)
     t = m.read_table(os.path.join(d, "noise.dat"), ["vn"])
     return {"vn_100k_nv": m.density_at(t["scale"], t["vn"], 100e3) * 1e9}
 
@@ -245,6 +304,15 @@ def bench_settle(d, vdd=None):
     t_fall = m.edge_time(time, d9, vdd / 2, rising=False, after=t_rise)
     rise = m.settling_time(time, vod, t_rise, t_fall, v_hi, SETTLE_TOL)
     fall = m.settling_time(time, vod, t_fall, time[-1], v_lo, SETTLE_TOL)
+    # each final is a DC point: the step itself is the kick, and every probed net must end its hold there
+    full = m.read_table(os.path.join(d, "settle.dat"), KICK_NETS)
+    for name, t_end in (("settle_op1023.dat", t_fall - 5e-9), ("settle_op0.dat", time[-1])):
+        op = read_point(os.path.join(d, name), KICK_NETS)
+        for n in KICK_NETS:
+            v_end = float(m.np.interp(t_end, time, full[n]))
+            if abs(v_end - op[n]) > KICK_WINDOW:
+                raise m.MeasureError(f"not the working point: {n} ends its hold {abs(v_end - op[n]) * 1e3:.3g} mV "
+                                     f"from the DC point of {name}")
     return [("t_settle_ns", rise * 1e9), ("t_settle_ns", fall * 1e9)]
 
 
@@ -302,7 +370,7 @@ def bench_func_typ(d):
     return bench_func(d, "func_typ", "benches/func_typ.codes")
 
 
-BENCHES = {"offset": bench_offset, "openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
+BENCHES = {"offset": bench_offset, "ratio": bench_ratio, "headroom": bench_headroom, "openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
            "noise": bench_noise, "settle": bench_settle, "func": bench_func, "func_typ": bench_func_typ}
 
 

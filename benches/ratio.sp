@@ -1,35 +1,50 @@
-* pomelo-dac ratio: high-range full scale over low-range full scale, on transistors, from the DC operating points of
-* codes 0 and 1023 in each range (OUTP - OUTN). Prints fs_ratio, fs_hi_v and fs_lo_v.
+* pomelo-dac ratio: high-range full scale over low-range full scale, from the DC points of codes 0 and 1023
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/benches/common/code_dc.sp
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/pomelo_core.spice
+.include $ROOT/benches/common/kick_core.sp
 .param code=0 rhi=1
 xdac VDD 0 VREFP VREFN VCM IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 RANGE_HI OUTP OUTN pomelo_core
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
+.save v(outp) v(outn) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1) v(xdac.xamp.bpg2)
++ v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* each point: its output, then a kicked transient from it
 op
-let v0h = v(outp)-v(outn)
+let vod = v(outp)-v(outn)
+echo "h0 $&vod" >> ratio_points.txt
+tran 1n 1u
+set kickfile = kick_h0
+.include $ROOT/benches/common/kick_write.sp
 alterparam code=1023
 reset
 op
-let v1h = v(outp)-v(outn)
+let vod = v(outp)-v(outn)
+echo "h1023 $&vod" >> ratio_points.txt
+tran 1n 1u
+set kickfile = kick_h1023
+.include $ROOT/benches/common/kick_write.sp
 alterparam rhi=0
 reset
 op
-let v1l = v(outp)-v(outn)
+let vod = v(outp)-v(outn)
+echo "l1023 $&vod" >> ratio_points.txt
+tran 1n 1u
+set kickfile = kick_l1023
+.include $ROOT/benches/common/kick_write.sp
 alterparam code=0
 reset
 op
-let v0l = v(outp)-v(outn)
-let fsh = op2.v1h - op1.v0h
-let fsl = op3.v1l - v0l
-let ratio = fsh/fsl
-echo "fs_hi_v = $&fsh"
-echo "fs_lo_v = $&fsl"
-echo "fs_ratio = $&ratio"
+let vod = v(outp)-v(outn)
+echo "l0 $&vod" >> ratio_points.txt
+tran 1n 1u
+set kickfile = kick_l0
+.include $ROOT/benches/common/kick_write.sp
 .endc
 .end

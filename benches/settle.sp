@@ -21,7 +21,8 @@ vdi6 DI6 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 vdi7 DI7 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 vdi8 DI8 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 vdi9 DI9 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-.save v(outp) v(outn) v(d9) v(vdd)
+.save v(outp) v(outn) v(d9) v(vdd) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
++ v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
 set wr_singlescale
@@ -30,6 +31,15 @@ op
 let vsup = v(vdd)
 let vod_lo = v(outp)-v(outn)
 echo "vod_final_code0 = $&vod_lo"
+let vod = vod_lo
+let vcm = (v(outp)+v(outn))/2
+let x1 = v(xdac.xamp.xcore.xota.x1)
+let x2 = v(xdac.xamp.xcore.xota.x2)
+let bpg1 = v(xdac.xamp.bpg1)
+let bpg2 = v(xdac.xamp.bpg2)
+let bng1 = v(xdac.xamp.bng1)
+let bng2 = v(xdac.xamp.bng2)
+wrdata settle_op0.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
 alter @vdi0[dc]=$&vsup
 alter @vdi1[dc]=$&vsup
 alter @vdi2[dc]=$&vsup
@@ -43,10 +53,26 @@ alter @vdi9[dc]=$&vsup
 op
 let vod_hi = v(outp)-v(outn)
 echo "vod_final_code1023 = $&vod_hi"
+let vod = vod_hi
+let vcm = (v(outp)+v(outn))/2
+let x1 = v(xdac.xamp.xcore.xota.x1)
+let x2 = v(xdac.xamp.xcore.xota.x2)
+let bpg1 = v(xdac.xamp.bpg1)
+let bpg2 = v(xdac.xamp.bpg2)
+let bng1 = v(xdac.xamp.bng1)
+let bng2 = v(xdac.xamp.bng2)
+wrdata settle_op1023.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
 echo "$&vod_hi $&op1.vod_lo" > settle_final.txt
 tran 0.1n 5.5u 0 1n
 let vod = v(outp)-v(outn)
 let d9 = v(d9)
-wrdata settle.dat vod d9
+let vcm = (v(outp)+v(outn))/2
+let x1 = v(xdac.xamp.xcore.xota.x1)
+let x2 = v(xdac.xamp.xcore.xota.x2)
+let bpg1 = v(xdac.xamp.bpg1)
+let bpg2 = v(xdac.xamp.bpg2)
+let bng1 = v(xdac.xamp.bng1)
+let bng2 = v(xdac.xamp.bng2)
+wrdata settle.dat vod d9 vcm x1 x2 bpg1 bpg2 bng1 bng2
 .endc
 .end

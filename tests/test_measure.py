@@ -253,13 +253,27 @@ def test_read_table_refuses_bad_input(tmp_path, text, column):
         m.read_table(str(path), [column])
 
 
-def settle_files(d, tau_r, tau_f, v_hi=0.799, v_lo=-0.8):
+INNER = [0.9, 0.7, 0.7, 0.35, 0.35, 1.1, 1.1]     # vcm x1 x2 bpg1 bpg2 bng1 bng2 at both DC points
+
+
+def settle_files(d, tau_r, tau_f, v_hi=0.799, v_lo=-0.8, x1_end=0.7):
     t = np.linspace(0, 5.5e-6, 55001)
     d9 = np.where((t >= 0.5e-6) & (t < 3e-6), 1.8, 0.0)
     vod = np.where(t < 3e-6, exp_step(t, 0.5e-6, v_lo, v_hi, tau_r), exp_step(t, 3e-6, v_hi, v_lo, tau_f))
-    write(os.path.join(d, "settle.dat"),
-          "time vod d9\n" + "".join(f"{a:.9e} {b:.9e} {c:.3f}\n" for a, b, c in zip(t, vod, d9)))
+    x1 = np.where(t < 3e-6, 0.7, exp_step(t, 3e-6, 0.7, x1_end, 20e-9))
+    write(os.path.join(d, "settle.dat"), "time vod d9 vcm x1 x2 bpg1 bpg2 bng1 bng2\n" + "".join(
+        f"{a:.9e} {b:.9e} {c:.3f} 0.9 {e:.9e} 0.7 0.35 0.35 1.1 1.1\n" for a, b, c, e in zip(t, vod, d9, x1)))
     write(os.path.join(d, "settle_final.txt"), f"{v_hi} {v_lo}\n")
+    header = "outp vod vcm x1 x2 bpg1 bpg2 bng1 bng2\n"
+    for name, v in (("settle_op1023.dat", v_hi), ("settle_op0.dat", v_lo)):
+        write(os.path.join(d, name), header + " ".join(f"{x:.9e}" for x in [0.0, v] + INNER) + "\n")
+
+
+def test_post_settle_refuses_a_final_that_an_inner_net_leaves(tmp_path):
+    # outputs settle, but a stage-1 output runs 50 mV away from its DC point after the falling step
+    settle_files(str(tmp_path), 10e-9, 25e-9, x1_end=0.75)
+    with pytest.raises(m.MeasureError, match="x1 ends its hold"):
+        post.bench_settle(str(tmp_path), vdd=1.8)
 
 
 def test_post_settle_rising_then_falling(tmp_path):

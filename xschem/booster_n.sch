@@ -32,7 +32,7 @@ C {lab_pin.sym} -20 0 0 1 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {MT: gm/Id 9.8 at tt (code 512); PMOS tail, 20 uA from VBP (L=1, W=8 per 10 uA)} 70 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M1 L=0.5 W=14 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M1 L=0.5 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 680 0 0 1 {name=l6 lab=INP}
 C {lab_pin.sym} 720 30 0 0 {name=l7 lab=F1}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VDD}
 T {M1: PMOS input (inputs near 0.30 V), 9.5 uA, gm/Id 14.7 (gm 0.14 mS sets the loop UGF), L=0.5 keeps its gate C on BNS small} 770 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M2 L=0.5 W=14 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M2 L=0.5 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

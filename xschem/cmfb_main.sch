@@ -39,7 +39,7 @@ C {lab_pin.sym} 2100 -30 0 1 {name=l9 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2100 30 0 1 {name=l10 sig_type=std_logic lab=SNS}
 T {CSx: feed-forward MIM ~0.21 pF across each sense resistor: sense node
 flat past f_cm against the ME1 gate} 2160 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=ME1 L=1 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=ME1 L=1 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 2820 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {MEx: error pair 10 uA each, gm/Id ~22 (weak inversion: source = VCM -
 VGS stays above the tail Vdsat at ss_cold; ME2 reaches ~17 uA at full
 range)} 2860 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=ME2 L=1 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=ME2 L=1 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

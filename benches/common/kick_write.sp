@@ -6,4 +6,4 @@ let bpg1 = v(xdac.xamp.bpg1)
 let bpg2 = v(xdac.xamp.bpg2)
 let bng1 = v(xdac.xamp.bng1)
 let bng2 = v(xdac.xamp.bng2)
-wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+wrdata $kickfile vod vcm x1 x2 bpg1 bpg2 bng1 bng2
