@@ -4,6 +4,7 @@
 #   make gmid      gm/Id, gm/gds, fT and Id/W tables of nfet_01v8 and pfet_01v8 -> build/gmid/, plot -> docs/plots/
 #   make sim       the main job: the whole DAC at typical (full-scale step and the function sequence), figures and a
 #                  PNG of the step in build/sim/
+#   make layout    Magic scripts of the drawn cells -> build/layout/*.mag
 #   make test      all that CI does: measurement-code tests, then `signoff run` on every configuration
 #   make clean
 SHELL := /bin/bash
@@ -11,7 +12,8 @@ PYTHON ?= python3
 CELLS := r2r_ladder fb_network ota_main booster_p booster_n cmfb_main bias_casc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := ota_main booster_p booster_n cmfb_main
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist layout benches plotlib gmid sim test unit signoff clean
@@ -48,14 +50,17 @@ sim: netlist plotlib
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run signoff/pomelo.toml
+signoff: netlist layout
+	for c in $(CONFIGS); do signoff run $$c; done
 
-test: netlist
+test: netlist layout
 	$(PYTHON) benches/gen_codes.py --check
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/pomelo.toml 2>&1 | tee build/signoff.log; test "$${PIPESTATUS[0]}" -eq 0
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not pass or stay open"; exit 1; }
+	@status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  signoff run $$c 2>&1 | tee build/signoff_$$n.log; \
+	  tail -n 1 build/signoff_$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$c: sign-off did not pass or stay open"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -9,10 +9,12 @@ a race, so a single ramp can pass while the latch exists. This bench therefore r
   bn_low, bn_high      both booster_n outputs (the NMOS cascode gates) at VSS / at VDD
   x_low, x_high        both stage-1 outputs of ota_main at VSS / at VDD
   out_low, out_high    both main outputs at VSS / at VDD
-A run is valid from the moment OUTP - OUTN stays within 0.05 % of the 1.6 V span (0.8 mV) and the output common mode
-within 10 mV of their values in the DC operating point of the same code and range (a deck of its own, VDD steady,
-nothing forced), which must itself be a working state (output common mode within 30 mV of VCM and OUTP - OUTN within 20 mV of the ideal 0 V). Prints t_valid_us (the
-worst case) and t_valid_us_CASE_rR for each case. A case still invalid at the end of its 12 us run prints 12 (over the
+A run is valid from the moment OUTP - OUTN stays within 0.05 % of the 1.6 V span (0.8 mV) of its value in the DC
+operating point of the same code and range (a deck of its own, VDD steady, nothing forced), and the output common
+mode, both stage-1 outputs and all four cascode gates stay within 50 mV of theirs. That reference is proved to be the
+working point by a kicked transient from it, as in the other DC benches. A forced level within 0.3 V of the net's
+working level is no wrong state, so that case is left out at that corner with a note. Prints t_valid_us (the worst
+case) and t_valid_us_CASE_rR for each case. A case still invalid at the end of its 12 us run prints 12 (over the
 10 us limit). The whole DAC is built from the leaf cells here ($SIGNOFF_NETLIST) so that these nets are reachable.
 """
 import os
@@ -25,7 +27,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure as m  # noqa: E402
 
 T_STOP_US = 12.0
-VCM = 0.9
+VOD_BAND = 0.8e-3
+NET_BAND = 50e-3
+WRONG_STATE = 0.3
+NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
 # Stage-1 outputs of ota_main (net names in its schematic).
 X_NETS = ("xamp.xota.X1", "xamp.xota.X2")
 
@@ -56,8 +61,9 @@ crefn VREFN 0 100n
 vcm_src VCM 0 0.9
 ibias 0 IBIAS 10u
 {build}
+{kicks}
 {ic}
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xamp.xota.x1) v(xamp.xota.x2) v(bpg1) v(bpg2) v(bng1) v(bng2)
 .control
 set num_threads=1
 set wr_singlescale
@@ -67,15 +73,23 @@ set wr_vecnames
 .end
 """
 
+PROBES = """let vod = v(outp)-v(outn)
+let vcm = (v(outp)+v(outn))/2
+let x1 = v(xamp.xota.x1)
+let x2 = v(xamp.xota.x2)
+let bpg1 = v(bpg1)
+let bpg2 = v(bpg2)
+let bng1 = v(bng1)
+let bng2 = v(bng2)
+"""
+
 REF = """op
-let vod0 = v(outp)-v(outn)
-let vcm0 = (v(outp)+v(outn))/2
-echo "$&vod0 $&vcm0" > ref.txt"""
+""" + PROBES + """wrdata ref.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+tran 1n 1u
+""" + PROBES + """wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
 TRAN = """tran 1n {stop}u 0 5n
-let vod = v(outp)-v(outn)
-let vcm = (v(outp)+v(outn))/2
-wrdata startup.dat vod vcm"""
+""" + PROBES + """wrdata startup.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
 
 def kit_buffer(workdir):
@@ -95,11 +109,13 @@ BUILD = ["buffers.sp", "code_dc.sp", "loop_build.sp", "join_in.sp", "join_out.sp
 
 
 def build_text():
-    """The benches' common build, with $ROOT (which signoff fills in for decks) set to the project's root."""
+    """The benches' common build, with $ROOT (which signoff fills in for decks) set to the project's root. The leaf
+    netlists come from $SIGNOFF_NETLIST here, so the build's own include of them is left out."""
     parts = []
     for name in BUILD:
         with open(os.path.join(ROOT, "benches", "common", name)) as fh:
-            parts.append(fh.read().replace("$ROOT", ROOT))
+            text = "".join(ln for ln in fh if "leaves.sp" not in ln)
+        parts.append(text.replace("$ROOT", ROOT))
     return "".join(parts)
 
 
@@ -116,8 +132,12 @@ def write_deck(workdir, case, rng, env, buf):
     if forced:
         ic = ".ic " + " ".join(f"v({n})={vdd if v == 'vdd' else v}" for n, v in forced.items())
     analysis = REF if case is None else TRAN.format(stop=T_STOP_US)
+    kicks = ""
+    if case is None:
+        with open(os.path.join(ROOT, "benches", "common", "kick_loop.sp")) as fh:
+            kicks = fh.read()
     text = DECK.format(case=case or "reference", rng=rng, header=env["header"], netlist=env["netlist"], buf=buf,
-                       supply=supply, build=build_text(), ic=ic, analysis=analysis)
+                       supply=supply, build=build_text(), kicks=kicks, ic=ic, analysis=analysis)
     path = os.path.join(workdir, f"startup_{case or 'reference'}_r{rng}.sp")
     with open(path, "w") as fh:
         fh.write(text)
@@ -125,22 +145,48 @@ def write_deck(workdir, case, rng, env, buf):
 
 
 def reference(run_dir):
-    """(vod, vcm) of the range's DC operating point, which must be a working state."""
-    path = os.path.join(run_dir, "ref.txt")
+    """{net: value} of the range's DC operating point, proved to be the working point by its kicked transient."""
+    path = os.path.join(run_dir, "ref.dat")
     if not os.path.isfile(path):
         raise m.MeasureError("reference operating point missing")
-    ref = open(path).read().split()
-    if len(ref) != 2:
+    with open(path) as fh:
+        lines = [ln.split() for ln in fh if ln.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
         raise m.MeasureError("reference operating point unreadable")
-    vod0, vcm0 = (float(x) for x in ref)
-    if abs(vcm0 - VCM) > 0.03 or abs(vod0) > 0.02:
-        raise m.MeasureError(f"the DC operating point is not a working state (vod {vod0:.4f} V, cm {vcm0:.4f} V)")
-    return vod0, vcm0
+    try:
+        row = dict(zip(lines[0], (float(x) for x in lines[1])))
+    except ValueError:
+        raise m.MeasureError("reference operating point unreadable") from None
+    if any(n not in row for n in NETS):
+        raise m.MeasureError("reference operating point lacks a probed net")
+    kick = m.read_table(os.path.join(run_dir, "kick.dat"), NETS)
+    m.check_working_point(kick, NETS, 1e-3)
+    return {n: row[n] for n in NETS}
 
 
-def t_valid(run_dir, vod0, vcm0):
-    t = m.read_table(os.path.join(run_dir, "startup.dat"), ["vod", "vcm"])
-    err = m.np.maximum(abs(t["vod"] - vod0) / 0.8e-3, abs(t["vcm"] - vcm0) / 10e-3)
+def forced_level(net, ref):
+    """The working level of a forced net, from the reference."""
+    key = net.lower().split(".")[-1]
+    if key in ref:
+        return ref[key]
+    if key == "outp":
+        return ref["vcm"] + ref["vod"] / 2
+    if key == "outn":
+        return ref["vcm"] - ref["vod"] / 2
+    raise m.MeasureError(f"no reference level for the forced net {net}")
+
+
+def is_wrong_state(case, ref, vdd):
+    """Whether every forced net of the case starts at least WRONG_STATE from its working level."""
+    return all(abs((vdd if v == "vdd" else v) - forced_level(n, ref)) >= WRONG_STATE for n, v in CASES[case].items())
+
+
+def t_valid(run_dir, ref):
+    """Time (us) from which the run stays valid: vod within VOD_BAND, every other probed net within NET_BAND."""
+    t = m.read_table(os.path.join(run_dir, "startup.dat"), NETS)
+    err = abs(t["vod"] - ref["vod"]) / VOD_BAND
+    for n in NETS[1:]:
+        err = m.np.maximum(err, abs(t[n] - ref[n]) / NET_BAND)
     try:
         return m.settling_time(t["scale"], err, 0.0, t["scale"][-1], 0.0, 1.0) * 1e6
     except m.MeasureError as e:
@@ -169,12 +215,16 @@ def main():
             ref_dir = os.path.join(env["dir"], f"reference_r{rng}")
             os.makedirs(ref_dir, exist_ok=True)
             run_deck(ref_dir, write_deck(ref_dir, None, rng, env, buf))
-            vod0, vcm0 = reference(ref_dir)
+            ref = reference(ref_dir)
             for case in CASES:
+                if CASES[case] and not is_wrong_state(case, ref, float(env["vdd"])):
+                    print(f"note: case {case} range {rng} left out: the forced level is within {WRONG_STATE} V of "
+                          f"the working level at this corner")
+                    continue
                 run_dir = os.path.join(env["dir"], f"{case}_r{rng}")
                 os.makedirs(run_dir, exist_ok=True)
                 run_deck(run_dir, write_deck(run_dir, case, rng, env, buf))
-                results[(case, rng)] = t_valid(run_dir, vod0, vcm0)
+                results[(case, rng)] = t_valid(run_dir, ref)
     except (m.MeasureError, OSError) as err:
         print(f"startup: {err}", file=sys.stderr)
         return 1

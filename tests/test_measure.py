@@ -387,3 +387,98 @@ def test_post_openloop_prints_the_gain_even_when_the_amplifier_is_dead(tmp_path)
     openloop_file(str(tmp_path), 0.3 / (1 + 1j * f / 1e3), f)          # below 0 dB everywhere
     figs = post.bench_openloop(str(tmp_path))
     assert figs == {"gain_db": pytest.approx(20 * math.log10(0.3), abs=0.01)}
+
+
+# ---- start-up trajectories (benches/startup.py) ----
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import startup  # noqa: E402
+
+REF = {"vod": 0.0004, "vcm": 0.9, "x1": 0.7, "x2": 0.7, "bpg1": 0.35, "bpg2": 0.35, "bng1": 1.1, "bng2": 1.1}
+
+
+def reference_files(d, moved=0.0):
+    write(os.path.join(d, "ref.dat"), " ".join(startup.NETS) + "\n" + " ".join(f"{REF[n]:.9e}" for n in startup.NETS) + "\n")
+    rows = [[0.0] + [REF[n] for n in startup.NETS], [1e-6] + [REF[n] + (moved if n == "x2" else 0.0) for n in startup.NETS]]
+    write(os.path.join(d, "kick.dat"), "time " + " ".join(startup.NETS) + "\n"
+          + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in rows))
+
+
+def trajectory_file(d, t_bpg_us, t_vod_us, t_end_us=12.0):
+    """bpg1 returns from 0 V to its level by t_bpg_us (linear), vod from 0.4 V by t_vod_us; the rest sit at theirs."""
+    t = np.linspace(0, t_end_us * 1e-6, 12001)
+    bpg1 = np.clip(t / (t_bpg_us * 1e-6), 0, 1) * REF["bpg1"]
+    vod = REF["vod"] + 0.4 * np.clip(1 - t / (t_vod_us * 1e-6), 0, 1)
+    cols = {n: np.full_like(t, REF[n]) for n in startup.NETS}
+    cols["bpg1"], cols["vod"] = bpg1, vod
+    write(os.path.join(d, "startup.dat"), "time " + " ".join(startup.NETS) + "\n" + "".join(
+        " ".join(f"{x:.9e}" for x in [t[k]] + [cols[n][k] for n in startup.NETS]) + "\n" for k in range(t.size)))
+
+
+def test_startup_is_valid_only_when_the_inner_nets_are_back(tmp_path):
+    # the outputs settle at 1 us but a cascode gate is still 50 mV off until (1 - 50/350) * 4 us = 3.43 us
+    trajectory_file(str(tmp_path), 4.0, 1.0)
+    assert startup.t_valid(str(tmp_path), REF) == pytest.approx(4.0 * (1 - 0.05 / 0.35), rel=0.01)
+    trajectory_file(str(tmp_path), 0.5, 2.0)          # now the outputs are the later ones: 2 us less 0.8 mV of 0.4 V
+    assert startup.t_valid(str(tmp_path), REF) == pytest.approx(2.0 * (1 - 0.8e-3 / 0.4), rel=0.01)
+
+
+def test_startup_never_valid_reads_the_run_length(tmp_path):
+    trajectory_file(str(tmp_path), 20.0, 1.0)
+    assert startup.t_valid(str(tmp_path), REF) == startup.T_STOP_US
+
+
+def test_startup_reference_must_be_the_working_point(tmp_path):
+    reference_files(str(tmp_path))
+    assert startup.reference(str(tmp_path)) == pytest.approx(REF)
+    reference_files(str(tmp_path), moved=0.3)          # a kicked stage-1 output runs off: no reference
+    with pytest.raises(m.MeasureError, match="not the working point"):
+        startup.reference(str(tmp_path))
+    write(os.path.join(str(tmp_path), "ref.dat"), "vod vcm\n0.1 0.9\n")
+    with pytest.raises(m.MeasureError):
+        startup.reference(str(tmp_path))
+
+
+def test_startup_leaves_out_a_forced_level_that_is_no_wrong_state():
+    ref = dict(REF, bpg1=0.22, bpg2=0.22)
+    assert not startup.is_wrong_state("bp_low", ref, 1.71)      # 0 V is only 0.22 V from the working level
+    assert startup.is_wrong_state("bp_high", ref, 1.71)
+    assert startup.is_wrong_state("out_low", REF, 1.8) and startup.is_wrong_state("x_high", REF, 1.8)
+
+
+# ---- the booster window (benches/post.py bench_boost) ----
+
+def boost_file(d, beta_hi, beta_lo):
+    """Ideal probe data (current injection at a node of infinite impedance, so T = Tv) for: the main loop
+    T = A beta in each range with A = 1e7 / (1 + jf/1 Hz) / (1 + jf/300 MHz); booster loops of 1000 with poles at
+    50 kHz (P) and 30 kHz (N), so UGFs of 50 and 30 MHz; booster CM loops of 100 with a pole at 100 kHz."""
+    f = np.logspace(-2, 10, 1201)
+    a = 1e7 / (1 + 1j * f / 1.0) / (1 + 1j * f / 300e6)
+    loops = {"hi_": a * beta_hi, "lo_": a * beta_lo, "bp_": 1e3 / (1 + 1j * f / 50e3),
+             "bn_": 1e3 / (1 + 1j * f / 30e3), "pc_": 100 / (1 + 1j * f / 100e3), "nc_": 100 / (1 + 1j * f / 100e3)}
+    cols = {}
+    for key, t in loops.items():
+        cols[key + "va"] = np.ones_like(t)
+        cols[key + "vn"] = -t
+        cols[key + "ia"] = np.full_like(t, 1e-9)
+    cols["hi_vo"] = a
+    names = post.columns("hi_", ["va", "vn", "vo", "ia"]) + sum(
+        (post.columns(k, ["va", "vn", "ia"]) for k in ("lo_", "bp_", "bn_", "pc_", "nc_")), [])
+    values = {f"{p}_{k}": getattr(v, "real" if p == "re" else "imag") for k, v in cols.items() for p in ("re", "im")}
+    write(os.path.join(d, "boost.dat"), "frequency " + " ".join(names) + "\n" + "".join(
+        " ".join(f"{x:.9e}" for x in [f[i]] + [values[n][i] for n in names]) + "\n" for i in range(f.size)))
+
+
+def test_boost_window_takes_the_faster_range_in_either_order(tmp_path):
+    for beta_hi, beta_lo in ((0.5, 2 / 3), (2 / 3, 0.5)):
+        boost_file(str(tmp_path), beta_hi, beta_lo)
+        figs = post.bench_boost(str(tmp_path))
+        fc_worst = 1e7 * max(beta_hi, beta_lo)
+        assert figs["fc_hi_mhz"] == pytest.approx(1e7 * beta_hi / 1e6, rel=0.01)
+        assert figs["fc_lo_mhz"] == pytest.approx(1e7 * beta_lo / 1e6, rel=0.01)
+        assert figs["ugf_p_mhz"] == pytest.approx(50, rel=0.01) and figs["ugf_n_mhz"] == pytest.approx(30, rel=0.01)
+        assert figs["ugf_fc_p"] == pytest.approx(50e6 / fc_worst, rel=0.01)
+        assert figs["ugf_fc_n"] == pytest.approx(30e6 / fc_worst, rel=0.01)
+        assert figs["p2_mhz"] == pytest.approx(300, rel=0.02)
+        assert figs["p2_ugf_p"] == pytest.approx(6.0, rel=0.02) and figs["p2_ugf_n"] == pytest.approx(10.0, rel=0.02)
+        assert figs["pm_p_deg"] == pytest.approx(90, abs=0.5) and figs["cmpm_n_deg"] == pytest.approx(90.6, abs=0.3)

@@ -25,9 +25,10 @@ def main(argv):
     if os.path.isfile(props):
         view.load_layer_props(props)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = max(100, int(width * box.height() / max(box.width(), 1e-9)))
+    view.resize(width, height)
+    view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     view.save_image(png, width, height)
     return 0
 

@@ -125,20 +125,15 @@ C {lab_pin.sym} 2080 640 0 1 {name=l46 lab=VBP}
 C {lab_pin.sym} 2120 670 0 0 {name=l47 lab=VREFBN}
 C {lab_pin.sym} 2120 640 0 0 {name=l48 lab=VDD}
 T {MP3: gm/Id 9.8 at tt (code 512); feeds 10 uA to the VREFBN replica; unit PMOS} 2170 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNR L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNR L=1.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 930 0 0 {name=l49 lab=VREFBN}
 C {lab_pin.sym} -20 960 0 1 {name=l50 lab=VREFBN}
-C {lab_pin.sym} 20 990 0 0 {name=l51 lab=RN}
+C {lab_pin.sym} 20 990 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l52 lab=VSS}
 T {MNR: gm/Id 12.7 at tt (code 512); replica of a main NMOS cascode (L=0.5, W=2 per 10 uA), body at VSS like the main one; VREFBN = 0.30 V + its VGS} 70 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 960 0 0 {name=R2 W=1 L=92 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 930 0 0 {name=l53 lab=RN}
-C {lab_pin.sym} 700 990 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 680 960 0 1 {name=l55 lab=VSS}
-T {R2: res_high_po W=1 L=92, 30 kOhm: holds the replica source at 0.30 V with 10 uA (0.26..0.34 V over the res corners)} 770 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,20 +143,15 @@ C {lab_pin.sym} 1380 960 0 1 {name=l57 lab=IBIAS}
 C {lab_pin.sym} 1420 990 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 1420 960 0 0 {name=l59 lab=VSS}
 T {MN3: gm/Id 9.4 at tt (code 512); sinks 10 uA from the VREFBP replica; unit NMOS} 1470 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=MPR L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=MPR L=0.5 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 930 0 0 {name=l60 lab=RP}
+C {lab_pin.sym} 2120 930 0 0 {name=l60 lab=VDD}
 C {lab_pin.sym} 2080 960 0 1 {name=l61 lab=VREFBP}
 C {lab_pin.sym} 2120 990 0 0 {name=l62 lab=VREFBP}
 C {lab_pin.sym} 2120 960 0 0 {name=l63 lab=VDD}
 T {MPR: gm/Id 12.7 at tt (code 512); replica of a main PMOS cascode (L=0.5, W=8 per 10 uA), body at VDD; VREFBP = VDD - 0.30 V - its VSG} 2170 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1280 0 0 {name=R1 W=1 L=92 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1250 0 0 {name=l64 lab=VDD}
-C {lab_pin.sym} 0 1310 0 0 {name=l65 lab=RP}
-C {lab_pin.sym} -20 1280 0 1 {name=l66 lab=VSS}
-T {R1: res_high_po W=1 L=92, 30 kOhm: replica source at VDD - 0.30 V with 10 uA} 70 1320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1280 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1250 0 0 {name=l67 lab=VBN}
 C {lab_pin.sym} 700 1310 0 0 {name=l68 lab=VSS}

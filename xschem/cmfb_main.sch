@@ -132,7 +132,7 @@ C {lab_pin.sym} 720 670 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 700 0 1 {name=l47 sig_type=std_logic lab=VDD}
 T {MPMx: gm/Id 9.9 at tt (code 512); PMOS mirror x2 from MPB into each CMC node (20 uA nominal, ~40
 uA at full range)} 760 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MND1 L=1.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MND1 L=1.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1420 730 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 700 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {MNDx: gm/Id 10.2 at tt (code 512); CMC diode ~7 uA nominal, 3/1.5 = the trim finger in ota_main
 (same L=1.5): trim ratio k = 13} 1460 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MND2 L=1.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MND2 L=1.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -94,7 +94,7 @@ C {lab_pin.sym} 3520 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {MNSx: gm/Id 9.4 at tt (code 512); fixed NMOS sink, 1 VBN unit (10 uA): a floor of sink current
 when the CM trim is off} 3560 40 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MNT1 L=1.5 W=24 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MNT1 L=1.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 2120 730 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 700 0 1 {name=l61 sig_type=std_logic lab=VSS}
 T {MNSx: gm/Id 9.4 at tt (code 512); fixed NMOS sink, 1 VBN unit (10 uA): a floor of sink current
 when the CM trim is off} 2160 740 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MNT2 L=1.5 W=24 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MNT2 L=1.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -34,7 +34,7 @@ The bench is an AC analysis on a copy of the part of stage 1 that booster_n regu
 - 0.2 pF of extra load on each BNG.
 - bias_casc from 10 uA.
 
-The loops are broken by Tian probes as for booster_p (differential loop at the outputs; CMFB loop between
+The loops are broken by Middlebrook double-injection probes as for booster_p (differential loop at the outputs; CMFB loop between
 MD1's node and the ML gates). The table below is of the first cut (6x6 um output MIMs) on that copy; the figures
 of the cell as it is now, in the whole DAC, follow it.
 
@@ -82,3 +82,19 @@ current than the copy, and the copy's BNG load was larger than the real one.
   its cascode have only 0.53 V between them.
 - The copy of stage 1 is only a copy. X is held by a source. Not run: the loop with the real ota_main,
   mismatch, noise, ss_hot, and slew recovery.
+
+## Layout
+
+The cell is drawn by `layout/booster_n.tcl` by the plan of booster_p, and measures 37.3 x 67.4 um (2510 um²). The
+bottom NMOS row holds the folding sinks MS1/MS2 between the CMFB tails MT3/MT4 and the pairs ME1/ME2 and ME4/ME3,
+with the cascodes MC1/MC2 in line above them. In the n-well, the next row holds the input pair M1/M2 in ABBA order,
+repeated, with an end dummy on each side, the two fingers of the tail MT either side of it, and the PMOS cascodes
+MPC1/MPC2 (ABBA, split about the axis) at the ends. The top row holds the loads ML1/ML2, each finger in line with
+its cascode, around the CMFB diodes in the order MD2 MD1 MD1 MD2. The output MIMs, tap rings, tap bar, tracks,
+spines and ports are arranged as in booster_p, mirrored about the axis, and every signal port ends on metal3 at the
+bottom edge.
+
+Extracted by `signoff run signoff/booster_n.toml -j 2` (2026-12-20), the wiring adds 356 fF in all. That includes
+39.2 and 38.5 fF on OUTN and OUTP, 20.8 fF on each of G1 and G2, and 19.0 and 17.6 fF on F1 and F2. The phase
+margin of the booster's loop in the boost bench with the extracted cell is 80.7 deg at tt, 82.1 deg at ss_hot,
+81.1 deg at ss_cold and 79.1 deg at ff_cold.

@@ -39,7 +39,7 @@ The bench is an AC analysis on a copy of the part of stage 1 that booster_p regu
 - 0.2 pF of extra load on each BPG.
 - bias_casc from 10 uA.
 
-The differential loop is broken at the booster outputs by a Tian probe (series voltage and shunt current
+The differential loop is broken at the booster outputs by a Middlebrook double-injection probe (series voltage and shunt current
 injection, combined as T = (Tv*Ti - 1)/(Tv + Ti + 2)). The CMFB loop is broken by a second probe between MD1's
 node and the MK gates, in a copy of the netlist.
 
@@ -80,3 +80,22 @@ node and the MK gates, in a copy of the netlist.
   not checked.
 - The copy of stage 1 is only a copy. X is held by a source, and the input-pair drains are ideal 80 uA
   sources. Not run: the loop with the real ota_main, mismatch, noise, ss_hot.
+
+## Layout
+
+The cell is drawn by `layout/booster_p.tcl` from the kit's device generators, each device as separate fingers of
+W/nf, and measures 31.4 x 67.5 um (2117 um²). The bottom NMOS row holds the input pair M1/M2 in ABBA order with
+an end dummy on each side. The output sinks MK1/MK2 are split about the axis around the pair (MK1 outermost), and
+the diodes MD2 and MD1 and the tail MT sit at the ends. In the n-well above, the cascodes MC1/MC2 (ABBA) stand in
+line with the fingers of the folding sources MS1/MS2 (ABBA) in the top row, where the CMFB tails MT3/MT4 and the
+pairs ME1/ME2 and ME4/ME3 flank them. The two output MIMs sit side by side at the top, mirrored about the axis,
+with their bottom plates on VSS. A substrate tap ring surrounds the cell, a tap bar separates the NMOS row from the
+n-well, and the n-well has its own tap ring on VDD. Sources and drains leave each row downwards to metal2 tracks,
+gates leave upwards, and metal3 spines join the rows. Finger directions alternate and mirror about the axis, and
+each differential pair has mirrored spines and side-by-side tracks of equal span. The signal ports end on metal3
+at the bottom edge (VBNC as a stub with no connection), and VDD and VSS are labelled on the tap rings.
+
+Extracted by `signoff run signoff/booster_p.toml -j 2` (2026-12-20), the wiring adds 276 fF in all. That includes
+42.4 and 40.7 fF on OUTN and OUTP, mostly to VSS, and 22.3 and 21.2 fF on F1 and F2. The phase margin of the
+booster's loop in the boost bench with the extracted cell is 70.9 deg at tt, 73.0 deg at ss_hot, 72.2 deg at
+ss_cold and 68.8 deg at ff_cold.

@@ -86,3 +86,19 @@ and 78 deg at ss_hot.
   VBN diode). It was not trimmed.
 - Mismatch of RS1/RS2 and of the error pair (CM offset); the loop with real boosters and bias_casc.
 - Layout.
+
+## Layout
+
+The cell is drawn in Magic from the kit's device generators, inside one substrate tap ring. From top to bottom it
+holds the PMOS row in its own n-well ring, the error pair, the row of tails, fixed sinks and CMC diodes, and the
+resistor array with the three MIMs over it. Tap rows separate the NMOS rows from each other and from the array.
+The error pair is drawn in two-finger pieces, common-centroid (ABBA twice), with a dummy at each end. MPM1 and
+MPM2 are interleaved and mirrored about the axis around MPA and MPB. MET, MNF and MND stand as mirrored pairs with
+RCT across the axis, and every row ends in dummies. RS1 and RS2 are nine 41.1 um strips each, interleaved about a
+common centroid, with RD as one strip on the axis and a grounded dummy strip at each end. CD sits on the axis over
+the array, and CS1 and CS2 mirror each other below it. OUTP and OUTN leave at the bottom corners, CMC1 and CMC2 at
+the sides, and VDD, VBN and VCM at the top.
+
+The cell measures 35.6 x 100.8 um, 3592 um^2 (cmfb_main.area_um2), with 290 fF of extracted wiring capacitance
+(cmfb_main.wiring_fF). On the extracted netlist the CM phase margin is 69.2 deg at tt, 73.9 deg at ss_hot,
+84.1 deg at ss_cold and 62.7 deg at ff_cold (`signoff run signoff/cmfb_main.toml -j 2`, all four corners, 2026-12-20).

@@ -143,3 +143,23 @@ across Ra and Cb = 2.65 pF across Rb, with 0.8 pF of ladder poly lumped at L.
 - Slew is about 10 V/us per output, below the 16-18 V/us of the plan. The weak-inversion input pair that the
   tail's headroom needs has gm/Id near 21, so at GBW = 36 MHz, Cc has to be 7.2 pF.
 - Layout.
+
+## Layout
+
+`layout/ota_main.tcl` draws the cell in Magic from the kit's device generators (`docs/plots/ota_main_layout.png`). It
+is mirror-symmetric about a vertical axis, with side 1 on the left. The n-well at the top holds the folding sources as
+two rows of shared diffusion with alternating drains (the sides swapped in the second row, for a common centroid) and
+the PMOS cascodes below them. Under the well follow the input pair in one ABBA row of half-devices with a dummy finger
+tied to TAIL at each end, the tail, the NMOS cascodes, and the trim sinks interdigitated in two rows like the folding
+sources, with MNS1/MNS2 at the ends of the first. Beside the core each side holds MP2x (in line with the folding
+sources), M2x and RZx, and CC1/CC2 sit at the outer ends as mirror images. The rows are strapped in metal2 and joined by
+metal3 lines that end as pins on the top and bottom edges. X1 and X2 are labelled on their metal3 lines. VDD and VSS
+are rails of 2 um metal1 and metal2 along the top and bottom. A p-tap ring surrounds the cell and an n-tap ring the well.
+
+| extracted, `signoff run signoff/ota_main.toml -j 2`, four corners, 2026-12-20 | value |
+|---|---|
+| size, area (`ota_main.area_um2`) | 187.0 x 67.8 um, 12676 um^2 |
+| wiring capacitance (`ota_main.wiring_fF`) | 1464 fF, of which 620 fF is metal4 over metal3 across the MIM plates |
+| open-loop gain, tt / ss_hot / ss_cold / ff_cold | 144.6 / 139.2 / 141.1 / 147.3 dB |
+
+At tt the extracted cell gives GBW 40.8 MHz and p2 238 MHz, against 41.3 and 267 MHz on the schematic (`signoff sim`).
