@@ -387,6 +387,10 @@ def main(argv):
     except m.MeasureError as err:
         print(f"post.py {argv[1]}: cannot measure: {err}", file=sys.stderr)
         return 1
+    log = os.path.join(d, "run.log")
+    if os.path.isfile(log) and "Transient op started" in open(log, errors="replace").read():
+        print("note: an operating point of this run was found by ngspice's transient op (gmin and source stepping "
+              "failed); the kicked transients show whether each is the working point")
     items = figs.items() if isinstance(figs, dict) else figs
     for name, value in items:
         if not math.isfinite(value):

@@ -35,11 +35,6 @@ cwbns1 BNS1 VSS 10f
 cwbns2 BNS2 VSS 10f
 cwcmc1 CMC1 VSS 15f
 cwcmc2 CMC2 VSS 15f
-* Initial guess for the DC solution of the amplifier's loops (tt values; the bias nets, which converge alone, are left
-* free). It changes no solution, only where Newton starts: from a cold start at -40 C every stepping method fails on
-* this many high-gain loops, and ngspice's transient fallback can end in a non-physical state.
-.nodeset v(AOUTP)=0.9 v(AOUTN)=0.9 v(BPS1)=1.5 v(BPS2)=1.5 v(BPG1)=0.35 v(BPG2)=0.35 v(BNS1)=0.3 v(BNS2)=0.3
-.nodeset v(BNG1)=1.12 v(BNG2)=1.12 v(xota.X1)=0.7 v(xota.X2)=0.7
 .ends amp_core
 
 * Ports: VDD VSS IBIAS VCM INP INN OUTP OUTN

@@ -99,6 +99,6 @@ common centroid, with RD as one strip on the axis and a grounded dummy strip at 
 the array, and CS1 and CS2 mirror each other below it. OUTP and OUTN leave at the bottom corners, CMC1 and CMC2 at
 the sides, and VDD, VBN and VCM at the top.
 
-The cell measures 35.6 x 100.8 um, 3592 um^2 (cmfb_main.area_um2), with 290 fF of extracted wiring capacitance
-(cmfb_main.wiring_fF). On the extracted netlist the CM phase margin is 69.2 deg at tt, 73.9 deg at ss_hot,
-84.1 deg at ss_cold and 62.7 deg at ff_cold (`signoff run signoff/cmfb_main.toml -j 2`, all four corners, 2026-12-20).
+The cell measures 35.6 x 101.5 um, 3617 um^2 (cmfb_main.area_um2), with 291 fF of extracted wiring capacitance
+(cmfb_main.wiring_fF). On the extracted netlist the CM phase margin is 69.0 deg at tt, 74.0 deg at ss_hot,
+84.6 deg at ss_cold and 61.7 deg at ff_cold (`signoff run signoff/cmfb_main.toml -j 2`, all four corners, 2026-12-20).
