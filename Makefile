@@ -5,6 +5,7 @@
 #   make sim       the main job: the whole DAC at typical (full-scale step and the function sequence), figures and a
 #                  PNG of the step in build/sim/
 #   make layout    Magic scripts of the drawn cells -> build/layout/*.mag
+#   make crossings the crossings' runs (outside CI) -> docs/crossings_table.md
 #   make test      all that CI does: measurement-code tests, then `signoff run` on every configuration
 #   make clean
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout benches plotlib gmid sim test unit signoff clean
+.PHONY: all netlist layout crossings benches plotlib gmid sim test unit signoff clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -34,6 +35,12 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	@test -f $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# each block's shortest bench at the crossings, outside CI; the table is committed with the run that made it
+crossings: netlist layout
+	signoff run signoff/crossings/crossings.toml 2>&1 | tee build/crossings.log
+	$(PYTHON) tools/results_table.py build/signoff/crossings/spec/values.csv signoff/crossings/crossings.toml \
+	  > docs/crossings_table.md
 
 benches:
 	$(PYTHON) benches/gen_codes.py

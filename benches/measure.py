@@ -13,6 +13,8 @@ Definitions (pomelo-dac: specification, "Reading the rows"):
   The crossover fc is the first frequency where |T| falls through 1, and the phase margin is 180 deg plus the phase
   of T there, with the phase unwrapped from its low-frequency value; a loop with T < 0 at low frequency (positive
   feedback) has its phase counted from -180 deg, so its margin reads zero or negative.
+- glitch: for a code step, the area of |v - final| from the code edge until the end of its hold (impulse, V s), and
+  the largest |v - final| there (peak); the final is the DC value of the new code.
 - settling: the last time at which |v - final| exceeds the tolerance, counted from the code edge.
 - deviation from the endpoint line: the line through the outputs at codes 0 and 1023; LSB = span / 1023.
 - working point: a DC solution can sit on an unstable equilibrium. A deck that reads a figure at a DC point also runs
@@ -242,6 +244,18 @@ def settling_time(t, v, t_edge, t_end, final, tol):
     k = outside[-1]
     tk = t[k] + (t[k + 1] - t[k]) * err[k] / (err[k] - err[k + 1])
     return tk - t_edge
+
+
+def glitch(t, v, t_edge, t_end, final):
+    """(impulse, peak) of v about its final value over [t_edge, t_end]: the area of |v - final| and its largest
+    value. The area includes the code step itself (1 LSB times the settling time constant), which is small against a
+    glitch."""
+    t = np.asarray(t, dtype=float)
+    err = np.abs(np.asarray(v, dtype=float) - final)
+    sel = (t >= t_edge) & (t <= t_end)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("glitch window holds no samples")
+    return float(np.trapezoid(err[sel], t[sel])), float(err[sel].max())
 
 
 def window_mean(t, v, t0, t1):

@@ -7,6 +7,7 @@
 .include $ROOT/benches/common/code_dc.sp
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/pomelo_core.spice
+.include $ROOT/benches/common/nodeset_core.sp
 .include $ROOT/benches/common/kick_core.sp
 .param code=512 rhi=1
 * The DC solution of the whole DAC needs gmin stepping from a cold start, which the noise analysis's own operating

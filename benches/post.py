@@ -67,7 +67,8 @@ def settled_deck(run_text, ic_text, control):
     parts = re.split(r"^\.control\b", run_text, flags=re.M | re.I)
     if len(parts) != 2:
         raise m.MeasureError("the run's deck does not hold exactly one .control block")
-    netlist = [ln for ln in parts[0].splitlines() if not re.match(r"ik(bn|bp|x|out)\s", ln, re.I)]
+    netlist = [ln for ln in parts[0].splitlines()
+               if not re.match(r"ik(bn|bp|x|out)\s", ln, re.I) and not re.match(r"\.nodeset\b", ln, re.I)]
     nodesets = [re.sub(r"^\.ic\b", ".nodeset", ln) for ln in ic_text.splitlines() if ln.startswith(".ic ")]
     if not nodesets:
         raise m.MeasureError("the settled state holds no node")
@@ -316,6 +317,33 @@ def bench_settle(d, vdd=None):
     return [("t_settle_ns", rise * 1e9), ("t_settle_ns", fall * 1e9)]
 
 
+def bench_glitch(d, vdd=None):
+    """Worst impulse (nV s) and peak (mV) of the two major-carry steps 511 -> 512 and 512 -> 511, each against the
+    DC value of its final code, over the hold that follows the edge (D9 crossing VDD/2)."""
+    t = m.read_table(os.path.join(d, "glitch.dat"), ["vod", "d9"] + KICK_NETS[1:])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0")) if vdd is None else vdd
+    if not vdd > 0:
+        raise m.MeasureError("SIGNOFF_VDD is not set")
+    op = {c: read_point(os.path.join(d, f"glitch_op{c}.dat"), KICK_NETS) for c in (511, 512)}
+    if not op[512]["vod"] > op[511]["vod"]:
+        raise m.MeasureError("code 512 does not sit above code 511: polarity is wrong")
+    time = t["scale"]
+    t_up = m.edge_time(time, t["d9"], vdd / 2, rising=True)
+    t_down = m.edge_time(time, t["d9"], vdd / 2, rising=False, after=t_up)
+    steps = ((t_up, t_down, 512), (t_down, time[-1], 511))
+    out = []
+    for t0, t1, code in steps:
+        area, peak = m.glitch(time, t["vod"], t0, t1, op[code]["vod"])
+        out.append((area * 1e9, peak * 1e3))
+        for n in KICK_NETS:
+            v_end = float(m.np.interp(t1 - (5e-9 if t1 < time[-1] else 0.0), time, t[n]))
+            if abs(v_end - op[code][n]) > KICK_WINDOW:
+                raise m.MeasureError(f"not the working point: {n} ends its hold {abs(v_end - op[code][n]) * 1e3:.3g} "
+                                     f"mV from the DC point of code {code}")
+    return [("impulse_nvs", max(a for a, _ in out)), ("peak_mv", max(p for _, p in out)),
+            ("impulse_up_nvs", out[0][0]), ("impulse_down_nvs", out[1][0])]
+
+
 def read_codes(path):
     steps = []
     with open(path) as fh:
@@ -370,7 +398,7 @@ def bench_func_typ(d):
     return bench_func(d, "func_typ", "benches/func_typ.codes")
 
 
-BENCHES = {"offset": bench_offset, "ratio": bench_ratio, "headroom": bench_headroom, "openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
+BENCHES = {"glitch": bench_glitch, "offset": bench_offset, "ratio": bench_ratio, "headroom": bench_headroom, "openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
            "noise": bench_noise, "settle": bench_settle, "func": bench_func, "func_typ": bench_func_typ}
 
 

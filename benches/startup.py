@@ -108,13 +108,14 @@ def kit_buffer(workdir):
 BUILD = ["buffers.sp", "code_dc.sp", "loop_build.sp", "join_in.sp", "join_out.sp", "join_boost.sp"]
 
 
-def build_text():
+def build_text(guess):
     """The benches' common build, with $ROOT (which signoff fills in for decks) set to the project's root. The leaf
-    netlists come from $SIGNOFF_NETLIST here, so the build's own include of them is left out."""
+    netlists come from $SIGNOFF_NETLIST here, so the build's own include of them is left out; so is the starting
+    guess for the DC solution unless asked for (a forced case sets its own initial state)."""
     parts = []
     for name in BUILD:
         with open(os.path.join(ROOT, "benches", "common", name)) as fh:
-            text = "".join(ln for ln in fh if "leaves.sp" not in ln)
+            text = "".join(ln for ln in fh if "leaves.sp" not in ln and (guess or "nodeset_loop.sp" not in ln))
         parts.append(text.replace("$ROOT", ROOT))
     return "".join(parts)
 
@@ -137,7 +138,7 @@ def write_deck(workdir, case, rng, env, buf):
         with open(os.path.join(ROOT, "benches", "common", "kick_loop.sp")) as fh:
             kicks = fh.read()
     text = DECK.format(case=case or "reference", rng=rng, header=env["header"], netlist=env["netlist"], buf=buf,
-                       supply=supply, build=build_text(), kicks=kicks, ic=ic, analysis=analysis)
+                       supply=supply, build=build_text(case is None), kicks=kicks, ic=ic, analysis=analysis)
     path = os.path.join(workdir, f"startup_{case or 'reference'}_r{rng}.sp")
     with open(path, "w") as fh:
         fh.write(text)
@@ -203,10 +204,15 @@ def run_deck(run_dir, deck):
         raise m.MeasureError(f"ngspice failed in {run_dir}")
 
 
-def main():
+def main(argv):
     env = {k: os.environ.get("SIGNOFF_" + k.upper()) for k in ("dir", "header", "netlist", "vdd")}
     if not all(env.values()):
         print("startup: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    cases = argv[1].split(",") if len(argv) > 1 else list(CASES)
+    unknown = [c for c in cases if c not in CASES]
+    if unknown:
+        print(f"startup: unknown case {unknown[0]}", file=sys.stderr)
         return 2
     results = {}
     try:
@@ -216,7 +222,7 @@ def main():
             os.makedirs(ref_dir, exist_ok=True)
             run_deck(ref_dir, write_deck(ref_dir, None, rng, env, buf))
             ref = reference(ref_dir)
-            for case in CASES:
+            for case in cases:
                 if CASES[case] and not is_wrong_state(case, ref, float(env["vdd"])):
                     print(f"note: case {case} range {rng} left out: the forced level is within {WRONG_STATE} V of "
                           f"the working level at this corner")
@@ -235,4 +241,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -6,6 +6,7 @@
 .include $ROOT/benches/common/code_dc.sp
 .include $ROOT/spice/amp.spice
 .include $ROOT/spice/pomelo_core.spice
+.include $ROOT/benches/common/nodeset_core.sp
 .param code=512 rhi={range_hi}
 xdac VDD 0 VREFP VREFN VCM IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 RANGE_HI OUTP OUTN pomelo_core
 cloadp OUTP 0 2p

@@ -366,11 +366,11 @@ def test_post_openloop_refuses_a_point_it_cannot_rebuild(tmp_path):
 
 
 def test_settled_deck_drops_the_kicks_and_sets_every_node():
-    run = "* t\nx1 a b sub\nikbn 0 BNO1 dc 0 pulse(0 1u 100n)\nikout 0 OUTP dc 0\nikbpx 0 q 1\n.control\nop\n.endc\n.end\n"
+    run = "* t\n.nodeset v(old)=1\nx1 a b sub\nikbn 0 BNO1 dc 0 pulse(0 1u 100n)\nikout 0 OUTP dc 0\nikbpx 0 q 1\n.control\nop\n.endc\n.end\n"
     ic = "* state\n.ic v(a) = 1\n.ic v(xamp.x1) = 0.25\n"
     deck = post.settled_deck(run, ic, ".control\nac\n.endc\n.end\n")
     assert "ikbn" not in deck and "ikout" not in deck and "ikbpx 0 q 1" in deck
-    assert ".nodeset v(a) = 1" in deck and ".nodeset v(xamp.x1) = 0.25" in deck
+    assert ".nodeset v(a) = 1" in deck and "v(old)" not in deck and ".nodeset v(xamp.x1) = 0.25" in deck
     assert deck.count(".control") == 1 and "\nac\n" in deck
     with pytest.raises(m.MeasureError):
         post.settled_deck(run.replace(".control", "*"), ic, ".control\n.endc\n")
@@ -482,3 +482,46 @@ def test_boost_window_takes_the_faster_range_in_either_order(tmp_path):
         assert figs["p2_mhz"] == pytest.approx(300, rel=0.02)
         assert figs["p2_ugf_p"] == pytest.approx(6.0, rel=0.02) and figs["p2_ugf_n"] == pytest.approx(10.0, rel=0.02)
         assert figs["pm_p_deg"] == pytest.approx(90, abs=0.5) and figs["cmpm_n_deg"] == pytest.approx(90.6, abs=0.3)
+
+
+# ---- major-carry glitch (benches/post.py bench_glitch) ----
+
+def glitch_files(d, kick_up, kick_down, lsb=1.56e-3):
+    """511 -> 512 at 5 us and back at 10 us; each edge kicks the output by kick (V) the wrong way, decaying with
+    20 ns, on top of a 1 LSB step settling with 10 ns."""
+    t = np.linspace(0, 15e-6, 150001)
+    d9 = np.where((t >= 5e-6) & (t < 10e-6), 1.8, 0.0)
+    v511, v512 = -lsb / 2, lsb / 2
+    def edge(t0, v0, v1, kick):
+        x = np.clip(t - t0, 0, None)
+        return np.where(t < t0, 0.0, (v0 - v1) * np.exp(-x / 10e-9) - np.sign(v1 - v0) * kick * np.exp(-x / 20e-9))
+    vod = np.where(t < 5e-6, v511, np.where(t < 10e-6, v512 + edge(5e-6, v511, v512, kick_up),
+                                            v511 + edge(10e-6, v512, v511, kick_down)))
+    write(os.path.join(d, "glitch.dat"), "time vod d9 vcm x1 x2 bpg1 bpg2 bng1 bng2\n" + "".join(
+        f"{a:.9e} {b:.9e} {c:.3f} 0.9 0.7 0.7 0.35 0.35 1.1 1.1\n" for a, b, c in zip(t, vod, d9)))
+    header = "outp vod vcm x1 x2 bpg1 bpg2 bng1 bng2\n"
+    for code, v in ((511, v511), (512, v512)):
+        write(os.path.join(d, f"glitch_op{code}.dat"), header + " ".join(f"{x:.9e}" for x in [0.0, v] + INNER) + "\n")
+
+
+def test_glitch_impulse_and_peak_pick_the_worse_edge_in_either_order(tmp_path):
+    step_area = 1.56e-3 * 10e-9            # the LSB step's own area
+    for up, down in ((10e-3, 2e-3), (2e-3, 10e-3)):
+        glitch_files(str(tmp_path), up, down)
+        figs = dict(post.bench_glitch(str(tmp_path), vdd=1.8))
+        big = max(up, down)
+        # a wrong-way kick adds to the step error: |err| = kick e^-t/20ns + lsb e^-t/10ns
+        assert figs["impulse_nvs"] == pytest.approx((big * 20e-9 + step_area) * 1e9, rel=0.02)
+        assert figs["peak_mv"] == pytest.approx((big + 1.56e-3) * 1e3, rel=0.02)
+        assert figs["impulse_up_nvs"] == pytest.approx((up * 20e-9 + step_area) * 1e9, rel=0.02)
+
+
+def test_glitch_refuses_a_wrong_polarity_or_missing_final(tmp_path):
+    glitch_files(str(tmp_path), 5e-3, 5e-3)
+    os.rename(os.path.join(str(tmp_path), "glitch_op511.dat"), os.path.join(str(tmp_path), "x.dat"))
+    with pytest.raises(m.MeasureError):
+        post.bench_glitch(str(tmp_path), vdd=1.8)
+    os.rename(os.path.join(str(tmp_path), "glitch_op512.dat"), os.path.join(str(tmp_path), "glitch_op511.dat"))
+    os.rename(os.path.join(str(tmp_path), "x.dat"), os.path.join(str(tmp_path), "glitch_op512.dat"))
+    with pytest.raises(m.MeasureError, match="polarity"):
+        post.bench_glitch(str(tmp_path), vdd=1.8)

@@ -1,7 +1,9 @@
 """Write the README's table of results from a signoff run's values (build/signoff/pomelo/spec/values.csv) and the
 locked limits (signoff/pomelo.limits.toml), plus the project's own rows (signoff/pomelo.toml).
 
-Usage: python3 tools/results_table.py [VALUES_CSV] > table.md
+Usage: python3 tools/results_table.py [VALUES_CSV [CONFIG]] > table.md
+With CONFIG (a configuration that names its own corners and rows, such as the crossings'), the table has that
+configuration's corners and rows instead.
 Each row gets its limit, its worst value at each corner (over ranges and mismatch samples), where the values come
 from (schematic or extracted), and its state: met, missed, stretch, or pending (no value: the part is not built).
 """
@@ -41,7 +43,14 @@ def limit_text(row):
 
 def main(argv):
     values_path = argv[1] if len(argv) > 1 else "build/signoff/pomelo/spec/values.csv"
-    rows = rows_of("signoff/pomelo.limits.toml") + rows_of("signoff/pomelo.toml")
+    corners = CORNERS
+    if len(argv) > 2:
+        with open(argv[2], "rb") as fh:
+            config = tomllib.load(fh)
+        rows = config.get("spec", [])
+        corners = [c["name"] for c in config.get("corner", [])] or CORNERS
+    else:
+        rows = rows_of("signoff/pomelo.limits.toml") + rows_of("signoff/pomelo.toml")
     vals = defaultdict(lambda: defaultdict(list))
     kinds = defaultdict(set)
     with open(values_path) as fh:
@@ -52,12 +61,12 @@ def main(argv):
             except ValueError:
                 raise SystemExit(f"{values_path}: unreadable value {rec['value']!r} in row {rec['row']}")
             kinds[rec["row"]].add(rec["netlist"])
-    out = ["| row | limit | " + " | ".join(CORNERS) + " | from | state |",
-           "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    out = ["| row | limit | " + " | ".join(corners) + " | from | state |",
+           "|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         name = row["name"]
         cells, states = [], []
-        for corner in CORNERS:
+        for corner in corners:
             got = vals[name].get(corner)
             if got:
                 v = worst(row, got)

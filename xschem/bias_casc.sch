@@ -34,7 +34,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 680 0 0 1 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 720 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VSS}
-T {MN1: gm/Id 9.4 at tt (code 512); copies 10 uA into the VBP diode; unit NMOS, L=1, W=2} 770 40 0 0 0.15 0.15 {}
+T {MN1: gm/Id 9.5 at tt; copies 4 x 10 uA into the VBP diode (8/1, nf 4): four unit fingers average the mismatch} 770 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP0 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,7 +43,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 1380 0 0 1 {name=l10 lab=VBP}
 C {lab_pin.sym} 1420 30 0 0 {name=l11 lab=VBP}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=VDD}
-T {MP0: VBP diode, unit PMOS of the convention: L=1, W=8 for 10 uA (1.25 uA/um, gm/Id 9.8)} 1470 40 0 0 0.15 0.15 {}
+T {MP0: VBP diode, 4 unit PMOS fingers (32/1, nf 4) at 40 uA (1.25 uA/um, gm/Id 9.6): larger area for matching} 1470 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP1 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,7 +52,7 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 2080 0 0 1 {name=l14 lab=VBP}
 C {lab_pin.sym} 2120 30 0 0 {name=l15 lab=VBN}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=VDD}
-T {MP1: gm/Id 9.8 at tt (code 512); feeds 10 uA to the VBN diode; unit PMOS} 2170 40 0 0 0.15 0.15 {}
+T {MP1: gm/Id 9.6 at tt; feeds 40 uA to the VBN diode; 4 unit fingers (32/1, nf 4)} 2170 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN0 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 290 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} -20 320 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 20 350 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 320 0 0 {name=l20 lab=VSS}
-T {MN0: gm/Id 9.5 at tt (code 512); VBN diode, unit NMOS of the convention (L=1, W=2, 10 uA); separate from M0 so IBIAS and VBN are two ports} 70 360 0 0 0.15 0.15 {}
+T {MN0: gm/Id 9.5 at tt; VBN diode, 4 unit NMOS fingers (8/1, nf 4) at 40 uA; the unit density is kept, the area is for matching} 70 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 320 0 0 {name=MP2 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 930 0 0 {name=l49 lab=VREFBN}
 C {lab_pin.sym} -20 960 0 1 {name=l50 lab=VREFBN}
 C {lab_pin.sym} 20 990 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l52 lab=VSS}
-T {MNR: gm/Id 12.7 at tt (code 512); replica of a main NMOS cascode (L=0.5, W=2 per 10 uA), body at VSS like the main one; VREFBN = 0.30 V + its VGS} 70 1000 0 0 0.15 0.15 {}
+T {MNR: gm/Id 3.4 at tt; weak diode 0.42/1.25 at 10 uA: VREFBN = Vt + about 3 Vov, so the main NMOS cascodes' sources sit near 2 Vov and follow the sinks' Vdsat over process and temperature} 70 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,7 +151,7 @@ C {lab_pin.sym} 2120 930 0 0 {name=l60 lab=VDD}
 C {lab_pin.sym} 2080 960 0 1 {name=l61 lab=VREFBP}
 C {lab_pin.sym} 2120 990 0 0 {name=l62 lab=VREFBP}
 C {lab_pin.sym} 2120 960 0 0 {name=l63 lab=VDD}
-T {MPR: gm/Id 12.7 at tt (code 512); replica of a main PMOS cascode (L=0.5, W=8 per 10 uA), body at VDD; VREFBP = VDD - 0.30 V - its VSG} 2170 1000 0 0 0.15 0.15 {}
+T {MPR: gm/Id 3.8 at tt; weak diode 0.55/0.5 at 10 uA: VREFBP = VDD - Vt - about 3 Vov, the PMOS side of the same scheme} 2170 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1280 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1250 0 0 {name=l67 lab=VBN}
 C {lab_pin.sym} 700 1310 0 0 {name=l68 lab=VSS}

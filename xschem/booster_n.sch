@@ -40,7 +40,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 680 0 0 1 {name=l6 lab=INP}
 C {lab_pin.sym} 720 30 0 0 {name=l7 lab=F1}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VDD}
-T {M1: PMOS input (inputs near 0.30 V), 9.5 uA, gm/Id 14.7 (gm 0.14 mS sets the loop UGF), L=0.5 keeps its gate C on BNS small} 770 40 0 0 0.15 0.15 {}
+T {M1: PMOS input (inputs near 0.30 V), 10.1 uA, gm/Id 16.4, 28/0.5 nf 4: wide for a low VSG, which keeps the tail in saturation at ss_cold} 770 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M2 L=0.5 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

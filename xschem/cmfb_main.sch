@@ -6,9 +6,9 @@ S {}
 E {}
 T {cmfb_main: resistive CM sense, degenerated error pair, mirrored x k into the stage-1 sinks of ota_main} -400 -1000 0 0 0.4 0.4 {}
 T {Sign: output CM up -> SNS up -> ME2 (VCM side) current down -> CMC down -> less sink current in stage 1.} -400 -960 0 0 0.2 0.2 {}
-T {CMC diode current = 2 x I(ME2) - 10 uA: ~7 uA nominal, ~16-19 uA at full range; trim in ota_main = 13 x diode: ~100 uA nominal, 215-255 uA at full range.} -400 -935 0 0 0.2 0.2 {}
-T {G_cm per side = 2 x 13 x Gm_e ~ 0.55 mS (~0.3 gm1) at DC, more above the RD-CD zero; f_cm ~ G_cm / (2 pi Cc) ~10 MHz at tt.} -400 -910 0 0 0.2 0.2 {}
-T {Supply: error pair 2 x 9 uA + PMOS mirrors 2 x 17 uA ~ 53 uA at tt (the fixed CMC sinks are part of the mirror current).} -400 -885 0 0 0.2 0.2 {}
+T {CMC diode current = 3 x I(ME2) - I(MNF): 13.8 uA at tt; the trim in ota_main is 8 x the diode, 110 uA at tt. The start-up bench's out_low cases show the range pulls stage 1 off the rail.} -400 -935 0 0 0.2 0.2 {}
+T {Degeneration RD halves Gm_e against the undegenerated pair; the loop crosses over at 11.4 MHz at tt (cmloop), 14.4 MHz at ff_cold.} -400 -910 0 0 0.2 0.2 {}
+T {Supply at tt: error pair 2 x 8.7 uA + PMOS mirrors 2 x 25.9 uA = 69 uA (the fixed CMC sinks are part of the mirror current).} -400 -885 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -640 0 0 {name=p3 lab=OUTP}
@@ -47,9 +47,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l11 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2780 0 0 0 {name=l12 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 2820 30 0 1 {name=l13 sig_type=std_logic lab=SE1}
 C {lab_pin.sym} 2820 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {MEx: error pair 10 uA each, gm/Id ~22 (weak inversion: source = VCM -
-VGS stays above the tail Vdsat at ss_cold; ME2 reaches ~17 uA at full
-range)} 2860 40 0 0 0.16 0.16 {}
+T {MEx: gm/Id 23 at tt, 8.7 uA; W=80 (nf 8) lowers VGS so the tails keep 50 mV of margin at ss_cold} 2860 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=ME2 L=1 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,20 +56,16 @@ C {lab_pin.sym} 3520 -30 0 1 {name=l15 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 3480 0 0 0 {name=l16 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 3520 30 0 1 {name=l17 sig_type=std_logic lab=SE2}
 C {lab_pin.sym} 3520 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {MEx: error pair 10 uA each, gm/Id ~22 (weak inversion: source = VCM -
-VGS stays above the tail Vdsat at ss_cold; ME2 reaches ~17 uA at full
-range)} 3560 40 0 0 0.16 0.16 {}
+T {MEx: gm/Id 23 at tt, 8.7 uA; W=80 (nf 8) lowers VGS so the tails keep 50 mV of margin at ss_cold} 3560 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 0 350 0 0 {name=RD W=1 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 320 0 1 {name=l19 sig_type=std_logic lab=SE1}
 C {lab_pin.sym} 0 380 0 1 {name=l20 sig_type=std_logic lab=SE2}
 C {lab_pin.sym} -20 350 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {RD: degeneration ~27 kOhm between the split sources: Gm_e = 1/(2/gm +
-RD) ~ 27 uS, so G_cm = 2 x 14 x Gm_e ~ 0.6 mS (~0.35 gm1)} 60 390 0 0 0.16 0.16 {}
+T {RD: res_high_po 1x41, about 14 kOhm: Gm_e about 42 uS, twice the first cut's, so mirror errors refer to half the CM error} 60 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 350 0 0 {name=CD model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 320 0 1 {name=l22 sig_type=std_logic lab=SE1}
 C {lab_pin.sym} 700 380 0 1 {name=l23 sig_type=std_logic lab=SE2}
-T {CD: ~0.3 pF MIM across RD: zero at 1/(2 pi RD CD) ~20 MHz in the CM
-loop, against the CMC-node pole (trim gates)} 760 390 0 0 0.16 0.16 {}
+T {CD: MIM 17x17 (about 0.6 pF) across RD: zero near 20 MHz in the CM loop} 760 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 350 0 0 {name=MET1 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -80,8 +74,7 @@ C {lab_pin.sym} 1420 320 0 1 {name=l24 sig_type=std_logic lab=SE1}
 C {lab_pin.sym} 1380 350 0 0 {name=l25 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1420 380 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 350 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {METx: gm/Id 9.3 at tt (code 512); error-pair tails, 1 VBN unit each (10 uA), split so RD carries
-signal current only} 1460 390 0 0 0.16 0.16 {}
+T {METx: gm/Id 8.6 at tt, 8.7 uA from VBN; 3/2: L=2 for matching (3 times the unit's area)} 1460 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 350 0 0 {name=MET2 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,8 +83,7 @@ C {lab_pin.sym} 2120 320 0 1 {name=l28 sig_type=std_logic lab=SE2}
 C {lab_pin.sym} 2080 350 0 0 {name=l29 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2120 380 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 350 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {METx: gm/Id 9.3 at tt (code 512); error-pair tails, 1 VBN unit each (10 uA), split so RD carries
-signal current only} 2160 390 0 0 0.16 0.16 {}
+T {METx: gm/Id 8.6 at tt, 8.7 uA from VBN; 3/2: L=2 for matching (3 times the unit's area)} 2160 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 350 0 0 {name=MPA L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,8 +92,7 @@ C {lab_pin.sym} 2820 380 0 1 {name=l32 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2780 350 0 0 {name=l33 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2820 320 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 350 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {MPA/MPB: gm/Id 10.1 at tt (code 512); PMOS diode loads 10 uA, short L for a high pole (gm/C); MPA
-is the matching dummy for the sense side} 2860 390 0 0 0.16 0.16 {}
+T {MPA/MPB: gm/Id 10.2 at tt, 8.7 uA; 8/1: L=1 for matching, the DB pole stays above 5 f_cm; MPA matches ME1's drain to ME2's} 2860 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 350 0 0 {name=MPB L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,8 +101,7 @@ C {lab_pin.sym} 3520 380 0 1 {name=l36 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 3480 350 0 0 {name=l37 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 3520 320 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3520 350 0 1 {name=l39 sig_type=std_logic lab=VDD}
-T {MPA/MPB: gm/Id 10.1 at tt (code 512); PMOS diode loads 10 uA, short L for a high pole (gm/C); MPA
-is the matching dummy for the sense side} 3560 390 0 0 0.16 0.16 {}
+T {MPA/MPB: gm/Id 10.2 at tt, 8.7 uA; 8/1: L=1 for matching, the DB pole stays above 5 f_cm; MPA matches ME1's drain to ME2's} 3560 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPM1 L=1 W=24 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -120,8 +110,7 @@ C {lab_pin.sym} 20 730 0 1 {name=l40 sig_type=std_logic lab=CMC1}
 C {lab_pin.sym} -20 700 0 0 {name=l41 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 670 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 700 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {MPMx: gm/Id 9.9 at tt (code 512); PMOS mirror x2 from MPB into each CMC node (20 uA nominal, ~40
-uA at full range)} 60 740 0 0 0.16 0.16 {}
+T {MPMx: gm/Id 10.3 at tt; mirror x3 from MPB (24/1, nf 3) into each CMC node, 26 uA} 60 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MPM2 L=1 W=24 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,8 +119,7 @@ C {lab_pin.sym} 720 730 0 1 {name=l44 sig_type=std_logic lab=CMC2}
 C {lab_pin.sym} 680 700 0 0 {name=l45 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 720 670 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 700 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {MPMx: gm/Id 9.9 at tt (code 512); PMOS mirror x2 from MPB into each CMC node (20 uA nominal, ~40
-uA at full range)} 760 740 0 0 0.16 0.16 {}
+T {MPMx: gm/Id 10.3 at tt; mirror x3 from MPB (24/1, nf 3) into each CMC node, 26 uA} 760 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MND1 L=1.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -140,8 +128,7 @@ C {lab_pin.sym} 1420 670 0 1 {name=l48 sig_type=std_logic lab=CMC1}
 C {lab_pin.sym} 1380 700 0 0 {name=l49 sig_type=std_logic lab=CMC1}
 C {lab_pin.sym} 1420 730 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 700 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {MNDx: gm/Id 10.2 at tt (code 512); CMC diode ~7 uA nominal, 3/1.5 = the trim finger in ota_main
-(same L=1.5): trim ratio k = 13} 1460 740 0 0 0.16 0.16 {}
+T {MNDx: gm/Id 10.1 at tt; CMC diode 13.8 uA, 4.5/1.5: the trim in ota_main is 8 of it (36/1.5, nf 12)} 1460 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MND2 L=1.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -150,8 +137,7 @@ C {lab_pin.sym} 2120 670 0 1 {name=l52 sig_type=std_logic lab=CMC2}
 C {lab_pin.sym} 2080 700 0 0 {name=l53 sig_type=std_logic lab=CMC2}
 C {lab_pin.sym} 2120 730 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 700 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {MNDx: gm/Id 10.2 at tt (code 512); CMC diode ~7 uA nominal, 3/1.5 = the trim finger in ota_main
-(same L=1.5): trim ratio k = 13} 2160 740 0 0 0.16 0.16 {}
+T {MNDx: gm/Id 10.1 at tt; CMC diode 13.8 uA, 4.5/1.5: the trim in ota_main is 8 of it (36/1.5, nf 12)} 2160 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 700 0 0 {name=RCT W=2 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 670 0 1 {name=l56 sig_type=std_logic lab=CMC1}
 C {lab_pin.sym} 2800 730 0 1 {name=l57 sig_type=std_logic lab=CMC2}
@@ -167,8 +153,7 @@ C {lab_pin.sym} 3520 670 0 1 {name=l59 sig_type=std_logic lab=CMC1}
 C {lab_pin.sym} 3480 700 0 0 {name=l60 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 3520 730 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 700 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {MNFx: gm/Id 9.5 at tt (code 512); fixed 10 uA (1 VBN unit) taken from each CMC node: diode = 2
-I(ME2) - 10 uA, so full range is ~2.3x nominal (start-up)} 3560 740 0 0 0.16 0.16 {}
+T {MNFx: gm/Id 8.6 at tt; fixed 12.1 uA from each CMC node, 3.8/2: L as the tails so the subtraction tracks them} 3560 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MNF2 L=2 W=3.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,5 +162,4 @@ C {lab_pin.sym} 20 1020 0 1 {name=l63 sig_type=std_logic lab=CMC2}
 C {lab_pin.sym} -20 1050 0 0 {name=l64 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1080 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1050 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {MNFx: gm/Id 9.5 at tt (code 512); fixed 10 uA (1 VBN unit) taken from each CMC node: diode = 2
-I(ME2) - 10 uA, so full range is ~2.3x nominal (start-up)} 60 1090 0 0 0.16 0.16 {}
+T {MNFx: gm/Id 8.6 at tt; fixed 12.1 uA from each CMC node, 3.8/2: L as the tails so the subtraction tracks them} 60 1090 0 0 0.16 0.16 {}

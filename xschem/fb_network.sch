@@ -15,7 +15,7 @@ C {opin.sym} -600 -720 0 0 {name=p8 lab=GP}
 C {opin.sym} -600 -680 0 0 {name=p9 lab=GN}
 T {fb_network: per side L --Ra=R/3-- T --Rb=2R/3-- crossed output (LP..OUTN, LN..OUTP), R = one res_high_po unit W=4 L=122 (the ladder unit). Ra = 3 units in parallel, Rb = two Ra groups in series: every resistor of the gain ratio is the same unit.} -600 -1300 0 0 0.3 0.3 {}
 T {Kelvin taps: RANGE_HI=1 joins GP to LP (gain (Ra+Rb)/R_L = 1), RANGE_HI=0 joins GP to TP (gain Rb/(R_L+Ra) = 1/2). Tap switches carry gate current only. nfet_01v8 in an isolated p-well, body tied to its tap node (no body effect at 0.93-0.95 V).} -600 -1250 0 0 0.3 0.3 {}
-T {Feed-forward caps: Ca = 2 MIM units across Ra, Cb = 1 unit across Rb (Ra*Ca = Rb*Cb), unit 36x36 um = 2619 fF: they cancel the summing-node pole of the poly-to-substrate and gate capacitance (beta flat within -8..+8 % and -2.7..+1.8 deg to 100 MHz, tt).} -600 -1200 0 0 0.3 0.3 {}
+T {Feed-forward caps: Ca = 2 MIM units across Ra, Cb = 1 unit across Rb (Ra*Ca = Rb*Cb), unit 12x12 um (about 0.3 pF): sized for about 70 deg of loop phase margin at ff_cold, no more, because Ra*Ca (2 ns) sits in the signal path} -600 -1200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RAP1
 W=4
 L=122
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1000 -570 0 1 {name=l31 sig_type=std_logic lab=tp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CBP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l32 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 800 -270 0 1 {name=l33 sig_type=std_logic lab=OUTN}
-T {CBP: Cb = 1 unit across Rb (Rb*Cb = Ra*Ca, same unit as Ca for a ratio that tracks); bottom plate on the output} 860 -310 0 0 0.15 0.15 {}
+T {CBP: Cb = 1 unit across Rb (Rb*Cb = Ra*Ca); bottom plate on the output} 860 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MHP L=0.15 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -263,7 +263,7 @@ C {lab_pin.sym} 3000 -570 0 1 {name=l82 sig_type=std_logic lab=tn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=CBN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -330 0 1 {name=l83 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2800 -270 0 1 {name=l84 sig_type=std_logic lab=OUTP}
-T {CBN: Cb = 1 unit across Rb (Rb*Cb = Ra*Ca, same unit as Ca for a ratio that tracks); bottom plate on the output} 2860 -310 0 0 0.15 0.15 {}
+T {CBN: Cb = 1 unit across Rb (Rb*Cb = Ra*Ca); bottom plate on the output} 2860 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MHN L=0.15 W=48 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

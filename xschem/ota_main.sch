@@ -7,7 +7,7 @@ E {}
 T {ota_main: gain-boosted folded-cascode stage 1, NMOS common-source stage 2, Miller Cc + Rz} -400 -1000 0 0 0.4 0.4 {}
 T {Side 1 = INP -> M11 -> BPS1, BPG1, X1, BNG1, BNS1, CMC1 -> M21 -> OUTP; side 2 = INN -> M12 -> BPS2, BPG2, X2, BNG2, BNS2, CMC2 -> M22 -> OUTN.} -400 -960 0 0 0.2 0.2 {}
 T {INP to OUTP is non-inverting. Booster wiring in amp (inverting, crossed): booster_p INP=BPS1 INN=BPS2 OUTN->BPG1 OUTP->BPG2; booster_n INP=BNS1 INN=BNS2 OUTN->BNG1 OUTP->BNG2.} -400 -935 0 0 0.2 0.2 {}
-T {Currents at tt: tail 160 uA, folding 2 x 191 uA, cascodes 2 x 111 uA (sink 9 + trim ~101), stage 2 2 x 148 uA: ~0.68 mA from VDD.} -400 -910 0 0 0.2 0.2 {}
+T {Currents at tt: tail 158 uA, folding 2 x 198 uA, cascodes 2 x 119 uA (sink 9 + trim 110), stage 2 2 x 160 uA: about 0.69 mA from VDD.} -400 -910 0 0 0.2 0.2 {}
 T {Start-up: sinks at full CM trim (215-255 uA + 10 uA) exceed the 191 uA folding source at every corner, so X falls and stage 2 releases with both outputs at 0 V.} -400 -885 0 0 0.2 0.2 {}
 T {Bias convention: VBN unit nfet 2/1 at 10 uA, VBP unit pfet 8/1 at 10 uA; main cascodes at the VREFBP/VREFBN densities.} -400 -860 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
@@ -102,9 +102,7 @@ C {lab_pin.sym} 20 320 0 1 {name=l25 sig_type=std_logic lab=BNS1}
 C {lab_pin.sym} -20 350 0 0 {name=l26 sig_type=std_logic lab=CMC1}
 C {lab_pin.sym} 20 380 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {MNTx: gm/Id 10.2 at tt (code 512); CM trim, 13 x the 3/1.5 CMC diode finger in cmfb_main (same
-L=1.5): ~100 uA nominal, 215-255 uA at full range > 192 uA folding
-source (no latch with outputs at 0 V); L=1.5 for flicker} 60 390 0 0 0.16 0.16 {}
+T {MNTx: gm/Id 10.0 at tt, 110 uA; CM trim, 36/1.5 nf 12 (3/1.5 fingers) = 8 x the 4.5/1.5 CMC diode; wide for a low Vdsat} 60 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=M21 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,8 +128,7 @@ C {sky130_fd_pr/res_high_po.sym} 2100 350 0 0 {name=RZ1 W=2 L=4 model=res_high_p
 C {lab_pin.sym} 2100 320 0 1 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2100 380 0 1 {name=l38 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 2080 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {RZx: nulling resistor ~0.61 kOhm, above 1/gm2 (0.42 kOhm): left-half-
-plane zero near the output pole (~130 MHz)} 2160 390 0 0 0.16 0.16 {}
+T {RZx: res_high_po 2x4, about 0.75 kOhm, held above 1/gm2 (0.4 kOhm tt, 0.49 kOhm hot and low) at every corner} 2160 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 350 0 0 {name=CC1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 320 0 1 {name=l40 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2800 380 0 1 {name=l41 sig_type=std_logic lab=Z1}
@@ -200,9 +197,7 @@ C {lab_pin.sym} 2820 670 0 1 {name=l62 sig_type=std_logic lab=BNS2}
 C {lab_pin.sym} 2780 700 0 0 {name=l63 sig_type=std_logic lab=CMC2}
 C {lab_pin.sym} 2820 730 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 700 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {MNTx: gm/Id 10.2 at tt (code 512); CM trim, 13 x the 3/1.5 CMC diode finger in cmfb_main (same
-L=1.5): ~100 uA nominal, 215-255 uA at full range > 192 uA folding
-source (no latch with outputs at 0 V); L=1.5 for flicker} 2860 740 0 0 0.16 0.16 {}
+T {MNTx: gm/Id 10.0 at tt, 110 uA; CM trim, 36/1.5 nf 12 (3/1.5 fingers) = 8 x the 4.5/1.5 CMC diode; wide for a low Vdsat} 2860 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=M22 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -228,8 +223,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 1050 0 0 {name=RZ2 W=2 L=4 model=res_high_p
 C {lab_pin.sym} 700 1020 0 1 {name=l74 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 700 1080 0 1 {name=l75 sig_type=std_logic lab=Z2}
 C {lab_pin.sym} 680 1050 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {RZx: nulling resistor ~0.61 kOhm, above 1/gm2 (0.42 kOhm): left-half-
-plane zero near the output pole (~130 MHz)} 760 1090 0 0 0.16 0.16 {}
+T {RZx: res_high_po 2x4, about 0.75 kOhm, held above 1/gm2 (0.4 kOhm tt, 0.49 kOhm hot and low) at every corner} 760 1090 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1050 0 0 {name=CC2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1020 0 1 {name=l77 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1400 1080 0 1 {name=l78 sig_type=std_logic lab=Z2}

@@ -9,6 +9,7 @@
 * Loads: 2 pF per output (the specification's load). Inner nets of the amp: xamp.xcore.NET (xamp.xcore.xota.NET).
 .include $ROOT/benches/common/leaves.sp
 .include $ROOT/spice/amp.spice
+.include $ROOT/benches/common/nodeset_loop.sp
 xlp VDD 0 VREFP VREFN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 LP r2r_ladder
 xln VDD 0 VREFN VREFP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 LN r2r_ladder
 xfb VDD 0 RANGE_HI LP LN OUTP OUTN GP GN fb_network

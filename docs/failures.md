@@ -137,8 +137,16 @@
   a non-physical state. Schematic, `signoff run`, 2026-12-20.
 - Cause: many high-gain loops (main amplifier, two boosters, three common-mode loops) with bias nets that start at
   0 V; more Newton iterations and more gmin or source steps did not help.
-- Fix: a `.nodeset` at the typical operating point inside amp_core (spice/amp.spice): an initial guess only, which
-  changes no solution. The start-up bench also refuses a reference operating point that is not a working state.
+- Fix (first cut): a `.nodeset` at the typical operating point inside amp_core (spice/amp.spice). It did not help:
+  with or without it, every deck built on the amplifier fell back to the transient operating point at -40 C.
+- Second look: each block converges alone at ss_cold (bias_casc, either booster with fixed inputs, cmfb_main with
+  fixed outputs and a trim device), and so do the amplifier with fb_network driven from ideal ladder nodes, the
+  ladders alone, and the whole DAC in the low range. The whole DAC in the high range fails, and so does the
+  amplifier with fb_network fed through 10 kOhm from ideal sources. A 1e10 or 1e12 ohm shunt on every node, more
+  Newton iterations and 200 gmin or source steps change nothing, so no node floats. The failure needs the loop
+  closed at the ladder node through the ladder's own resistance; its cause inside the stepping algorithms was not
+  found. The `.nodeset` is out of the IP netlist. Every bench's operating point, whichever way ngspice found it,
+  is proved by a kicked transient, and a bench whose log shows the transient operating point says so in a note.
 
 ## booster_n: common-mode loop at 40 deg in the DAC at ff_cold
 - Block: booster_n.
@@ -151,3 +159,52 @@
 - Fix: output MIMs 12x12 um (about 0.3 pF, as in booster_p). In the DAC: differential UGF 34-63 MHz (UGF / fc
   2.0-2.3, p2 / UGF 3.8-6.9), common-mode loop 62.6-78.4 deg over the four corners
   (`signoff run` through `.ci/run`, clean clone of 0e7e1bf).
+
+## amplifier: DC figure read on an unstable equilibrium
+- Block: amp, with booster_n wired straight (the planted fault).
+- Symptom: `openloop` read 146.6 dB at tt with the fault in, while a 1 uA, 2 ns kick into BNO1 sent OUTP to 1.63 V.
+  Schematic, 2026-12-20.
+- Cause: the DC solution of a circuit with a positive-feedback loop can sit on its unstable equilibrium, where the
+  small-signal gain is high.
+- Fix: every bench that reads a DC point runs a transient from it with 1 uA, 2 ns kicks into BNG1, BPG1, X1 and
+  OUTP, and the figure stands only when every probed net returns within 1 mV. `openloop` measures the gain again
+  about the state the circuit settled in (a .nodeset from the transient's end): -32.5 dB with the fault at tt.
+
+## kicks: current source into a net that does not exist
+- Block: benches (kick_core.sp).
+- Symptom: ngspice stopped with exit code -11 (a crash) in the first `offset` deck. Schematic, tt, 2026-12-20.
+- Cause: the kick was aimed at xdac.xamp.xcore.BNG1, but BNG1 is a port of amp_core; the net is named in the
+  parent, xdac.xamp.BNG1, so the source made a new node with nothing else on it.
+- Fix: kicks and probes name each net where it is created (xdac.xamp.BNG1, xdac.xamp.xcore.xota.X1).
+
+## cmfb_main: output common-mode error sigma 22.6 mV
+- Block: cmfb_main (and bias_casc's mirrors).
+- Symptom: 20 fixed-seed samples at tt gave an output CM error of -47..+34 mV (sigma 22.6 mV). Schematic, `signoff
+  sim signoff/pomelo.toml offset --samples 20`, 2026-12-20.
+- Cause: a 1 mV threshold shift moved the output CM by 4 mV at MPB (4/0.5), 3.3 mV at the tail MET2 (2/1) and
+  2.9 mV at the VBN diode (2/1): current errors after the error pair are referred back through its degenerated
+  Gm_e of 21 uS. The sensitivities were found by a 1 mV delvto on each of the amplifier's 80 devices in turn; with
+  5 mV um for Avt they predicted sigma 23.6 mV.
+- Fix: RD halved (Gm_e about 42 uS) with the trim ratio cut from 13 to 8 and the PMOS mirror raised from 2 to 3;
+  MPA/MPB 8/1, MPM 24/1, tails 3/2 and fixed sinks 3.8/2 at the same L; the bias mirrors as four unit fingers at
+  40 uA. Sigma 6.4 mV (-20.4..+6.4 mV) over the same 20 samples.
+
+## bias_casc: cascode references follow the poly sheet resistance
+- Block: bias_casc (VREFBN and VREFBP).
+- Symptom: at ff, 1.71 V, 125 C with res and cap low the CM trims MNT1/MNT2 sat in triode (VDS - Vdsat = -2.5 mV).
+  Schematic, `signoff sim signoff/crossings/crossings.toml headroom --corner ff_hot_low`, 2026-12-20.
+- Cause: each reference was a cascode replica's VGS plus 10 uA through a res_high_po of about 30 kOhm, whose drop
+  moves with the poly corner and not with the sinks' Vdsat.
+- Fix: each reference is a weak diode (NMOS 0.42/1.25, PMOS 0.55/0.5) at 10 uA, whose VGS is Vt plus about three
+  times the unit overdrive, so the cascodes' sources sit near twice the sinks' overdrive at every corner; the trims
+  went to 36/1.5 (nf 12) for a lower Vdsat. Least margin over the six crossings 50.9 mV (booster_n's PMOS cascode at
+  ss, 1.71 V, 125 C, res low).
+
+## fb_network: lead caps twice the size the margin needs
+- Block: fb_network.
+- Symptom: Ra*Ca = 17.6 ns in the signal path: settling 230.8 ns at ss_hot and 234.3 ns at ff, 1.71 V, 125 C with
+  res and cap high; the full-scale edges kicked the output about 17 mV the wrong way. Schematic, 2026-12-20.
+- Cause: the caps were sized for a flat feedback factor, not for a phase margin.
+- Fix: units of 12x12 um (Ra*Ca about 2 ns), sized for about 70 deg at the worst corner (71.3 deg at ff_cold, low
+  range); with Rz 2x4 um the loop keeps 71-81 deg. Settling 135.6 ns at tt (schematic, `signoff sim ... settle`).
+
