@@ -18,10 +18,12 @@ vdi6 DI6 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
 vdi7 DI7 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
 vdi8 DI8 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
 vdi9 DI9 0 dc 0 pwl(0 0 5u 0 5.0001u {vdd} 10u {vdd} 10.0001u 0)
-.save v(outp) v(outn) v(d9) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
+.save v(outp) v(outn) v(d9) v(vdd) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
 + v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
+* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
+optran 1 0 0 100n 10u 0
 set wr_singlescale
 set wr_vecnames
 * finals: the DC points of codes 511 and 512

@@ -14,6 +14,8 @@ cloadn OUTN 0 2p
 + v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
+* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
+optran 1 0 0 100n 10u 0
 set wr_singlescale
 set wr_vecnames
 * tail, input pairs, every cascode, sink, trim and folding device, stage 2, booster and cmfb stacks
@@ -32,7 +34,7 @@ foreach d xota.xmpf1 xota.xmpf2 xota.xmpc1 xota.xmpc2 xota.xmp21 xota.xmp22 xbp.
   let mg = 1000*(vds - vdsat)
   echo "512 $d $&mg" >> headroom.txt
 end
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick_512
 .include $ROOT/benches/common/kick_write.sp
 alterparam code=0
@@ -50,7 +52,7 @@ foreach d xota.xmpf1 xota.xmpf2 xota.xmpc1 xota.xmpc2 xota.xmp21 xota.xmp22 xbp.
   let mg = 1000*(vds - vdsat)
   echo "0 $d $&mg" >> headroom.txt
 end
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick_0
 .include $ROOT/benches/common/kick_write.sp
 alterparam code=1023
@@ -68,7 +70,7 @@ foreach d xota.xmpf1 xota.xmpf2 xota.xmpc1 xota.xmpc2 xota.xmp21 xota.xmp22 xbp.
   let mg = 1000*(vds - vdsat)
   echo "1023 $d $&mg" >> headroom.txt
 end
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick_1023
 .include $ROOT/benches/common/kick_write.sp
 .endc

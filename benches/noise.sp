@@ -18,6 +18,8 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 .control
 set num_threads=1
+* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
+optran 1 0 0 100n 10u 0
 op
 alter @vrefp_src[acmag]=1
 noise v(outp,outn) vrefp_src dec 10 1k 10meg
@@ -27,7 +29,7 @@ set wr_vecnames
 let vn = onoise_spectrum
 wrdata noise.dat vn
 setplot op1
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick
 .include $ROOT/benches/common/kick_write.sp
 .endc

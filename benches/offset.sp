@@ -14,6 +14,8 @@ cloadn OUTN 0 2p
 + v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2) v(xdac.lp) v(xdac.ln)
 .control
 set num_threads=1
+* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
+optran 1 0 0 100n 10u 0
 set wr_singlescale
 set wr_vecnames
 op
@@ -22,7 +24,7 @@ let vod = v(outp)-v(outn)
 let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
 let vlad = v(xdac.lp)-v(xdac.ln)
 wrdata offset_op.dat vod vcm_err vlad
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick
 .include $ROOT/benches/common/kick_write.sp
 .endc

@@ -14,6 +14,8 @@ vidp AINP GP dc 0 ac 0.5
 vidn AINN GN dc 0 ac 0.5 180
 .control
 set num_threads=1
+* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
+optran 1 0 0 100n 10u 0
 set wr_singlescale
 set wr_vecnames
 op
@@ -22,7 +24,7 @@ let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let re_a = real(a)
 let im_a = imag(a)
 wrdata openloop.dat re_a im_a
-tran 1n 2u
+tran 1n 0.7u
 let vod = v(aoutp)-v(aoutn)
 let vcm = (v(aoutp)+v(aoutn))/2
 let x1 = v(xamp.xota.x1)

@@ -14,13 +14,15 @@ cloadn OUTN 0 2p
 + v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
+* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
+optran 1 0 0 100n 10u 0
 set wr_singlescale
 set wr_vecnames
 * each point: its output, then a kicked transient from it
 op
 let vod = v(outp)-v(outn)
 echo "h0 $&vod" >> ratio_points.txt
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick_h0
 .include $ROOT/benches/common/kick_write.sp
 alterparam code=1023
@@ -28,7 +30,7 @@ reset
 op
 let vod = v(outp)-v(outn)
 echo "h1023 $&vod" >> ratio_points.txt
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick_h1023
 .include $ROOT/benches/common/kick_write.sp
 alterparam rhi=0
@@ -36,7 +38,7 @@ reset
 op
 let vod = v(outp)-v(outn)
 echo "l1023 $&vod" >> ratio_points.txt
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick_l1023
 .include $ROOT/benches/common/kick_write.sp
 alterparam code=0
@@ -44,7 +46,7 @@ reset
 op
 let vod = v(outp)-v(outn)
 echo "l0 $&vod" >> ratio_points.txt
-tran 1n 1u
+tran 1n 0.7u
 set kickfile = kick_l0
 .include $ROOT/benches/common/kick_write.sp
 .endc

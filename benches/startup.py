@@ -66,6 +66,8 @@ ibias 0 IBIAS 10u
 .save v(outp) v(outn) v(xamp.xota.x1) v(xamp.xota.x2) v(bpg1) v(bpg2) v(bng1) v(bng2)
 .control
 set num_threads=1
+* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
+optran 1 0 0 100n 10u 0
 set wr_singlescale
 set wr_vecnames
 {analysis}
@@ -85,7 +87,7 @@ let bng2 = v(bng2)
 
 REF = """op
 """ + PROBES + """wrdata ref.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
-tran 1n 1u
+tran 1n 0.7u
 """ + PROBES + """wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
 TRAN = """tran 1n {stop}u 0 5n

@@ -139,7 +139,7 @@ C {lab_pin.sym} 1200 30 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {wire load: gate route to the amp input, 300 um} 1240 -10 0 0 0.15 0.15 {}
 C {capa.sym} 1200 -300 0 0 {name=CW_oP
 m=1
-value=82f
+value=36f
 footprint=1206
 device="wire load"}
 C {lab_pin.sym} 1200 -330 0 1 {name=l44 sig_type=std_logic lab=OUTN}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1400 -570 0 1 {name=l49 sig_type=std_logic lab=VSS}
 T {load estimate: isolated p-well to deep n-well of the tap switch} 1440 -610 0 0 0.15 0.15 {}
 C {capa.sym} 1600 -300 0 0 {name=CW_bpP
 m=1
-value=105f
+value=12f
 footprint=1206
 device="wire load"}
 C {lab_pin.sym} 1600 -330 0 1 {name=l50 sig_type=std_logic lab=tp}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 3200 30 0 1 {name=l94 sig_type=std_logic lab=VSS}
 T {wire load: gate route to the amp input, 300 um} 3240 -10 0 0 0.15 0.15 {}
 C {capa.sym} 3200 -300 0 0 {name=CW_oN
 m=1
-value=82f
+value=36f
 footprint=1206
 device="wire load"}
 C {lab_pin.sym} 3200 -330 0 1 {name=l95 sig_type=std_logic lab=OUTP}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 3400 -570 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {load estimate: isolated p-well to deep n-well of the tap switch} 3440 -610 0 0 0.15 0.15 {}
 C {capa.sym} 3600 -300 0 0 {name=CW_bpN
 m=1
-value=105f
+value=12f
 footprint=1206
 device="wire load"}
 C {lab_pin.sym} 3600 -330 0 1 {name=l101 sig_type=std_logic lab=tn}

@@ -1,6 +1,6 @@
 * pomelo-dac bench: kicks that prove a DC point is the working one, for decks built by loop_build.sp (amp_core as
 * xamp). Each source is 0 at DC; in a transient each injects 1 uA for 2 ns into one side of a loop, one after another.
-ikbn 0 BNO1 dc 0 pulse(0 1u 100n 0.2n 0.2n 2n 1)
-ikbp 0 BPO1 dc 0 pulse(0 1u 300n 0.2n 0.2n 2n 1)
-ikx 0 xamp.xota.X1 dc 0 pulse(0 1u 500n 0.2n 0.2n 2n 1)
-ikout 0 OUTP dc 0 pulse(0 1u 700n 0.2n 0.2n 2n 1)
+ikbn 0 BNO1 dc 0 pulse(0 1u 50n 0.2n 0.2n 2n 1)
+ikbp 0 BPO1 dc 0 pulse(0 1u 150n 0.2n 0.2n 2n 1)
+ikx 0 xamp.xota.X1 dc 0 pulse(0 1u 250n 0.2n 0.2n 2n 1)
+ikout 0 OUTP dc 0 pulse(0 1u 350n 0.2n 0.2n 2n 1)

@@ -13,7 +13,7 @@ figures are in the README's table.
 | P0 single-stage amplifier inside a resistive network | ota_main is two-stage (boosted folded cascode, then an NMOS common source, Miller Cc + Rz); rows `ota_dc_gain` (bench `openloop`, gain at the amp pins with the real load) and `fs_ratio` (bench `ratio`) | gain_db = 145.0 dB; fs_ratio = 1.99995 |
 | R1 summing-node pole from the input pair that noise needs | R = 10 kOhm; MIM lead caps across Ra and Rb in fb_network (Ra Ca = Rb Cb); bench `loop` prints the loop's PM in each range and `f_in_mhz`; row `noise` | PM 91.6 deg high range, 87.5 deg low range; noise 64.3 nV/rtHz |
 | R2 range-tap switches in a dead zone | NMOS-only tap switches in fb_network, body tied to the tap node; rows `phase_margin` and `noise` at ss_cold | tap Ron 89 / 80 Ohm tt, 457 / 345 Ohm ss_cold (fb_network design note) |
-| R3 main common-mode loop above the output pole | cmfb_main: degenerated low-gain error pair mirrored into stage 1's sinks; row `cm_phase_margin` (bench `cmloop`, Tian probe at the amp outputs) | PM 78.0 deg, f_cm 9.2 MHz |
+| R3 main common-mode loop above the output pole | cmfb_main: degenerated low-gain error pair mirrored into stage 1's sinks; row `cm_phase_margin` (bench `cmloop`, Middlebrook probe at the amp outputs) | PM 78.0 deg, f_cm 9.2 MHz |
 | R4 start-up latch with both outputs at a rail | sinks plus CM trim take 225-265 uA against 191 uA folding sources (ota_main design note); row `startup` (bench `startup`: supply ramp and restarts from each forced state of the review, both ranges) | see the README's table |
 | R5 loop benches cannot excite the loop through the top cell | `openloop`, `loop`, `cmloop`, `boost` build the DAC from two r2r_ladder, fb_network and amp_core (spice/amp.spice), whose loops are on ports, with the source or probe in series at the amp's pins | - |
 | R6 booster sign and bias pins | crossed wiring in amp_core (spice/amp.spice); booster ports VBNC/VBPC; rows `booster_n_phase_margin`, `booster_p_phase_margin` (bench `boost`: a loop that is positive feedback at DC reads a margin of 0 or less); planted fault `booster_n_straight` (booster_n wired straight) fails `ota_dc_gain` | crossed: gain_db = 145.0 dB, booster loops 74 / 85 deg. Straight: at ss_cold and ff_cold the operating point latches and gain_db reads -31.9 / -34.1 dB; at tt the DC solution sits on the unstable equilibrium, gain_db still reads 146.6 dB and the booster_n loop -94.6 deg. A DC-based bench can sit on an unstable equilibrium: the loop benches, not the gain alone, show a wrong sign. |

@@ -5,19 +5,23 @@ Schematic: `xschem/bias_casc.sch`. It produces the bias convention of pomelo-dac
 
 ## Topology
 
-- IBIAS (10 uA pushed in by the bench) flows into M0, a diode-connected unit NMOS (W=2, L=1). MN1, MN2 and MN3
-  are unit copies of M0 that sink 10 uA each.
-- VBP: MP0, a unit PMOS diode (W=8, L=1), fed by MN1. MP1, MP2 and MP3 are unit PMOS copies of VBP that source
-  10 uA each.
-- VBN: MN0, a unit NMOS diode (W=2, L=1), fed by MP1. It is kept apart from M0 so that IBIAS and VBN are
-  separate ports. After the M0 -> MP0 -> MN0 copies its gate is 2.2 mV below M0's at tt, 2 % in current.
+- IBIAS (10 uA pushed in by the bench) flows into M0, a diode-connected unit NMOS (W=2, L=1). MN2 and MN3 are
+  unit copies of M0 that sink 10 uA each; MN1 is four unit fingers (8/1, nf 4) and sinks 40 uA.
+- VBP: MP0, four unit PMOS fingers (32/1, nf 4) at 40 uA, fed by MN1. MP2 and MP3 are unit PMOS copies of VBP
+  that source 10 uA each; MP1 (32/1, nf 4) sources 40 uA.
+- VBN: MN0, four unit NMOS fingers (8/1, nf 4) at 40 uA, fed by MP1. It is kept apart from M0 so that IBIAS and
+  VBN are separate ports. The diodes of VBP and VBN run at the unit density on four times the unit's area: each
+  millivolt of their threshold moved the output common mode by 1.5 to 2.9 mV through cmfb_main (cmfb_main's note,
+  "Matching").
 - VBNC: MNC1 copies an NMOS cascode (W=2, L=0.5 per 10 uA) and is diode-connected. Under it sits MNC0, a
   triode device (W=1, L=2) whose gate is VBNC. MNC0's drop (0.25 V at tt) is what the VBN sink sees under a
   VBNC cascode. VBPC is the PMOS mirror image (MPC1 W=8, L=0.5; MPC0 W=4.4, L=2 in triode).
-- VREFBP: MPR copies a main PMOS cascode (W=8, L=0.5 per 10 uA, body at VDD) and is diode-connected. Its source
-  sits at VDD - 0.30 V, set by R1 (res_high_po W=1, L=92, 30 kOhm) carrying 10 uA. So VREFBP is the gate
-  voltage that a main cascode needs to hold its source (BPS) at VDD - 0.30 V. It tracks the cascode's VSG,
-  including body effect, across corners. VREFBN is the NMOS counterpart (MNR W=2, L=0.5 on R2 to VSS).
+- VREFBN: MNR, a weak NMOS diode (0.42/1.25) at 10 uA from MP3. Its VGS is the threshold plus about three times
+  the unit overdrive, so a main NMOS cascode at VREFBN, whose own VGS is the threshold plus one overdrive, holds its
+  source (BNS) near twice the overdrive of the sinks under it. BNS then follows the sinks' Vdsat over process and
+  temperature. VREFBP is the PMOS counterpart (MPR, 0.55/0.5, at 10 uA into MN3). The first cut set each
+  reference as a cascode replica's VGS plus 10 uA through a 30 kOhm res_high_po; that drop followed the poly
+  corner, and at ff, 1.71 V, 125 C with res low it left the CM trims in triode (design failures).
 - Decoupling: C1, a MIM 20x20 um (about 0.8 pF), from VBN to VSS; C2, the same size, from VBP to VDD.
   Estimated wire loads are 20 fF on VBN/VBP/VBNC/VBPC (about 200 um routes) and 10 fF on VREFBP/VREFBN.
 - Unique operating point: every loop is a diode-connected device, and the branches only feed forward. With
@@ -25,7 +29,7 @@ Schematic: `xschem/bias_casc.sch`. It produces the bias convention of pomelo-dac
 
 Every size and its reason is written beside its device in the schematic.
 
-## Measured (schematic netlist from xschem, ngspice 45, `.op`, IBIAS = 10 uA ideal, 2026-12-20)
+## Measured (first cut: poly references, unit diodes; schematic, ngspice 45, `.op`, IBIAS = 10 uA ideal, 2026-12-20)
 
 | corner | VBN | VBNC | VBP | VBPC | VREFBP | VREFBN |
 |---|---|---|---|---|---|---|
@@ -50,5 +54,5 @@ Every size and its reason is written beside its device in the schematic.
 - Noise of the bias lines.
 - Behaviour while the supply ramps, and how VBN/VBP settle when ota_main kicks them. The decoupling MIMs are
   sized by estimate only.
-- The resistor drop follows the res corner: 0.26 to 0.34 V. VREFBP at ss_cold is 0.16 V, below the
-  0.3-0.5 V of pomelo-dac: design review, R7. See the note in booster_p.
+- The table above is the first cut's. With the weak replica diodes the least stack margin over the four corners and
+  the six crossings is in the project row `headroom` and the crossings table (docs/crossings_table.md).

@@ -10,8 +10,9 @@ This is the mirror image of booster_p. It is a fully differential folded cascode
 Differential Gain Boosting-OTA by the gm/Id methodology used for a 14 bit Pipelined-SAR ADC", section IV),
 because its inputs sit at 0.30 V while its outputs sit at 0.30 V + VGS (1.07-1.18 V).
 
-- Input: PMOS pair M1/M2 (W=14, L=0.5, nf=2; 9.5 uA each, gm/Id 14.7, gm 0.14 mS). L=0.5 keeps the gate
-  capacitance on BNS small. Tail MT is 20 uA from VBP.
+- Input: PMOS pair M1/M2 (W=28, L=0.5, nf=4; 10.1 uA each, gm/Id 16.4 in the DAC at tt). L=0.5 keeps the gate
+  capacitance on BNS small; the width (doubled from the first cut's 14) lowers VSG, which keeps the tail in
+  saturation at ss_cold. Tail MT is 20 uA from VBP.
 - Folding: NMOS sinks MS1/MS2 (W=4, L=1, 20 uA) on VBN, and NMOS cascodes MC1/MC2 (W=2, L=0.5, 10 uA) on VBNC.
 - Output load: PMOS sources ML1/ML2 (W=8, L=1, 10 uA) driven by the CMFB, under PMOS cascodes MPC1/MPC2 (W=8,
   L=0.5) on VBPC. ML runs at the VBP density, so VBPC leaves it 0.25 V. Both sides are cascoded, so the gain
@@ -24,7 +25,7 @@ because its inputs sit at 0.30 V while its outputs sit at 0.30 V + VGS (1.07-1.1
   feeds the balancing diode MD2. Sign: output CM up -> less MD1 current -> less load current -> output CM
   down.
 - Supply: about 56 uA from VDD at tt (19 uA tail, 2 x 9.3 uA loads, 2 x 9.3 uA CMFB).
-- Wire loads: 6 fF on each output, 4 fF on CMC, 3 fF on each folding node.
+- The cell is drawn, so its wiring comes from extraction (about 40 fF on each output).
 
 ## Measured (schematic netlist from xschem, ngspice 45, 2026-12-20)
 

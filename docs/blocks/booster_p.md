@@ -28,7 +28,7 @@ cannot span that difference.
   which mirrors 1:2 into MK. The sensing side feeds the balancing diode MD2. Sign: output CM up -> more MD1
   current -> more sink current -> output CM down.
 - Supply: 61 uA from VDD at tt (2 x 25.3 uA folding sources + 2 x 5.4 uA CMFB tails).
-- Wire loads: 6 fF on each output, 4 fF on CMC, 3 fF on each folding node.
+- The cell is drawn, so its wiring comes from extraction (about 40 fF on each output).
 
 ## Measured (schematic netlist from xschem, ngspice 45, 2026-12-20)
 

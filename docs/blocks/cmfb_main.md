@@ -1,8 +1,8 @@
 # cmfb_main
 
-Common-mode loop of the main amplifier, first cut. Schematic: `xschem/cmfb_main.sch`.
+Common-mode loop of the main amplifier. Schematic: `xschem/cmfb_main.sch`, drawn in Magic (`layout/cmfb_main.tcl`).
 Ports (subckt order): `VDD VSS OUTP OUTN VCM CMC1 CMC2 VBN`.
-Plan: pomelo-dac: architecture, sections 1 and 3 (CM loop row); pomelo-dac: design review, R3 and R4.
+Plan: pomelo-dac: architecture, sections 1 and 3 (CM loop row); pomelo-dac: design review, R3, R4 and L9.
 
 ## Topology
 
@@ -10,82 +10,57 @@ Plan: pomelo-dac: architecture, sections 1 and 3 (CM loop row); pomelo-dac: desi
   feed-forward cap.
 - **Error pair**: degenerated NMOS pair, ME1 (gate SNS) and ME2 (gate VCM).
   - Split tails MET1/MET2 on VBN.
-  - RD between the two sources carries only signal current. CD, a MIM across RD, puts a zero at about 20 MHz
-    in the CM loop.
+  - RD between the two sources carries only signal current. CD, a MIM across RD, puts a zero near 20 MHz in the
+    CM loop.
 - **Loads**: PMOS diodes MPA (ME1, the matching dummy) and MPB (ME2).
-- **Mirror to the CMC nodes**: MPB is mirrored x2 by MPM1/MPM2 into the CMC nodes. At each CMC node the
-  NMOS diode MND1/MND2 (3/1.5) takes what is left after a fixed 10 uA sink MNF1/MNF2 (1 VBN unit):
-  I(MND) = 2 I(ME2) - 10 uA.
-  - ota_main's trims MNT1/MNT2 (39/1.5, nf 13: 13 fingers of the same 3/1.5) mirror the diode x13 into
-    stage 1's sinks.
-- **Tie**: RCT (about 0.5 kOhm) ties CMC1 to CMC2. It is far below the diodes' 2/gm (about 20 kOhm). So the
-  flicker of the small diode-branch devices, multiplied by 13, reaches the two trims as common mode and not
-  in antiphase.
+- **Mirror to the CMC nodes**: MPB is mirrored x3 by MPM1/MPM2 into the CMC nodes. At each CMC node the NMOS
+  diode MND1/MND2 (4.5/1.5) takes what is left after a fixed sink MNF1/MNF2: I(MND) = 3 I(ME2) - I(MNF).
+  - ota_main's trims MNT1/MNT2 (36/1.5, nf 12) are 8 times the diode and carry the CM correction into stage 1's
+    sinks.
+- **Tie**: RCT (about 0.5 kOhm) ties CMC1 to CMC2, far below the diodes' 2/gm, so the flicker of the diode-branch
+  devices reaches the two trims as common mode and not in antiphase.
 
 Sign: output CM up -> SNS up -> less ME2 current -> CMC down -> less sink current in stage 1 -> X up -> outputs
 down.
 
-**Range (start-up, design review R4)**: the subtraction of the fixed 10 uA gives a full range of 2.2-2.6x
-nominal. A plain mirror gave only the pair's 1.6-1.8x, because the tails run out of headroom at VCM - VGS.
-- Trim with the sense node at VCM: 96-107 uA per side.
-- Trim at full range (sense node at 0 V, trim drain at 0.3 V): 215-255 uA.
-- The folding source is 191 uA.
-
-**Gain**: G_cm = 2 x 13 x Gm_e per side, with Gm_e = 1/(2/gm + RD) = 21 uS. That gives 0.46-0.69 mS over the
-corners (0.58 mS at tt, 0.3 gm1) at low frequency. With Cc = 7.2 pF it puts f_cm near 10 MHz (design review, R3). Above the RD-CD zero the error pair's
-gain rises by (2/gm + RD)/(2/gm), about 3.7, which advances the phase at f_cm.
+The tails and the fixed sinks share L = 2, so the subtraction tracks over the corners. The range that pulls stage 1
+off a rail (design review R4) is shown by the start-up bench's `out_low` and `x_high` cases in both ranges, at every
+corner and over four mismatch samples.
 
 ## Sizes
 
-| device | W/L (um), nf | current (tt) | reason |
-|---|---|---|---|
-| RS1, RS2 | res_high_po 1 x 370 | - | 121 kOhm (>= 100 kOhm) per output. CM only, so 1 um wide |
-| CS1, CS2 | cap_mim_m3_1 10 x 10 | - | 0.21 pF: sense node flat past f_cm against the ME1 gate (about 0.1 pF, partly bootstrapped) |
-| ME1, ME2 | 40/1, 4 | 9 uA | gm/Id 22, weak inversion: source = VCM - VGS stays above the tail Vdsat (54 mV margin at ss_cold). ME2 can reach about 17 uA at full range |
-| RD | res_high_po 1 x 82 | - | 27 kOhm: low-gain error pair, G_cm about 0.3 gm1 |
-| CD | cap_mim_m3_1 12 x 12 | - | 0.3 pF: zero 1/(2 pi RD CD) about 20 MHz, against the CMC-node pole (trim gates) |
-| MET1, MET2 | 2/1 | 9 uA | 1 VBN unit each, split tails |
-| MPA, MPB | 4/0.5 | 9 uA | PMOS diodes, short L for a high pole; MPA matches the drain voltage of ME1 to ME2's |
-| MPM1, MPM2 | 8/0.5, 2 | 17 uA | x2 mirror into each CMC node |
-| MND1, MND2 | 3/1.5 | ~7 uA | CMC diode; the same finger as the trim in ota_main (same L = 1.5), k = 13 |
-| MNF1, MNF2 | 2/1 | 10 uA | 1 VBN unit: the subtraction that widens the range |
-| RCT | res_high_po 2 x 2 | - | 0.53 kOhm tie CMC1-CMC2 (noise, above) |
-| wire loads | capacitors to VSS | - | SNS 10 fF, CMC1/CMC2 15 fF each |
+Operating points at tt, code 512, whole DAC (schematic; `signoff sim signoff/pomelo.toml offset --corner tt`,
+2026-12-20).
 
-Supply at tt: 2 x 9 uA (error pair) + 2 x 17 uA (mirrors, which also feed MNF) = 53 uA.
-
-## Measured (schematic)
-
-The runs are the same decks and date as in the ota_main note (plain ngspice-45 on the xschem netlists, ideal
-booster and bias stand-ins, resistive network stand-in, 2 pF, 2026-12-20).
-
-- The CM loop is broken at both outputs: series voltage and shunt current injection, in common mode.
-- The range sweep runs cmfb_main's devices alone, with a trim device at 0.3 V drain and SNS swept 0 to 1.5 V.
-
-| figure | tt | ss_cold | ss_hot | ff_cold |
+| device | W/L (um), nf | current | gm/Id | reason |
 |---|---|---|---|---|
-| CM loop gain at 1 Hz (dB) | 92.0 | 95.2 | 83.7 | 96.9 |
-| f_cm (MHz), high / low range | 9.6 / 9.5 | 8.5 / 8.3 | 7.0 / 6.9 | 12.6 / 12.5 |
-| CM PM (deg), high / low range | 76.1 / 75.5 | 87.1 / 86.2 | 78.8 / 78.3 | 71.1 / 70.6 |
-| CM gain margin (dB) | 21.8 | - | - | 21.5 |
-| output CM (VCM = 0.9 V) | 0.903 | 0.890 | 0.913 | 0.895 |
-| CMC at midscale (V) | 0.733 | 0.776 | 0.715 | 0.744 |
-| least VDS - Vdsat in the cell (mV) | 81 (MET) | 54 (MET) | 71 (MET) | 88 (MET) |
-| trim per side, sense node at VCM / at 0 V (uA) | 104 / 247 | 96 / 215 | 107 / 234 | 100 / 255 |
-| G_cm per side at DC, sense node 0.85-0.95 V (mS) | 0.58 | 0.55 | 0.46 | 0.69 |
+| RS1, RS2 | res_high_po 1 x 370 | - | - | about 121 kOhm (>= 100 kOhm) per output; CM only, so 1 um wide |
+| CS1, CS2 | cap_mim_m3_1 10 x 10 | - | - | 0.21 pF: sense node flat past f_cm |
+| ME1, ME2 | 80/1, 8 | 8.7 uA | 23 | weak inversion; wide for a low VGS, so the tails keep their margin at ss_cold |
+| RD | res_high_po 1 x 41 | - | - | about 14 kOhm: Gm_e about 42 uS, twice the first cut's |
+| CD | cap_mim_m3_1 17 x 17 | - | - | about 0.6 pF: zero near 20 MHz |
+| MET1, MET2 | 3/2 | 8.7 uA | 8.6 | split tails from VBN; L = 2 for matching |
+| MPA, MPB | 8/1 | 8.7 uA | 10.2 | PMOS diode loads; L = 1 for matching, DB pole above 5 f_cm |
+| MPM1, MPM2 | 24/1, 3 | 25.9 uA | 10.3 | x3 mirror into each CMC node |
+| MND1, MND2 | 4.5/1.5 | 13.8 uA | 10.1 | CMC diode; the trim is 8 of it |
+| MNF1, MNF2 | 3.8/2 | 12.1 uA | 8.6 | fixed sink; L as the tails |
+| RCT | res_high_po 2 x 2 | - | - | about 0.5 kOhm tie CMC1-CMC2 |
 
-The last two rows come from a DC sweep of the cell alone: OUTP = OUTN swept 0 to 1.45 V, a trim device
-(39/1.5, nf 13) on each CMC with its drain held at 0.3 V.
+Supply at tt: error pair 2 x 8.7 uA plus mirrors 2 x 25.9 uA, 69 uA.
 
-With fb_network's feed-forward caps in the deck: CM PM is 75 deg at tt, 70 deg at ff_cold, 86 deg at ss_cold
-and 78 deg at ss_hot.
+## Matching
+
+The first cut's output CM error had a sigma of 22.6 mV over 20 fixed-seed samples at tt. A 1 mV threshold shift on
+each of the amplifier's devices in turn showed why: current errors after the error pair are referred to its input
+through the degenerated Gm_e, so MPB (4/0.5), the tail MET2 (2/1) and the VBN diode (2/1) moved the output CM by 4.0,
+3.3 and 2.9 mV per mV. Halving RD doubled Gm_e; the trim ratio went from 13 to 8 and the mirror from 2 to 3 to keep
+the loop gain and the range; the branch devices and bias_casc's mirrors grew. Sigma is now 6.4 mV (-20.4 to +6.4 mV
+over the same samples; `signoff sim signoff/pomelo.toml offset --corner tt --schematic`, 2026-12-20), held by the
+project row `output_cm_error`.
 
 ## Not checked
 
-- The output CM error of -10..+13 mV comes from the mirror's VDS differences (MPB against MPM, MNF against the
-  VBN diode). It was not trimmed.
-- Mismatch of RS1/RS2 and of the error pair (CM offset); the loop with real boosters and bias_casc.
-- Layout.
+- Mismatch of RS1/RS2 alone and the CM error's spread at corners other than tt.
 
 ## Layout
 

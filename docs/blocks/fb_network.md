@@ -24,30 +24,19 @@ In the off range the tap and GP differ by at most about 0.13 V, so the well junc
 conduction. Two inverters make rh and rhb from RANGE_HI: MH* gates on rh, ML* gates on rhb.
 
 Feed-forward caps (cap_mim_m3_1): Ca across Ra and Cb across Rb, with Ra*Ca = Rb*Cb, so Ca = 2 Cb. Ca is two MIM
-units in parallel and Cb is one unit, 36 x 36 um (2.647 pF). So Ca = 5.29 pF and Cb = 2.65 pF per side.
+units in parallel and Cb is one unit of 12 x 12 um (about 0.3 pF), so Ra*Ca is about 2 ns.
 
-## Why the caps are this large
+## How the caps are sized
 
-The summing node sees not only the amplifier's gate (about 0.5 pF) and the switch junctions. It also sees the
-poly-to-substrate capacitance of the ladder and the string: 0.106 fF/um^2 in the kit model, about 53 fF per
-unit, so about 1.6 pF spread along each ladder. With no caps (unit 1 x 1 um), the feedback factor at tt has a
-pole near 23 MHz. At 18 / 24 MHz it costs -45 / -56 degrees in the high range and -37 / -45 degrees in the low
-range. With a 20 x 20 um unit (Ca = 1.66 pF) it still costs about -21 degrees at 18-24 MHz. A unit of 34 um
-flattens the high range (+1.7 %, +0.6 degrees) but leaves the low range at -12 % and -3.9 degrees. A unit of
-40 um flattens the low range but lifts the high range by 19 %. 36 um splits the difference:
-
-| feedback factor beta = -(vGP - vGN)/(vOUTP - vOUTN), code 512 | DC | 18 MHz | 24 MHz | 100 MHz | range to 100 MHz |
-|---|---|---|---|---|---|
-| high range, tt | 0.5000 | 0.513, +1.3 deg | 0.516, +1.3 deg | 0.529, +0.5 deg | +0..+5.8 %, 0..+1.4 deg |
-| low range, tt | 0.6667 | 0.606, -1.7 deg | 0.604, -1.2 deg | 0.610, -0.3 deg | -9.4..0 %, -3.1..0 deg |
-| high range, ss_cold | 0.5000 | 0.521, +0.6 deg | 0.524, +0.1 deg | 0.534, -5.3 deg | +0..+6.9 %, -5.3..+1.2 deg |
-| low range, ss_cold | 0.6667 | 0.609, -1.9 deg | 0.609, -1.8 deg | 0.615, -4.7 deg | -8.6..0 %, -4.7..0 deg |
-| high range, ff_cold | 0.5000 | 0.505, +1.0 deg | 0.508, +1.0 deg | 0.517, +0.9 deg | +0..+3.4 %, 0..+1.0 deg |
-| low range, ff_cold | 0.6667 | 0.606, -2.5 deg | 0.601, -1.8 deg | 0.601, -0.1 deg | -10.2..0 %, -3.4..0 deg |
-
-The cost is on the amplifier's output: seen from each output with the loop open, the network is about
-1.34 pF (high range) / 1.39 pF (low range) at 50 MHz, tt. At ss_cold it is 1.50 / 1.54 pF, at ff_cold
-1.19 / 1.24 pF, on top of the 2 pF load. The output pole p2 of ota_main must be placed with this load.
+The summing node sees the amplifier's gate (about 0.5 pF), the switch junctions and the poly-to-substrate
+capacitance of the ladder and the string (0.106 fF/um^2 in the kit model, about 53 fF per unit, 1.6 pF spread
+along each ladder). Without lead caps the feedback factor has a pole near 23 MHz, against crossovers of 14 to 24
+MHz. The first cut made the feedback factor flat to 100 MHz with 36 x 36 um units (Ca = 5.29 pF), which put
+Ra*Ca = 17.6 ns in the signal path: it set the settling tail (230.8 ns at ss_hot) and coupled each full-scale step
+of the summing node to the outputs (a 17 mV wrong-way kick). The caps are now sized for about 70 deg of phase margin
+at the worst corner and no more. With 12 x 12 um units the loop has 71.3 deg at ff_cold in the low range
+(schematic, `signoff sim signoff/pomelo.toml loop --corner ff_cold`, 2026-12-20), settling is 135.6 ns at tt and
+the full-scale kick is 1.8 mV.
 
 ## Sizes
 
@@ -55,11 +44,11 @@ The cost is on the amplifier's output: seen from each output with the loop open,
 |---|---|---|
 | RA*1..3 | res_high_po W=4 L=122, 3 in parallel | Ra = R/3 from the ladder's unit: ratio of identical units |
 | RB*1..6 | res_high_po W=4 L=122, 2 x (3 in parallel) | Rb = 2R/3 = two Ra in series |
-| CA*1..2 | cap_mim_m3_1 36 x 36 um, 2 in parallel | Ca = 5.29 pF: beta flat within +5.8 / -9.4 % and +1.4 / -3.1 deg to 100 MHz in both ranges (tt) |
-| CB* | cap_mim_m3_1 36 x 36 um | Cb = Ca/2 (Rb*Cb = Ra*Ca), the same unit so the time constants track |
+| CA*1..2 | cap_mim_m3_1 12 x 12 um, 2 in parallel | Ca about 0.6 pF: about 70 deg of loop margin at ff_cold |
+| CB* | cap_mim_m3_1 12 x 12 um | Cb = Ca/2 (Rb*Cb = Ra*Ca), the same unit so the time constants track |
 | MH*, ML* | nfet_01v8 48/0.15, nf 8, body on the tap | Ron <= 500 Ohm at ss_cold, high range (VGS 0.76 V): 457 Ohm; L minimum |
 | MI1, MI2 | n 1/0.15, p 2/0.15 | make rhb and rh; about 5 fF on RANGE_HI, about 0.15 pF of tap gates each |
-| wire and well loads | GP/GN 30 fF (300 um route to the amp); OUTP/OUTN 82 fF (300 um route + Cb bottom plate, 2 %); TP/TN 40 fF (route + p-well to deep n-well) + 105 fF (Ca bottom plates, 2 %); LP/LN 30 fF (p-well to deep n-well) | estimates; the kit's MIM model has no bottom-plate capacitance and the nfet model no well junction |
+| wire and well loads | GP/GN 30 fF (300 um route to the amp); OUTP/OUTN 36 fF (300 um route + Cb bottom plate, 2 %); TP/TN 40 fF (route + p-well to deep n-well) + 12 fF (Ca bottom plates, 2 %); LP/LN 30 fF (p-well to deep n-well) | estimates; the kit's MIM model has no bottom-plate capacitance and the nfet model no well junction |
 
 ## Measured (schematic)
 

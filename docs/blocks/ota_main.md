@@ -53,14 +53,18 @@ NMOS 2 um per 10 uA, both at L = 0.5).
 | MPC1, MPC2 | 96/0.5, 12 | 111 uA | Contract density, so VREFBP gives BPS = VDD - 0.30 V. gm/Id 13 |
 | MNC1, MNC2 | 24/0.5, 12 | 111 uA | Contract density, so VREFBN gives BNS = 0.30 V. gm/Id 13 |
 | MNS1, MNS2 | 2/1 | 9 uA | 1 VBN unit: a floor of sink current when the trim is off |
-| MNT1, MNT2 | 39/1.5, 13 | ~100 uA | 13 x the 3/1.5 CMC diode in cmfb_main (same L). L = 1.5 for flicker. Full range 215-255 uA (start-up) |
+| MNT1, MNT2 | 36/1.5, 12 | 110 uA | 8 x the 4.5/1.5 CMC diode in cmfb_main (same L). L = 1.5 for flicker; 12 fingers for a low Vdsat (gm/Id 10.0), which keeps 50 mV of margin at every crossing |
 | M21, M22 | 60/0.5, 6 | 148 uA | gm/Id 16, gm2 2.4 mS (output pole). W sets X = VGS = 0.70 V at tt |
 | MP21, MP22 | 120/1, 15 | 148 uA | 15 VBP units. L = 1 for ro. VSD - Vdsat = 0.18 V at OUT = 1.31 V, ss_hot |
-| RZ1, RZ2 | res_high_po 2 x 2.5 | - | 0.61 kOhm, above 1/gm2 (0.42 kOhm). This puts a left-half-plane zero near the output pole (about 130 MHz by hand) |
+| RZ1, RZ2 | res_high_po 2 x 4 | - | about 0.75 kOhm, held above 1/gm2 at every corner and crossing (0.49 kOhm at ff, 1.71 V, 125 C); 2 x 2.5 left only 33 Ohm there |
 | CC1, CC2 | cap_mim_m3_1 60 x 60 | - | 7.2 pF. GBW = gm1/(2 pi Cc) = 36 MHz at tt. Slew (Itail/2)/Cc = 11 V/us per output |
-| wire loads | capacitors to VSS | - | X 10 fF, OUT 30 fF, BPG/BNG 15 fF, BPS/BNS 10 fF, CMC 15 fF, IN 5 fF (0.1 fF/um of estimated route) |
 
-Supply from VDD, ota_main alone at tt: 2 x 191 + 2 x 148 = 678 uA. With cmfb_main: 732 uA.
+The cell is drawn, so its own wiring comes from extraction; the routes between the cells are estimated in amp_core
+(OUT 30 fF, BPG/BNG 15 fF, BPS/BNS 10 fF, CMC 15 fF, IN 5 fF).
+
+The table's currents are the first cut's, with ideal stand-ins. In the whole DAC at tt (schematic, 2026-12-20) the
+tail carries 158 uA, each folding source 198 uA, each cascode 119 uA (sink 9 plus trim 110) and each stage-2 branch
+160 uA.
 
 ## Measured (schematic)
 
@@ -142,7 +146,6 @@ across Ra and Cb = 2.65 pF across Rb, with 0.8 pF of ladder poly lumped at L.
   whole DAC.
 - Slew is about 10 V/us per output, below the 16-18 V/us of the plan. The weak-inversion input pair that the
   tail's headroom needs has gm/Id near 21, so at GBW = 36 MHz, Cc has to be 7.2 pF.
-- Layout.
 
 ## Layout
 
