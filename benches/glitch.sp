@@ -8,22 +8,25 @@ xdac VDD 0 VREFP VREFN VCM IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 RANGE_HI OUTP OUT
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 vdir DIR 0 {vdd}
-vdi0 DI0 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi1 DI1 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi2 DI2 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi3 DI3 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi4 DI4 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi5 DI5 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi6 DI6 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi7 DI7 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi8 DI8 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.0001u 0 10u 0 10.0001u {vdd})
-vdi9 DI9 0 dc 0 pwl(0 0 5u 0 5.0001u {vdd} 10u {vdd} 10.0001u 0)
+* g = 1 starts the sources at code 512, for the DC point of that final (a transient operating point takes the
+* sources' values at t = 0)
+.param g=0
+vdi0 DI0 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi1 DI1 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi2 DI2 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi3 DI3 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi4 DI4 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi5 DI5 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi6 DI6 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi7 DI7 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi8 DI8 0 pwl(0 {vdd*(1-g)} 5u {vdd*(1-g)} 5.0001u 0 10u 0 10.0001u {vdd})
+vdi9 DI9 0 pwl(0 {vdd*g} 5u {vdd*g} 5.0001u {vdd} 10u {vdd} 10.0001u 0)
 .save v(outp) v(outn) v(d9) v(vdd) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
 + v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
 * gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 100n 10u 0
+optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 * finals: the DC points of codes 511 and 512
@@ -37,17 +40,8 @@ let bpg2 = v(xdac.xamp.bpg2)
 let bng1 = v(xdac.xamp.bng1)
 let bng2 = v(xdac.xamp.bng2)
 wrdata glitch_op511.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
-let vsup = v(vdd)
-alter @vdi0[dc]=0
-alter @vdi1[dc]=0
-alter @vdi2[dc]=0
-alter @vdi3[dc]=0
-alter @vdi4[dc]=0
-alter @vdi5[dc]=0
-alter @vdi6[dc]=0
-alter @vdi7[dc]=0
-alter @vdi8[dc]=0
-alter @vdi9[dc]=$&vsup
+alterparam g=1
+reset
 op
 let vod = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
@@ -58,6 +52,8 @@ let bpg2 = v(xdac.xamp.bpg2)
 let bng1 = v(xdac.xamp.bng1)
 let bng2 = v(xdac.xamp.bng2)
 wrdata glitch_op512.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+alterparam g=0
+reset
 tran 0.1n 15u 0 0.5n
 let vod = v(outp)-v(outn)
 let d9 = v(d9)

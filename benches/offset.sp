@@ -15,7 +15,7 @@ cloadn OUTN 0 2p
 .control
 set num_threads=1
 * gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 100n 10u 0
+optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -12,26 +12,28 @@ xdac VDD 0 VREFP VREFN VCM IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 RANGE_HI OUTP OUT
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 vdir DIR 0 {vdd}
-vdi0 DI0 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi1 DI1 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi2 DI2 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi3 DI3 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi4 DI4 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi5 DI5 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi6 DI6 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi7 DI7 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi8 DI8 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
-vdi9 DI9 0 dc 0 pwl(0 0 0.5u 0 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+* fin = 1 starts the sources at code 1023, for the DC point of that final (a transient operating point, which
+* ngspice falls back to at -40 C, takes the sources' values at t = 0, not their dc values)
+.param fin=0
+vdi0 DI0 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi1 DI1 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi2 DI2 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi3 DI3 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi4 DI4 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi5 DI5 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi6 DI6 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi7 DI7 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi8 DI8 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
+vdi9 DI9 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 .save v(outp) v(outn) v(d9) v(vdd) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
 + v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
 * gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 100n 10u 0
+optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 op
-let vsup = v(vdd)
 let vod_lo = v(outp)-v(outn)
 echo "vod_final_code0 = $&vod_lo"
 let vod = vod_lo
@@ -43,16 +45,8 @@ let bpg2 = v(xdac.xamp.bpg2)
 let bng1 = v(xdac.xamp.bng1)
 let bng2 = v(xdac.xamp.bng2)
 wrdata settle_op0.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
-alter @vdi0[dc]=$&vsup
-alter @vdi1[dc]=$&vsup
-alter @vdi2[dc]=$&vsup
-alter @vdi3[dc]=$&vsup
-alter @vdi4[dc]=$&vsup
-alter @vdi5[dc]=$&vsup
-alter @vdi6[dc]=$&vsup
-alter @vdi7[dc]=$&vsup
-alter @vdi8[dc]=$&vsup
-alter @vdi9[dc]=$&vsup
+alterparam fin=1
+reset
 op
 let vod_hi = v(outp)-v(outn)
 echo "vod_final_code1023 = $&vod_hi"
@@ -66,6 +60,8 @@ let bng1 = v(xdac.xamp.bng1)
 let bng2 = v(xdac.xamp.bng2)
 wrdata settle_op1023.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
 echo "$&vod_hi $&op1.vod_lo" > settle_final.txt
+alterparam fin=0
+reset
 tran 0.1n 5.5u 0 1n
 let vod = v(outp)-v(outn)
 let d9 = v(d9)

@@ -49,3 +49,16 @@ def test_table_marks_met_missed_and_unbuilt(tmp_path):
 def test_garbled_value_fails(tmp_path):
     r = run(tmp_path, "row,where,value,unit,netlist\nsettling,tt,abc,ns,schematic\n")
     assert r.returncode != 0
+
+
+def test_a_configuration_of_its_own_sets_the_corners_and_rows(tmp_path):
+    config = tmp_path / "x.toml"
+    config.write_text('[[corner]]\nname = "hot"\n[[corner]]\nname = "cold"\n'
+                      '[[spec]]\nname = "gain"\nfigure = "a.b"\nmin = 90\nunit = "dB"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,cold,95,dB,schematic\ngain,hot,88,dB,schematic\n"
+                      "gain,hot,120,dB,schematic\n")
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "results_table.py"), str(values), str(config)],
+                         capture_output=True, text=True, check=True).stdout
+    assert "| row | limit | hot | cold | from | state |" in out
+    assert "| gain | >= 90 dB | 88 | 95 | schematic | missed |" in out

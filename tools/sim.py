@@ -28,7 +28,8 @@ def plot_step():
         a.plot((t["scale"][sel] - t0) * 1e9, t["vod"][sel])
         a.set(xlabel="time from the code edge (ns)", ylabel="OUTP - OUTN (V)", title=label)
         a.grid(alpha=0.3)
-    fig.suptitle("pomelo-dac full-scale step, high range, 2 pF per output, tt (schematic; make sim)", fontsize=9)
+    fig.suptitle("pomelo-dac full-scale step, high range, 2 pF per output, tt (amplifier cells extracted; make sim)",
+                 fontsize=9)
     fig.tight_layout()
     os.makedirs("build/sim", exist_ok=True)
     fig.savefig("build/sim/step.png", dpi=80)

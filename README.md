@@ -26,8 +26,11 @@ within 250 ns into 2 pF per output.
 Leaf cells (xschem schematics in `xschem/`): `r2r_ladder`, `fb_network`, `ota_main`, `booster_p`, `booster_n`,
 `cmfb_main`, `bias_casc`. Hand-written SPICE above them: `spice/amp.spice` (`amp_core`, whose loops are on ports for
 the benches' probes, and `amp`, which joins them) and `spice/pomelo_core.spice` (two ladders, the network, the amp).
-Each cell's design note, with the reason for every size, is in `docs/blocks/`. The gm/Id curves of the kit's
-devices (`make gmid`, tt, 27 °C, schematic) are in `docs/plots/gmid.png`.
+The amplifier's four cells `ota_main`, `booster_p`, `booster_n` and `cmfb_main` are drawn in Magic by one script each
+in `layout/` (`make layout`), clean in DRC (Magic and the kit's KLayout deck) and LVS, and every row simulates their
+extracted netlists (capacitance only). Each cell's design note, with the reason for every size, is in `docs/blocks/`,
+the review record in `doc/design_review.rst`, and the design failures in `docs/failures.md`. The gm/Id curves of the
+kit's devices (`make gmid`, tt, 27 °C, schematic) are in `docs/plots/gmid.png`.
 
 ## Results
 
