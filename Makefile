@@ -42,6 +42,8 @@ crossings: netlist layout
 	$(PYTHON) tools/results_table.py build/signoff/crossings/spec/values.csv signoff/crossings/crossings.toml \
 	  > docs/crossings_table.md
 
+build/layout/booster_p.mag build/layout/booster_n.mag: layout/booster_draw.tcl layout/booster_order.tcl
+
 benches:
 	$(PYTHON) benches/gen_codes.py
 

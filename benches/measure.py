@@ -62,6 +62,27 @@ def read_table(path, names):
     return out
 
 
+def read_point(path, names):
+    """{name: value} from the one row that wrdata writes after an operating point, looked up by column name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as fh:
+        lines = [ln.split() for ln in fh if ln.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row")
+    header, row = lines
+    try:
+        vals = [float(x) for x in row]
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed line") from None
+    if len(vals) != len(header):
+        raise MeasureError(f"{path}: the row does not match the header {header}")
+    missing = [n for n in names if n not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {missing[0]}")
+    return {n: vals[header.index(n)] for n in names}
+
+
 def complex_of(table, stem):
     """The complex vector written as columns re_STEM and im_STEM."""
     return table["re_" + stem] + 1j * table["im_" + stem]

@@ -90,7 +90,7 @@ def rerun_settled(d):
     if r.returncode != 0:
         raise m.MeasureError("ngspice failed on the deck at the settled state (settled.log)")
     kick = m.read_table(os.path.join(d, "kick.dat"), KICK_NETS)
-    op = read_point(os.path.join(d, "settled_op.dat"), KICK_NETS)
+    op = m.read_point(os.path.join(d, "settled_op.dat"), KICK_NETS)
     for n in KICK_NETS:
         if abs(op[n] - kick[n][-1]) > KICK_WINDOW:
             raise m.MeasureError(f"the operating point at the settled state is not where the transient ended ({n})")
@@ -121,30 +121,9 @@ def bench_openloop(d):
     return out
 
 
-def read_point(path, names):
-    """One row of values written by wrdata from an operating point (its first column is an index)."""
-    if not os.path.isfile(path):
-        raise m.MeasureError(f"missing data file {path}")
-    with open(path) as fh:
-        lines = [ln.split() for ln in fh if ln.strip()]
-    if len(lines) != 2:
-        raise m.MeasureError(f"{path}: expected a header and one row")
-    header, row = lines
-    try:
-        vals = [float(x) for x in row]
-    except ValueError:
-        raise m.MeasureError(f"{path}: unparsed line") from None
-    if len(vals) != len(header):
-        raise m.MeasureError(f"{path}: the row does not match the header {header}")
-    missing = [n for n in names if n not in header]
-    if missing:
-        raise m.MeasureError(f"{path}: no column {missing[0]}")
-    return {n: vals[header.index(n)] for n in names}
-
-
 def bench_offset(d):
     working_point(d)
-    p = read_point(os.path.join(d, "offset_op.dat"), ["vod", "vcm_err"])
+    p = m.read_point(os.path.join(d, "offset_op.dat"), ["vod", "vcm_err"])
     return {"offset_mv": p["vod"] * 1e3, "cm_err_mv": p["vcm_err"] * 1e3}
 
 
@@ -308,7 +287,7 @@ def bench_settle(d, vdd=None):
     # each final is a DC point: the step itself is the kick, and every probed net must end its hold there
     full = m.read_table(os.path.join(d, "settle.dat"), KICK_NETS)
     for name, t_end in (("settle_op1023.dat", t_fall - 5e-9), ("settle_op0.dat", time[-1])):
-        op = read_point(os.path.join(d, name), KICK_NETS)
+        op = m.read_point(os.path.join(d, name), KICK_NETS)
         for n in KICK_NETS:
             v_end = float(m.np.interp(t_end, time, full[n]))
             if abs(v_end - op[n]) > KICK_WINDOW:
@@ -324,7 +303,7 @@ def bench_glitch(d, vdd=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "0")) if vdd is None else vdd
     if not vdd > 0:
         raise m.MeasureError("SIGNOFF_VDD is not set")
-    op = {c: read_point(os.path.join(d, f"glitch_op{c}.dat"), KICK_NETS) for c in (511, 512)}
+    op = {c: m.read_point(os.path.join(d, f"glitch_op{c}.dat"), KICK_NETS) for c in (511, 512)}
     if not op[512]["vod"] > op[511]["vod"]:
         raise m.MeasureError("code 512 does not sit above code 511: polarity is wrong")
     time = t["scale"]

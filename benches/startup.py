@@ -149,19 +149,7 @@ def write_deck(workdir, case, rng, env, buf):
 
 def reference(run_dir):
     """{net: value} of the range's DC operating point, proved to be the working point by its kicked transient."""
-    path = os.path.join(run_dir, "ref.dat")
-    if not os.path.isfile(path):
-        raise m.MeasureError("reference operating point missing")
-    with open(path) as fh:
-        lines = [ln.split() for ln in fh if ln.strip()]
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise m.MeasureError("reference operating point unreadable")
-    try:
-        row = dict(zip(lines[0], (float(x) for x in lines[1])))
-    except ValueError:
-        raise m.MeasureError("reference operating point unreadable") from None
-    if any(n not in row for n in NETS):
-        raise m.MeasureError("reference operating point lacks a probed net")
+    row = m.read_point(os.path.join(run_dir, "ref.dat"), NETS)
     kick = m.read_table(os.path.join(run_dir, "kick.dat"), NETS)
     m.check_working_point(kick, NETS, 1e-3)
     return {n: row[n] for n in NETS}
