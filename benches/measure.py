@@ -213,21 +213,24 @@ def density_at(f, v, f0):
     return 10 ** np.interp(math.log10(f0), np.log10(f), np.log10(v))
 
 
-def kick_deviation(table, names):
-    """Largest |v(end) - v(start)| over the named columns of a kicked transient, with the column that gives it."""
+def kick_deviation(table, names, window):
+    """Largest |v(end) - v(start)| / window over the named columns of a kicked transient, with the column that gives
+    it and its deviation. window is one value for every net or {name: value}."""
     if table["scale"].size < 2:
         raise MeasureError("kicked transient holds fewer than two points")
+    limit = window if isinstance(window, dict) else {n: window for n in names}
     devs = {n: abs(float(table[n][-1] - table[n][0])) for n in names}
-    name = max(devs, key=devs.get)
-    return devs[name], name
+    name = max(devs, key=lambda n: devs[n] / limit[n])
+    return devs[name] / limit[name], name, devs[name]
 
 
 def check_working_point(table, names, window):
-    """Raise unless every named net of a kicked transient ends within window of where it started."""
-    dev, name = kick_deviation(table, names)
-    if not dev <= window:
+    """Raise unless every named net of a kicked transient ends within its window of where it started."""
+    ratio, name, dev = kick_deviation(table, names, window)
+    if not ratio <= 1.0:
+        lim = window[name] if isinstance(window, dict) else window
         raise MeasureError(f"not the working point: {name} moved {dev * 1e3:.3g} mV after the kicks "
-                           f"(window {window * 1e3:.3g} mV)")
+                           f"(window {lim * 1e3:.3g} mV)")
     return dev
 
 

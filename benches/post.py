@@ -15,8 +15,12 @@ import measure as m  # noqa: E402
 
 SPAN_HIGH = 1.6          # V, high-range span that the settling band refers to (specification)
 SETTLE_TOL = 0.0005 * SPAN_HIGH   # 0.05 % of the span: 0.8 mV
-KICK_WINDOW = 1e-3       # V; a working point returns to within microvolts of itself after the kicks
 KICK_NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
+# A working point returns to within microvolts of itself after the kicks; a latch runs off by hundreds of mV. The
+# inner nets get 10 mV because a transient operating point (-40 C) leaves the high-gain stage-1 outputs up to about
+# 2 mV from where the circuit settles.
+KICK_WINDOW = {"vod": 1e-3, "vcm": 1e-3, "x1": 10e-3, "x2": 10e-3, "bpg1": 10e-3, "bpg2": 10e-3, "bng1": 10e-3,
+               "bng2": 10e-3}
 
 
 def working_point(d, stem="kick"):
@@ -92,7 +96,7 @@ def rerun_settled(d):
     kick = m.read_table(os.path.join(d, "kick.dat"), KICK_NETS)
     op = m.read_point(os.path.join(d, "settled_op.dat"), KICK_NETS)
     for n in KICK_NETS:
-        if abs(op[n] - kick[n][-1]) > KICK_WINDOW:
+        if abs(op[n] - kick[n][-1]) > KICK_WINDOW[n]:
             raise m.MeasureError(f"the operating point at the settled state is not where the transient ended ({n})")
     return m.read_table(os.path.join(d, "openloop_settled.dat"), ["re_a", "im_a"])
 
@@ -290,7 +294,7 @@ def bench_settle(d, vdd=None):
         op = m.read_point(os.path.join(d, name), KICK_NETS)
         for n in KICK_NETS:
             v_end = float(m.np.interp(t_end, time, full[n]))
-            if abs(v_end - op[n]) > KICK_WINDOW:
+            if abs(v_end - op[n]) > KICK_WINDOW[n]:
                 raise m.MeasureError(f"not the working point: {n} ends its hold {abs(v_end - op[n]) * 1e3:.3g} mV "
                                      f"from the DC point of {name}")
     return [("t_settle_ns", rise * 1e9), ("t_settle_ns", fall * 1e9)]
@@ -316,7 +320,7 @@ def bench_glitch(d, vdd=None):
         out.append((area * 1e9, peak * 1e3))
         for n in KICK_NETS:
             v_end = float(m.np.interp(t1 - (5e-9 if t1 < time[-1] else 0.0), time, t[n]))
-            if abs(v_end - op[code][n]) > KICK_WINDOW:
+            if abs(v_end - op[code][n]) > KICK_WINDOW[n]:
                 raise m.MeasureError(f"not the working point: {n} ends its hold {abs(v_end - op[code][n]) * 1e3:.3g} "
                                      f"mV from the DC point of code {code}")
     return [("impulse_nvs", max(a for a, _ in out)), ("peak_mv", max(p for _, p in out)),

@@ -151,7 +151,7 @@ def reference(run_dir):
     """{net: value} of the range's DC operating point, proved to be the working point by its kicked transient."""
     row = m.read_point(os.path.join(run_dir, "ref.dat"), NETS)
     kick = m.read_table(os.path.join(run_dir, "kick.dat"), NETS)
-    m.check_working_point(kick, NETS, 1e-3)
+    m.check_working_point(kick, NETS, {n: (1e-3 if n in ("vod", "vcm") else 10e-3) for n in NETS})
     return {n: row[n] for n in NETS}
 
 

@@ -89,8 +89,8 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - A DC figure read on an unstable equilibrium: with booster_n wired straight, ``openloop`` read 146.6 dB at tt.
      - high
      - Every bench that reads a DC point runs a transient from it with 1 uA, 2 ns kicks into BNG1, BPG1, X1 and OUTP
-       and refuses the figure unless every probed net (outputs, output CM, X1/X2, BPG1/2, BNG1/2) returns within
-       1 mV; ``settle`` and ``glitch`` hold each final's inner nets to its DC point at the end of each hold.
+       and refuses the figure unless the outputs and their common mode return within 1 mV and X1/X2, BPG1/2 and
+       BNG1/2 within 10 mV; ``settle`` and ``glitch`` hold each final's inner nets to its DC point at the end of each hold.
        ``openloop`` measures the gain again about the state the circuit settled in.
      - benches/post.py ``working_point``; tests ``test_working_point_*``, ``test_settled_deck_*``. {L1}
    * - L2

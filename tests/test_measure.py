@@ -344,17 +344,27 @@ def kick_file(d, moved, net="bng1"):
 
 
 def test_working_point_window_and_its_worst_net(tmp_path):
-    kick_file(str(tmp_path), 0.4e-3)
+    kick_file(str(tmp_path), 0.4e-3)                       # bng1 (10 mV window) back within 0.4 mV
     assert post.working_point(str(tmp_path)) == pytest.approx(0.4e-3, rel=1e-3)
-    kick_file(str(tmp_path), -2e-3, net="x2")
-    with pytest.raises(m.MeasureError, match="x2 moved 2 mV"):
+    kick_file(str(tmp_path), 6e-3, net="x2")               # an inner net 6 mV off is inside its window
+    assert post.working_point(str(tmp_path)) == pytest.approx(6e-3, rel=1e-3)
+    kick_file(str(tmp_path), -20e-3, net="x2")
+    with pytest.raises(m.MeasureError, match="x2 moved 20 mV"):
         post.working_point(str(tmp_path))
-    kick_file(str(tmp_path), 2e-3, net="vcm")
-    with pytest.raises(m.MeasureError, match="vcm moved"):
+    kick_file(str(tmp_path), 2e-3, net="vcm")              # the output common mode has 1 mV
+    with pytest.raises(m.MeasureError, match="vcm moved 2 mV"):
         post.working_point(str(tmp_path))
     os.remove(os.path.join(str(tmp_path), "kick.dat"))
     with pytest.raises(m.MeasureError, match="missing"):
         post.working_point(str(tmp_path))
+
+
+def test_the_worst_net_is_judged_against_its_own_window():
+    t = {"scale": np.array([0.0, 1.0]), "a": np.array([0.0, 5e-3]), "b": np.array([0.0, 0.9e-3])}
+    ratio, name, dev = m.kick_deviation(t, ["a", "b"], {"a": 10e-3, "b": 1e-3})
+    assert name == "b" and ratio == pytest.approx(0.9) and dev == pytest.approx(0.9e-3)
+    ratio, name, _ = m.kick_deviation(t, ["b", "a"], {"a": 10e-3, "b": 1e-3})
+    assert name == "b"
 
 
 def test_post_openloop_refuses_a_point_it_cannot_rebuild(tmp_path):

@@ -167,7 +167,8 @@
 - Cause: the DC solution of a circuit with a positive-feedback loop can sit on its unstable equilibrium, where the
   small-signal gain is high.
 - Fix: every bench that reads a DC point runs a transient from it with 1 uA, 2 ns kicks into BNG1, BPG1, X1 and
-  OUTP, and the figure stands only when every probed net returns within 1 mV. `openloop` measures the gain again
+  OUTP, and the figure stands only when the outputs and their common mode return within 1 mV and the inner nets
+  (X1/X2, BPG1/2, BNG1/2) within 10 mV. `openloop` measures the gain again
   about the state the circuit settled in (a .nodeset from the transient's end): -32.5 dB with the fault at tt.
 
 ## kicks: current source into a net that does not exist
