@@ -13,7 +13,7 @@ PYTHON ?= python3
 CELLS := r2r_ladder fb_network ota_main booster_p booster_n cmfb_main bias_casc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN := ota_main booster_p booster_n cmfb_main
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
