@@ -39,7 +39,8 @@ build/layout/%.mag: layout/%.tcl
 # each block's shortest bench at the crossings, outside CI; the table is committed with the run that made it
 crossings: netlist layout
 	signoff run signoff/crossings/crossings.toml 2>&1 | tee build/crossings.log
-	$(PYTHON) tools/results_table.py build/signoff/crossings/spec/values.csv signoff/crossings/crossings.toml \
+	{ echo "Written by \`make crossings\` (tools/results_table.py from build/signoff/crossings/spec/values.csv)."; echo; \
+	  $(PYTHON) tools/results_table.py build/signoff/crossings/spec/values.csv signoff/crossings/crossings.toml; } \
 	  > docs/crossings_table.md
 
 build/layout/booster_p.mag build/layout/booster_n.mag: layout/booster_draw.tcl layout/booster_order.tcl
@@ -65,9 +66,11 @@ signoff: netlist layout
 test: netlist layout
 	$(PYTHON) benches/gen_codes.py --check
 	$(PYTHON) -m pytest -q tests
-	@status=0; for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); \
-	  signoff run $$c 2>&1 | tee build/signoff_$$n.log; \
+	@# the configurations run side by side (a long cold-corner run of one leaves the cores to the others); each
+	@# keeps its log, printed in turn when all are done
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); signoff run $$c -j 4 > build/signoff_$$n.log 2>&1 & done; wait
+	@status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "==== signoff run $$c"; cat build/signoff_$$n.log; \
 	  tail -n 1 build/signoff_$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$c: sign-off did not pass or stay open"; status=1; }; \
 	done; exit $$status
 

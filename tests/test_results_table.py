@@ -58,7 +58,10 @@ def test_a_configuration_of_its_own_sets_the_corners_and_rows(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\ngain,cold,95,dB,schematic\ngain,hot,88,dB,schematic\n"
                       "gain,hot,120,dB,schematic\n")
+    config.write_text(config.read_text() + '[[spec]]\nname = "pm"\nfigure = "c.d"\nmin = 45\n')
     out = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "results_table.py"), str(values), str(config)],
                          capture_output=True, text=True, check=True).stdout
     assert "| row | limit | hot | cold | from | state |" in out
     assert "| gain | >= 90 dB | 88 | 95 | schematic | missed |" in out
+    assert "| pm | >= 45 | - | - | - | no value from the run |" in out
+

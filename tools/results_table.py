@@ -44,7 +44,9 @@ def limit_text(row):
 def main(argv):
     values_path = argv[1] if len(argv) > 1 else "build/signoff/pomelo/spec/values.csv"
     corners = CORNERS
+    empty = "no value: part not built (pending)"
     if len(argv) > 2:
+        empty = "no value from the run"
         with open(argv[2], "rb") as fh:
             config = tomllib.load(fh)
         rows = config.get("spec", [])
@@ -75,7 +77,7 @@ def main(argv):
             else:
                 cells.append("-")
         if not states:
-            state = "no value: part not built (pending)"
+            state = empty
         elif row.get("stretch"):
             state = "stretch: " + ("met" if all(states) else "missed")
         else:

@@ -1,0 +1,35 @@
+# Crossings
+
+The four signed-off corners pair slow transistors with high passives and fast ones with low. The specification's
+ranges also allow the crossings below, which `make crossings` runs once, outside CI, with each block's shortest bench
+(configuration `signoff/crossings/crossings.toml`, schematic netlists of every cell, the specification's limits and
+the project's own settling target of 175 ns). The table, `docs/crossings_table.md`, is written by that target.
+
+| crossing | process | VDD | temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high (the signed-off corner, for reference) |
+| ff_hot_low | ff | 1.71 V | 125 C | low |
+| ss_rc_low_hot | ss | 1.71 V | 125 C | low |
+| ss_rc_low_cold | ss | 1.71 V | -40 C | low |
+| ff_rc_high_hot | ff | 1.71 V | 125 C | high |
+| ff_rc_high_cold | ff | 1.89 V | -40 C | high |
+
+Run: `signoff run signoff/crossings/crossings.toml -j 3` on commit 9cce076 (the circuit of the commits after it is the
+same), 2026-12-20, 14 minutes. Every row is met at every crossing. The thinnest are the headroom at ss, 1.71 V,
+125 C with res low (50.9 mV, booster_n's PMOS cascode), the common-mode loop's margin at ff, 1.71 V, 125 C with res
+low and ss, 1.71 V, 125 C with res low (53.5 and 51.7 deg) and the loop's phase margin at the hot, low-supply crossings (68.8 deg).
+
+One run gave no value: `cmloop` at ss_rc_low_cold stopped with "Transient op failed, timestep too small" after a
+singular matrix at booster_p's common-mode output. The same deck, run again alone in ngspice
+(`ngspice -b run.sp` in its run folder), converged through the transient operating point and gave 60.2 deg
+(f_cm 15.2 MHz); the cause of the first failure was not found. signoff keeps no value of a row with a failed run, so
+the table shows `cm_phase_margin` empty; the other five runs' posts printed 86.7 deg (ss_cold), 53.5 deg
+(ff_hot_low), 51.7 deg (ss_rc_low_hot), 77.7 deg (ff_rc_high_hot) and 88.8 deg (ff_rc_high_cold).
+
+Cases that failed earlier and were mended, each kept as a row:
+
+| case | failure | mend | row |
+|---|---|---|---|
+| ff, 1.71 V, 125 C, res low | CM trims in triode (-2.5 mV of margin): the cascode references followed the poly sheet | weak replica diodes set VREFBN and VREFBP; wider trims | `headroom` (configuration `schematic`, every corner) |
+| ff, 1.71 V, 125 C, res and cap high | settling 234.3 ns with the first cut's lead caps | lead caps 12 x 12 um | `settling` |
+| ff, 1.71 V, 125 C, res low | Rz 524 Ohm against 1/gm2 = 491 Ohm (booster_p p2/UGF 1.17) | Rz 2 x 4 um | `booster_p_below_p2` |
