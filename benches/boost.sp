@@ -34,8 +34,6 @@ vncm BNCMI BNCMO dc 0 ac 0
 incm 0 BNCMO dc 0 ac 0
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 op

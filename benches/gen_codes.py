@@ -26,8 +26,6 @@ cloadn OUTN 0 2p
 TAIL = """.save v(outp) v(outn)
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 tran 0.2n {stop}u 0 2n

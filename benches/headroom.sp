@@ -14,8 +14,6 @@ cloadn OUTN 0 2p
 + v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 * tail, input pairs, every cascode, sink, trim and folding device, stage 2, booster and cmfb stacks

@@ -18,8 +18,6 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 op
 alter @vrefp_src[acmag]=1
 noise v(outp,outn) vrefp_src dec 10 1k 10meg

@@ -14,8 +14,6 @@ vidp AINP GP dc 0 ac 0.5
 vidn AINN GN dc 0 ac 0.5 180
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -29,8 +29,6 @@ vdi9 DI9 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 + v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2)
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -66,8 +66,6 @@ ibias 0 IBIAS 10u
 .save v(outp) v(outn) v(xamp.xota.x1) v(xamp.xota.x2) v(bpg1) v(bpg2) v(bng1) v(bng2)
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 {analysis}

@@ -14,8 +14,6 @@ cloadn OUTN 0 2p
 .save i(vdd) v(outp) v(outn)
 .control
 set num_threads=1
-* gmin and source stepping never converge at -40 C (design failures): go from Newton straight to the transient op
-optran 1 0 0 10n 20u 0
 tran 1n 3u
 meas tran iavg avg i(vdd) from=2u to=3u
 let idd = -iavg*1000
