@@ -66,9 +66,12 @@ signoff: netlist layout
 test: netlist layout
 	$(PYTHON) benches/gen_codes.py --check
 	$(PYTHON) -m pytest -q tests
-	@# the configurations run side by side (a long cold-corner run of one leaves the cores to the others); each
-	@# keeps its log, printed in turn when all are done
-	@for c in $(CONFIGS); do n=$$(basename $$c .toml); signoff run $$c -j 4 > build/signoff_$$n.log 2>&1 & done; wait
+	@# pomelo, the longest, runs beside the others, which run one after another; each keeps its log, printed in
+	@# turn when all are done
+	@signoff run signoff/pomelo.toml -j 6 --out build/signoff/config_pomelo > build/signoff_pomelo.log 2>&1 & \
+	for c in $(filter-out signoff/pomelo.toml,$(CONFIGS)); do n=$$(basename $$c .toml); \
+	  signoff run $$c -j 2 --out build/signoff/config_$$n > build/signoff_$$n.log 2>&1; \
+	done; wait
 	@status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  echo "==== signoff run $$c"; cat build/signoff_$$n.log; \
 	  tail -n 1 build/signoff_$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$c: sign-off did not pass or stay open"; status=1; }; \

@@ -1,4 +1,4 @@
-"""Write the README's table of results from a signoff run's values (build/signoff/pomelo/spec/values.csv) and the
+"""Write the README's table of results from a signoff run's values (build/signoff/config_pomelo/spec/values.csv) and the
 locked limits (signoff/pomelo.limits.toml), plus the project's own rows (signoff/pomelo.toml).
 
 Usage: python3 tools/results_table.py [VALUES_CSV [CONFIG]] > table.md
@@ -42,7 +42,7 @@ def limit_text(row):
 
 
 def main(argv):
-    values_path = argv[1] if len(argv) > 1 else "build/signoff/pomelo/spec/values.csv"
+    values_path = argv[1] if len(argv) > 1 else "build/signoff/config_pomelo/spec/values.csv"
     corners = CORNERS
     empty = "no value: part not built (pending)"
     if len(argv) > 2:

@@ -209,3 +209,24 @@
 - Fix: units of 12x12 um (Ra*Ca about 2 ns), sized for about 70 deg at the worst corner (71.3 deg at ff_cold, low
   range); with Rz 2x4 um the loop keeps 71-81 deg. Settling 135.6 ns at tt (schematic, `signoff sim ... settle`).
 
+
+## settle: finals of the wrong code at -40 C
+- Block: benches (settle, glitch).
+- Symptom: at every crossing `settle` stopped with "never settled: 1.6 V off the final value". Schematic, `signoff run
+  signoff/crossings/crossings.toml`, 2026-12-20.
+- Cause: the DC point of each final code was taken after `alter`ing the dc values of the PWL code sources, but at
+  -40 C the operating point comes from ngspice's transient operating point, which uses each source's value at t = 0:
+  both finals were the start code's.
+- Fix: the sources start at a parameter (`fin` in settle, `g` in glitch) that `alterparam` sets to the final code
+  before its operating point, so both ways of finding it see the same code.
+
+## benches: transient operating point stopped at ss_cold
+- Block: benches (boost, cmloop).
+- Symptom: with `optran 1 0 0 10n 20u 0` in the decks (Newton, then straight to a transient operating point of 10 ns
+  steps), `boost` at ss_cold and `cmloop` at ss, 1.71 V, -40 C with res low stopped with "Transient op failed,
+  timestep too small" after a singular matrix at booster_p's common-mode output; the same deck passed when run again
+  alone. 2026-12-20.
+- Cause: not found.
+- Fix: the decks keep ngspice's own sequence (Newton, gmin stepping, source stepping, then a transient operating
+  point of 100 ns steps), which the earlier runs at every corner passed. Its result leaves the stage-1 outputs up
+  to about 3 mV from where the circuit settles at -40 C, which the 10 mV window of the inner nets allows.
