@@ -16,6 +16,7 @@ import measure as m  # noqa: E402
 SPAN_HIGH = 1.6          # V, high-range span that the settling band refers to (specification)
 SETTLE_TOL = 0.0005 * SPAN_HIGH   # 0.05 % of the span: 0.8 mV
 KICK_NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
+SETTLED_TOL = 50e-3
 # A working point returns to within microvolts of itself after the kicks; a latch runs off by hundreds of mV. The
 # inner nets get 10 mV because a transient operating point (-40 C) leaves the high-gain stage-1 outputs up to about
 # 2 mV from where the circuit settles.
@@ -95,8 +96,10 @@ def rerun_settled(d):
         raise m.MeasureError("ngspice failed on the deck at the settled state (settled.log)")
     kick = m.read_table(os.path.join(d, "kick.dat"), KICK_NETS)
     op = m.read_point(os.path.join(d, "settled_op.dat"), KICK_NETS)
+    # a latch may still creep by a few mV at the transient's end; what matters is that the new point is that state
+    # and not the equilibrium it ran from, which lies hundreds of mV away
     for n in KICK_NETS:
-        if abs(op[n] - kick[n][-1]) > KICK_WINDOW[n]:
+        if abs(op[n] - kick[n][-1]) > SETTLED_TOL:
             raise m.MeasureError(f"the operating point at the settled state is not where the transient ended ({n})")
     return m.read_table(os.path.join(d, "openloop_settled.dat"), ["re_a", "im_a"])
 
