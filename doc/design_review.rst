@@ -25,28 +25,28 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - high
      - ota_main is two-stage: boosted folded cascode, then an NMOS common source with Miller Cc and Rz.
      - Rows ``ota_dc_gain`` (bench ``openloop``, gain at the amp pins with the real load) and ``fs_ratio``.
-       {P0}
+       Worst 138.9 dB (ss_hot); fs_ratio 1.99989 to 2.00015.
    * - R1
      - The input pair that noise needs puts a summing-node pole at 17 to 60 MHz against an 18 to 24 MHz crossover.
      - high
      - R = 10 kOhm; MIM lead caps across Ra and Rb (Ra Ca = Rb Cb).
      - Bench ``loop`` prints the feedback factor's -3 dB frequency ``f_in_mhz``; rows ``phase_margin`` and
-       ``noise``. {R1}
+       ``noise``. Worst phase margin 73.1 deg (ff_cold); noise 73.5 nV/rtHz at ss_hot.
    * - R2
      - Range-tap switches in a dead zone at 0.93 to 0.95 V: Ron 10 to 150 kOhm at ss_cold.
      - high
      - NMOS-only tap switches with the body on the tap node.
-     - Rows ``phase_margin`` and ``noise`` at ss_cold. {R2}
+     - Rows ``phase_margin`` and ``noise`` at ss_cold. ss_cold: 80.4 deg, 61.7 nV/rtHz.
    * - R3
      - The main common-mode loop crosses above the output pole when its error amplifier has gain.
      - high
      - Degenerated low-gain error pair mirrored into stage 1's sinks.
-     - Row ``cm_phase_margin`` (bench ``cmloop``). {R3}
+     - Row ``cm_phase_margin`` (bench ``cmloop``). Worst 61.3 deg (ff_cold); 61.7 deg with cmfb_main alone extracted.
    * - R4
      - With both outputs at a rail the string holds the input pair off, a stable latch.
      - high
      - CM trim range above the folding current; start-up restarts from forced states.
-     - Row ``startup`` (supply ramp and eight forced states, both ranges); row ``startup_mismatch``. {R4}
+     - Row ``startup`` (supply ramp and eight forced states, both ranges); row ``startup_mismatch``. Worst 1.015 us (ss_cold); 0.31 us over 4 samples, latch cases.
    * - R5
      - AC on a reference is pure common mode at code 512, so a loop bench built on pomelo_core measures rounding.
      - medium
@@ -57,24 +57,24 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - high
      - Crossed wiring in amp_core; booster ports VBNC and VBPC.
      - Rows ``booster_n_phase_margin`` and ``booster_p_phase_margin``; planted fault ``booster_n_straight``,
-       which fails ``ota_dc_gain`` at every corner. {R6}
+       which fails ``ota_dc_gain`` at every corner. Booster loops at least 67.2 deg (P) and 78.6 deg (N); with the fault -35.5 dB (tt), -34.7 (ss_hot), -36.8 (ss_cold), -36.6 dB (ff_cold).
    * - R7
      - With the kit's PMOS threshold a PMOS stage 2 leaves booster_p no room at ss_cold.
      - high
      - NMOS stage 2; booster_p's output a single NMOS sink; a headroom bench.
-     - Project row ``headroom`` (configuration ``schematic``). {R7}
+     - Project row ``headroom`` (configuration ``schematic``). Worst 51.2 mV (ss_hot); at least 55.6 mV over 20 samples at tt.
    * - R8
      - A slow doublet could pass a settling bench that judges against its own hold's end; the booster window had no
        single run.
      - high
      - ``settle`` judges against each final code's DC point with 2.5 us holds; ``boost`` measures the whole
        window in one run.
-     - Rows ``settling``, ``booster_*_above_crossover``, ``booster_*_below_p2``. {R8}
+     - Rows ``settling``, ``booster_*_above_crossover``, ``booster_*_below_p2``. Settling worst 145.3 ns (ss_hot); UGF/fc at least 3.10 (P) and 2.49 (N); p2/UGF at least 3.50 (P) and 4.23 (N).
    * - case 1
      - The references' source impedance adds code-dependent INL that summed bit weights cannot see.
      - high
      - The benches feed the references through 1 Ohm; the ``inl`` bench runs every code on shared references.
-     - Row ``inl``. {C1}
+     - Row ``inl``. 0.391 LSB, worst of 20 samples.
    * - case 2
      - A sequencer that acts on a change of range_in misses a request held through reset.
      - medium
@@ -92,14 +92,14 @@ take; *low* misleads a reader or a bench without changing the circuit.
        and refuses the figure unless the outputs and their common mode return within 1 mV and X1/X2, BPG1/2 and
        BNG1/2 within 10 mV; ``settle`` and ``glitch`` hold each final's inner nets to its DC point at the end of each hold.
        ``openloop`` measures the gain again about the state the circuit settled in.
-     - benches/post.py ``working_point``; tests ``test_working_point_*``, ``test_settled_deck_*``. {L1}
+     - benches/post.py ``working_point``; tests ``test_working_point_*``, ``test_settled_deck_*``. The planted fault now reads about -35 dB at every corner.
    * - L2
      - Start-up validity looked at the outputs only: with BPG1/2 pinned at 0 V a case read valid at 0 us.
      - high
      - A case counts as started only when vod is within 0.8 mV and the output CM, X1/X2, BPG1/2 and BNG1/2 within
        50 mV of the reference; the reference is proved by a kicked transient; a forced level within 0.3 V of the
        net's working level is left out with a note.
-     - Row ``startup``; tests ``test_startup_*``. {L2}
+     - Row ``startup``; tests ``test_startup_*``. Worst 1.015 us (ss_cold).
    * - L3
      - Loop sweeps started at 1 kHz, where the main loop's phase is -89.9 deg, so p2 and the loop's sign hinged on
        one point.
@@ -113,13 +113,13 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - Lead caps twice too large: Ra Ca = 17.6 ns in the signal path, settling 230.8 ns at ss_hot.
      - medium
      - Units of 12x12 um, sized for about 70 deg at the worst corner; Rz 2x4 um.
-     - Rows ``settling`` and ``phase_margin``; crossings table. {L4}
+     - Rows ``settling`` and ``phase_margin``; crossings table. Settling worst 145.3 ns (ss_hot), at most 141.2 ns over the six crossings; phase margin at least 73.1 deg.
    * - L5
      - Glitch unmeasured: full-scale edges kicked about 17 mV the wrong way and 511 to 512 overshot by 29 to
        37 mV.
      - medium
-     - {L5fix}
-     - Bench ``glitch``; project row ``glitch``. {L5}
+     - The full-scale kick came from the summing node's step through Ca + Cb, and the smaller lead caps (L4) cut it from 17 to 1.8 mV. The major-carry spike is the ladders' own: at 511 to 512 LP - LN rises 80 mV within 5 ns, because the MSB's leg reaches the ladder node at once while the lower bits' change arrives through the ladders' distributed poly-to-substrate capacitance. Not mended (pending ``glitch_major_carry``).
+     - Bench ``glitch``; project row ``glitch``. 0.85 to 1.66 nV s, peak 59 to 83 mV over the corners (limits 2.5 nV s and 100 mV).
    * - L6
      - A .nodeset in the IP netlist did not help at -40 C.
      - medium
@@ -131,18 +131,18 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - Bias references followed the poly corner: MNT at -2.5 mV of margin at ff, 1.71 V, 125 C, res low.
      - high
      - Weak replica diodes set VREFBN and VREFBP (no poly); trims 36/1.5.
-     - Project row ``headroom``; crossings table. {L7}
+     - Project row ``headroom``; crossings table. Least margin over the six crossings 50.9 mV (ss, 1.71 V, 125 C, res low).
    * - L8
      - Rz 524 Ohm against 1/gm2 = 491 Ohm hot and low.
      - medium
      - Rz res_high_po 2x4 um (about 0.75 kOhm at tt).
-     - Rows ``booster_*_below_p2``, ``phase_margin``; crossings table. {L8}
+     - Rows ``booster_*_below_p2``, ``phase_margin``; crossings table. booster_p p2/UGF at least 3.50 at the corners and 3.22 over the crossings (1.17 before).
    * - L9
      - No amplifier mismatch run: output CM sigma 25 mV, reference sigma 16 to 19 mV, input offset sigma 1.44 mV.
      - high
      - cmfb_main's mirrors, tails and fixed sinks and bias_casc's mirrors sized for matching (design failures).
      - Project rows ``output_cm_error``, ``output_offset``, ``fs_ratio_mismatch`` (20 samples),
-       ``function_mismatch`` (10), ``startup_mismatch`` (4), ``headroom_mismatch`` (20). {L9}
+       ``function_mismatch`` (10), ``startup_mismatch`` (4), ``headroom_mismatch`` (20). Worst of the samples: output CM error -18.6 mV (sigma 7.6 mV), offset 3.77 mV (sigma 2.0 mV), fs_ratio 2.00069, function 0.358 LSB, start-up 0.31 us, headroom 55.6 mV.
    * - D1
      - ``headroom`` reads device operating points by name, which extraction renumbers.
      - high
@@ -163,7 +163,8 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - CI time with every sample and configuration added.
      - medium
      - Start-up 4 samples on the latch cases, function 10; CPU time counted before adding samples.
-     - {D4}
+     - CI (``.ci/run``, every configuration) took 62 minutes on 8 cores (388 CPU-minutes) on f27ae63, over the
+       30-minute aim: the operating points at -40 C go through ngspice's transient operating point (L6).
    * - D5
      - A model slew fitted from stage 2 reads 45 to 70 V/us and settles 44 % fast.
      - medium
@@ -173,4 +174,10 @@ take; *low* misleads a reader or a bench without changing the circuit.
 Runs
 ----
 
-{RUNS}
+- Corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of f27ae63 with an empty HOME,
+  2026-12-20 (every configuration in signoff/; the four amplifier cells extracted, capacitance only), 62 minutes on 8 cores, 388 CPU-minutes.
+- Crossings: ``signoff run signoff/crossings/crossings.toml -j 3`` on 9cce076 (same circuit), 2026-12-20, schematic;
+  table in docs/crossings_table.md.
+- Glitch cause: a 0.5 us transient of the glitch deck at tt saving LP, LN, GP and GN (schematic ladders, amplifier
+  cells extracted), 2026-12-20; full-scale kick read from the ``settle`` run at tt.
+- Mismatch sensitivities: a 1 mV ``delvto`` on each of the amplifier's 80 devices in turn at tt, 2026-12-20.

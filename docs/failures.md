@@ -188,7 +188,8 @@
   5 mV um for Avt they predicted sigma 23.6 mV.
 - Fix: RD halved (Gm_e about 42 uS) with the trim ratio cut from 13 to 8 and the PMOS mirror raised from 2 to 3;
   MPA/MPB 8/1, MPM 24/1, tails 3/2 and fixed sinks 3.8/2 at the same L; the bias mirrors as four unit fingers at
-  40 uA. Sigma 6.4 mV (-20.4..+6.4 mV) over the same 20 samples.
+  40 uA. Sigma 6.4 mV (-20.4..+6.4 mV) over the same 20 samples right after; 7.6 mV (-18.6..+7.6 mV) in the final
+  circuit (weak replica diodes in bias_casc, amplifier cells extracted; CI run of f27ae63).
 
 ## bias_casc: cascode references follow the poly sheet resistance
 - Block: bias_casc (VREFBN and VREFBP).

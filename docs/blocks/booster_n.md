@@ -97,5 +97,5 @@ bottom edge.
 
 Extracted by `signoff run signoff/booster_n.toml -j 2` (2026-12-20), the wiring adds 356 fF in all. That includes
 39.2 and 38.5 fF on OUTN and OUTP, 20.8 fF on each of G1 and G2, and 19.0 and 17.6 fF on F1 and F2. The phase
-margin of the booster's loop in the boost bench with the extracted cell is 80.7 deg at tt, 82.1 deg at ss_hot,
-81.1 deg at ss_cold and 79.1 deg at ff_cold.
+margin of the booster's loop in the boost bench with the extracted cell, with the final bias and cmfb sizes
+(`make test` through `.ci/run` on a clean clone of f27ae63, 2026-12-20), is 80.5 deg at tt, 82.0 deg at ss_hot, 80.7 deg at ss_cold and 78.8 deg at ff_cold.

@@ -97,5 +97,5 @@ at the bottom edge (VBNC as a stub with no connection), and VDD and VSS are labe
 
 Extracted by `signoff run signoff/booster_p.toml -j 2` (2026-12-20), the wiring adds 276 fF in all. That includes
 42.4 and 40.7 fF on OUTN and OUTP, mostly to VSS, and 22.3 and 21.2 fF on F1 and F2. The phase margin of the
-booster's loop in the boost bench with the extracted cell is 70.9 deg at tt, 73.0 deg at ss_hot, 72.2 deg at
-ss_cold and 68.8 deg at ff_cold.
+booster's loop in the boost bench with the extracted cell, with the final bias and cmfb sizes
+(`make test` through `.ci/run` on a clean clone of f27ae63, 2026-12-20), is 70.7 deg at tt, 72.8 deg at ss_hot, 71.4 deg at ss_cold and 68.5 deg at ff_cold.

@@ -54,9 +54,9 @@ The first cut's output CM error had a sigma of 22.6 mV over 20 fixed-seed sample
 each of the amplifier's devices in turn showed why: current errors after the error pair are referred to its input
 through the degenerated Gm_e, so MPB (4/0.5), the tail MET2 (2/1) and the VBN diode (2/1) moved the output CM by 4.0,
 3.3 and 2.9 mV per mV. Halving RD doubled Gm_e; the trim ratio went from 13 to 8 and the mirror from 2 to 3 to keep
-the loop gain and the range; the branch devices and bias_casc's mirrors grew. Sigma is now 6.4 mV (-20.4 to +6.4 mV
-over the same samples; `signoff sim signoff/pomelo.toml offset --corner tt --schematic`, 2026-12-20), held by the
-project row `output_cm_error`.
+the loop gain and the range; the branch devices and bias_casc's mirrors grew. Sigma is now 7.6 mV (-18.6 to +7.6 mV
+over the same 20 samples, amplifier cells extracted; `make test` through `.ci/run` on a clean clone of f27ae63,
+2026-12-20), held by the project row `output_cm_error`.
 
 ## Not checked
 
@@ -75,5 +75,5 @@ the array, and CS1 and CS2 mirror each other below it. OUTP and OUTN leave at th
 the sides, and VDD, VBN and VCM at the top.
 
 The cell measures 35.6 x 101.5 um, 3617 um^2 (cmfb_main.area_um2), with 291 fF of extracted wiring capacitance
-(cmfb_main.wiring_fF). On the extracted netlist the CM phase margin is 69.0 deg at tt, 74.0 deg at ss_hot,
-84.6 deg at ss_cold and 61.7 deg at ff_cold (`signoff run signoff/cmfb_main.toml -j 2`, all four corners, 2026-12-20).
+(cmfb_main.wiring_fF). On the extracted netlist the CM phase margin is 69.1 deg at tt, 74.1 deg at ss_hot,
+84.6 deg at ss_cold and 61.7 deg at ff_cold (configuration cmfb_main, `make test` through `.ci/run` on a clean clone of f27ae63, 2026-12-20).

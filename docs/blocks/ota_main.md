@@ -159,10 +159,10 @@ sources), M2x and RZx, and CC1/CC2 sit at the outer ends as mirror images. The r
 metal3 lines that end as pins on the top and bottom edges. X1 and X2 are labelled on their metal3 lines. VDD and VSS
 are rails of 2 um metal1 and metal2 along the top and bottom. A p-tap ring surrounds the cell and an n-tap ring the well.
 
-| extracted, `signoff run signoff/ota_main.toml -j 2`, four corners, 2026-12-20 | value |
+| extracted, configuration ota_main, `make test` through `.ci/run` on a clean clone of f27ae63, 2026-12-20 | value |
 |---|---|
 | size, area (`ota_main.area_um2`) | 187.0 x 67.8 um, 12676 um^2 |
-| wiring capacitance (`ota_main.wiring_fF`) | 1464 fF, of which 620 fF is metal4 over metal3 across the MIM plates |
-| open-loop gain, tt / ss_hot / ss_cold / ff_cold | 144.6 / 139.2 / 141.1 / 147.3 dB |
+| wiring capacitance (`ota_main.wiring_fF`) | 1481 fF, of which about 620 fF is metal4 over metal3 across the MIM plates |
+| open-loop gain, tt / ss_hot / ss_cold / ff_cold | 143.7 / 138.9 / 141.7 / 145.5 dB |
 
 At tt the extracted cell gives GBW 40.8 MHz and p2 238 MHz, against 41.3 and 267 MHz on the schematic (`signoff sim`).
