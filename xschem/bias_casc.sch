@@ -14,8 +14,8 @@ C {opin.sym} -600 -560 0 0 {name=p7 lab=VBPC}
 C {opin.sym} -600 -520 0 0 {name=p8 lab=VREFBP}
 C {opin.sym} -600 -480 0 0 {name=p9 lab=VREFBN}
 T {bias_casc: cascode bias network of the pomelo-dac amplifier} -600 -1000 0 0 0.4 0.4 {}
-T {IBIAS = 10 uA into the IBIAS pin. Six 10 uA branches from VDD (60 uA).} -600 -950 0 0 0.2 0.2 {}
-T {Outputs follow the bias convention of pomelo-dac: architecture, section 3 (unit diodes VBN, VBP; wide-swing VBNC, VBPC; booster CM references from replicas).} -600 -925 0 0 0.2 0.2 {}
+T {IBIAS = 10 uA into the IBIAS pin. From VDD: 40 uA into each diode branch (VBP, VBN) and four 10 uA branches, 120 uA.} -600 -950 0 0 0.2 0.2 {}
+T {Outputs: unit-density diodes VBN and VBP; wide-swing VBNC and VBPC; the boosters' CM references VREFBN and VREFBP from weak replica diodes.} -600 -925 0 0 0.2 0.2 {}
 T {Feed-forward only (every loop is a diode), so the operating point is unique; no start-up circuit (the bench feeds IBIAS).} -600 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

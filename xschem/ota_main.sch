@@ -8,8 +8,8 @@ T {ota_main: gain-boosted folded-cascode stage 1, NMOS common-source stage 2, Mi
 T {Side 1 = INP -> M11 -> BPS1, BPG1, X1, BNG1, BNS1, CMC1 -> M21 -> OUTP; side 2 = INN -> M12 -> BPS2, BPG2, X2, BNG2, BNS2, CMC2 -> M22 -> OUTN.} -400 -960 0 0 0.2 0.2 {}
 T {INP to OUTP is non-inverting. Booster wiring in amp (inverting, crossed): booster_p INP=BPS1 INN=BPS2 OUTN->BPG1 OUTP->BPG2; booster_n INP=BNS1 INN=BNS2 OUTN->BNG1 OUTP->BNG2.} -400 -935 0 0 0.2 0.2 {}
 T {Currents at tt: tail 158 uA, folding 2 x 198 uA, cascodes 2 x 119 uA (sink 9 + trim 110), stage 2 2 x 160 uA: about 0.69 mA from VDD.} -400 -910 0 0 0.2 0.2 {}
-T {Start-up: sinks at full CM trim (215-255 uA + 10 uA) exceed the 191 uA folding source at every corner, so X falls and stage 2 releases with both outputs at 0 V.} -400 -885 0 0 0.2 0.2 {}
-T {Bias convention: VBN unit nfet 2/1 at 10 uA, VBP unit pfet 8/1 at 10 uA; main cascodes at the VREFBP/VREFBN densities.} -400 -860 0 0 0.2 0.2 {}
+T {Start-up: the CM trim at full range sinks more than the folding sources, so X falls and stage 2 releases with both outputs at 0 V; the start-up bench's latch cases show it at every corner.} -400 -885 0 0 0.2 0.2 {}
+T {Bias convention: VBN unit nfet 2/1 at 10 uA, VBP unit pfet 8/1 at 10 uA; the main cascodes' gate references come from weak replica diodes in bias_casc.} -400 -860 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -640 0 0 {name=p3 lab=INP}
@@ -70,9 +70,7 @@ C {lab_pin.sym} 2120 30 0 1 {name=l13 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2080 0 0 0 {name=l14 sig_type=std_logic lab=BPG1}
 C {lab_pin.sym} 2120 -30 0 1 {name=l15 sig_type=std_logic lab=BPS1}
 C {lab_pin.sym} 2120 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {MPCx: PMOS cascode ~110-120 uA at the contract density (8 um per 10
-uA, L=0.5, gm/Id ~13) so VREFBP puts BPS at VDD-0.30 V; gate from
-booster_p (gate load ~0.25 pF)} 2160 40 0 0 0.16 0.16 {}
+T {MPCx: gm/Id 12.5 at tt, 119 uA (96/0.5); gate from booster_p at VREFBP, which holds BPS near twice the folding sources' overdrive below VDD} 2160 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNC1 L=0.5 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,9 +79,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l17 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2780 0 0 0 {name=l18 sig_type=std_logic lab=BNG1}
 C {lab_pin.sym} 2820 30 0 1 {name=l19 sig_type=std_logic lab=BNS1}
 C {lab_pin.sym} 2820 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {MNCx: NMOS cascode ~110-120 uA at the contract density (2 um per 10
-uA, L=0.5, gm/Id ~13) so VREFBN puts BNS at 0.30 V; gate from
-booster_n (gate load ~0.08 pF)} 2860 40 0 0 0.16 0.16 {}
+T {MNCx: gm/Id 12.7 at tt, 119 uA (24/0.5); gate from booster_n at VREFBN, which holds BNS near twice the sinks' overdrive} 2860 40 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MNS1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,9 +107,7 @@ C {lab_pin.sym} 720 320 0 1 {name=l29 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 680 350 0 0 {name=l30 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 720 380 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 350 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {M2x: stage 2 NMOS common source, 150 uA, gm/Id ~16 (gm2 ~2.4 mS sets
-the output pole); W sets X = VGS = 0.70 V at tt (0.67..0.75 over
-corners)} 760 390 0 0 0.16 0.16 {}
+T {M2x: stage 2 NMOS common source, 160 uA at tt, gm/Id 15.8 (gm2 about 2.5 mS sets the output pole); W sets X = VGS, about 0.7 V} 760 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 350 0 0 {name=MP21 L=1 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -122,8 +116,7 @@ C {lab_pin.sym} 1420 380 0 1 {name=l33 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1380 350 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1420 320 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 350 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {MP2x: gm/Id 9.8 at tt (code 512); stage 2 PMOS load 150 uA = 15 VBP units (8/1 per 10 uA), L=1 for
-ro; VSD - Vdsat >= 0.18 V at OUT = 1.3 V, ss_hot} 1460 390 0 0 0.16 0.16 {}
+T {MP2x: gm/Id 9.6 at tt; stage 2 PMOS load 155 uA = 15 VBP units (8/1 per 10 uA), L=1 for ro} 1460 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 350 0 0 {name=RZ1 W=2 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 320 0 1 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2100 380 0 1 {name=l38 sig_type=std_logic lab=Z1}
@@ -165,9 +158,7 @@ C {lab_pin.sym} 720 730 0 1 {name=l50 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 680 700 0 0 {name=l51 sig_type=std_logic lab=BPG2}
 C {lab_pin.sym} 720 670 0 1 {name=l52 sig_type=std_logic lab=BPS2}
 C {lab_pin.sym} 720 700 0 1 {name=l53 sig_type=std_logic lab=VDD}
-T {MPCx: PMOS cascode ~110-120 uA at the contract density (8 um per 10
-uA, L=0.5, gm/Id ~13) so VREFBP puts BPS at VDD-0.30 V; gate from
-booster_p (gate load ~0.25 pF)} 760 740 0 0 0.16 0.16 {}
+T {MPCx: gm/Id 12.5 at tt, 119 uA (96/0.5); gate from booster_p at VREFBP, which holds BPS near twice the folding sources' overdrive below VDD} 760 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MNC2 L=0.5 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,9 +167,7 @@ C {lab_pin.sym} 1420 670 0 1 {name=l54 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1380 700 0 0 {name=l55 sig_type=std_logic lab=BNG2}
 C {lab_pin.sym} 1420 730 0 1 {name=l56 sig_type=std_logic lab=BNS2}
 C {lab_pin.sym} 1420 700 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {MNCx: NMOS cascode ~110-120 uA at the contract density (2 um per 10
-uA, L=0.5, gm/Id ~13) so VREFBN puts BNS at 0.30 V; gate from
-booster_n (gate load ~0.08 pF)} 1460 740 0 0 0.16 0.16 {}
+T {MNCx: gm/Id 12.7 at tt, 119 uA (24/0.5); gate from booster_n at VREFBN, which holds BNS near twice the sinks' overdrive} 1460 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MNS2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -206,9 +195,7 @@ C {lab_pin.sym} 3520 670 0 1 {name=l66 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 3480 700 0 0 {name=l67 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 3520 730 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 700 0 1 {name=l69 sig_type=std_logic lab=VSS}
-T {M2x: stage 2 NMOS common source, 150 uA, gm/Id ~16 (gm2 ~2.4 mS sets
-the output pole); W sets X = VGS = 0.70 V at tt (0.67..0.75 over
-corners)} 3560 740 0 0 0.16 0.16 {}
+T {M2x: stage 2 NMOS common source, 160 uA at tt, gm/Id 15.8 (gm2 about 2.5 mS sets the output pole); W sets X = VGS, about 0.7 V} 3560 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=MP22 L=1 W=120 nf=15 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -217,8 +204,7 @@ C {lab_pin.sym} 20 1080 0 1 {name=l70 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 1050 0 0 {name=l71 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 1020 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1050 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {MP2x: gm/Id 9.8 at tt (code 512); stage 2 PMOS load 150 uA = 15 VBP units (8/1 per 10 uA), L=1 for
-ro; VSD - Vdsat >= 0.18 V at OUT = 1.3 V, ss_hot} 60 1090 0 0 0.16 0.16 {}
+T {MP2x: gm/Id 9.6 at tt; stage 2 PMOS load 155 uA = 15 VBP units (8/1 per 10 uA), L=1 for ro} 60 1090 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 700 1050 0 0 {name=RZ2 W=2 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 1020 0 1 {name=l74 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 700 1080 0 1 {name=l75 sig_type=std_logic lab=Z2}
