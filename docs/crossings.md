@@ -14,8 +14,8 @@ the project's own settling target of 175 ns). The table, `docs/crossings_table.m
 | ff_rc_high_hot | ff | 1.71 V | 125 C | high |
 | ff_rc_high_cold | ff | 1.89 V | -40 C | high |
 
-Run: `signoff run signoff/crossings/crossings.toml -j 3` on commit 9cce076 (the circuit of the commits after it is the
-same), 2026-12-20, 14 minutes. Every row is met at every crossing. The thinnest are the headroom at ss, 1.71 V,
+Run: `signoff run signoff/crossings/crossings.toml -j 3` on commit 9cce076 (the circuit of the later commits is the same;
+their benches widened the inner nets' kick window from 1 to 10 mV and changed the operating-point settings), 2026-12-20, 14 minutes. Every row is met at every crossing. The thinnest are the headroom at ss, 1.71 V,
 125 C with res low (50.9 mV, booster_n's PMOS cascode), the common-mode loop's margin at ff, 1.71 V, 125 C with res
 low and ss, 1.71 V, 125 C with res low (53.5 and 51.7 deg) and the loop's phase margin at the hot, low-supply crossings (68.8 deg).
 
