@@ -52,7 +52,7 @@ let bng2 = v(xdac.xamp.bng2)
 wrdata glitch_op512.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
 alterparam g=0
 reset
-tran 0.1n 15u 0 0.5n
+tran 0.1n 15u 0 2n
 let vod = v(outp)-v(outn)
 let d9 = v(d9)
 let vcm = (v(outp)+v(outn))/2

@@ -88,7 +88,7 @@ REF = """op
 tran 1n 0.7u
 """ + PROBES + """wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
-TRAN = """tran 1n {stop}u 0 5n
+TRAN = """tran 1n {stop}u 0 20n
 """ + PROBES + """wrdata startup.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
 

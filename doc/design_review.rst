@@ -118,14 +118,21 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - Glitch unmeasured: full-scale edges kicked about 17 mV the wrong way and 511 to 512 overshot by 29 to
        37 mV.
      - medium
-     - The full-scale kick came from the summing node's step through Ca + Cb, and the smaller lead caps (L4) cut it from 17 to 1.8 mV. The major-carry spike is the ladders' own: at 511 to 512 LP - LN rises 80 mV within 5 ns, because the MSB's leg reaches the ladder node at once while the lower bits' change arrives through the ladders' distributed poly-to-substrate capacitance. Not mended (pending ``glitch_major_carry``).
-     - Bench ``glitch``; project row ``glitch``. 0.85 to 1.66 nV s, peak 59 to 83 mV over the corners (limits 2.5 nV s and 100 mV).
+     - The full-scale kick came from the summing node's step through Ca + Cb, and the smaller lead caps (L4) cut it
+       from 17 to 1.8 mV. The major-carry spike was the ladders' own: the MSB's leg reached the ladder node about
+       0.6 ns ahead of bits 0 to 8, which arrive through the series units' poly capacitance (72 mV at LP - LN). A
+       MIM at the midpoints of the MSB and bit-8 legs (435 and 231 fF) equalises the first-moment delays; the
+       ladder pair's spike is 4 to 21 mV over the corners.
+     - Bench ``glitch``; project rows ``glitch_impulse`` (limit 0.6 nV s) and ``glitch_peak`` (40 mV). 0.12 to
+       0.27 nV s, peak 7 to 17 mV over the corners (were 0.85 to 1.66 nV s and 59 to 83 mV).
    * - L6
      - A .nodeset in the IP netlist did not help at -40 C.
      - medium
      - The .nodeset is out of spice/amp.spice; each bench has its own starting guess; every point is proved by the
        kicked transient, and a bench whose log shows ngspice's transient operating point says so in a note.
-       The cause inside ngspice's stepping was not found (design failures, "no DC solution from a cold start").
+       Three recorded attempts located the cause: the DC solution's basin around the stage-1 and booster outputs
+       is narrow (a guess on X1, X2, BPG and BNG at the solution converges at ss_cold), and the benches' guess is
+       the typical one. Still open (pending ``amp_convergence_cold``).
      - Every DC bench (L1).
    * - L7
      - Bias references followed the poly corner: MNT at -2.5 mV of margin at ff, 1.71 V, 125 C, res low.

@@ -231,3 +231,21 @@
 - Fix: the decks keep ngspice's own sequence (Newton, gmin stepping, source stepping, then a transient operating
   point of 100 ns steps), which the earlier runs at every corner passed. Its result leaves the stage-1 outputs up
   to about 3 mV from where the circuit settles at -40 C, which the 10 mV window of the inner nets allows.
+
+## r2r_ladder: major-carry spike of the ladders
+- Block: r2r_ladder.
+- Symptom: at 511 -> 512 the ladder pair's output (LP - LN, outputs held) rose 72 mV within 3 ns before settling to
+  its 1.6 mV step, and 90 mV the other way at 512 -> 511. At the DAC's output the glitch was 0.85 to 1.66 nV s with a
+  59 to 83 mV peak over the corners. Schematic, bench `glitch` in `signoff run signoff/pomelo.toml`, 2026-12-20.
+- Cause: the MSB's 2R leg reaches OUT directly, while the change of bits 0 to 8 arrives through the series units and
+  their poly-to-substrate capacitance (about 53 fF a unit). The MSB's step leads theirs by about 0.6 ns of first-moment
+  delay, and the two 0.4 V steps of each ladder cancel only after both have arrived. A delay in the MSB's driver
+  does not track: the carry's impulse moves 0.4 nV s per ns of skew, and inverter delay and poly RC follow different
+  corners.
+- Fix: a MIM from each of the two top legs' midpoints to VSS (CD9 435 fF at m9, CD8 231 fF at m8, with 5 fF of
+  wire), so that the MSB's and bit 8's steps reach their nodes with the same first-moment delay as the bits below
+  them. The delay is made of the legs' own poly resistance, so it follows the resistor corner. The ladder pair's
+  spike fell to 4 to 21 mV over the four corners (design-time deck of the two ladders and fb_network with the
+  outputs held at 0.9 V, 2026-12-21), and the DAC's glitch to 0.12 to 0.27 nV s with a 7 to 17 mV peak
+  (`signoff sim signoff/pomelo.toml glitch --corner C` for each corner, amplifier cells extracted, 2026-12-21).
+  The full-scale step settles about 22 ns later at tt (144.5 ns against 122.1 ns) and 7 ns later at ss_hot.

@@ -55,10 +55,40 @@ r1, which centres r1 - r0 over corners).
 | MN1_k, MN0_k, MN0_t | nfet 120/0.15, nf 12 | NMOS half: Ron 13.7 Ohm at VGS 1.2 V (tt), about 9 % below the PMOS half |
 | MI1 | n 0.5/0.15, p 1/0.15 | input inverter: keeps the load on each D input at about 3 fF |
 | MI2, MI3 | n 4/0.15, p 8/0.15 (nf 2) | drive dt and db (about 0.9 pF each) with edges of about 1 ns |
-| wire loads | OUT 30 fF (300 um to fb_network), n0..n8 10 fF, s* 5 fF, db/dt 5 fF, VREFP/VREFN 100 fF (1 mm bus) | estimates at 0.1 fF/um |
+| CD9 | cap_mim_m3_1 14.6 x 14.6 um (435 fF) at m9 | MSB delay trim: with CW_m9, equal first-moment delay of the MSB and of bits 0 to 8 at OUT |
+| CD8 | cap_mim_m3_1 10.6 x 10.6 um (231 fF) at m8 | the same trim for bit 8 against bits 0 to 7 |
+| wire loads | OUT 30 fF (300 um to fb_network), n0..n8 10 fF, m8 and m9 5 fF (to the trims), s* 5 fF, db/dt 5 fF, VREFP/VREFN 100 fF (1 mm bus) | estimates at 0.1 fF/um |
 
 Resistor bodies connect to VSS (substrate), so the model's poly-to-substrate capacitance (about 53 fF per unit)
 is in every simulation. That capacitance, spread along the ladder, sets its output impedance at high frequency.
+
+## Major-carry trims
+
+At a major carry the bit that turns on reaches OUT through its own 2R leg, while the bits that turn off reach it
+through the series units as well, whose poly-to-substrate capacitance delays them. Their weights cancel at DC, so
+the difference of the two arrivals is a spike. At 511 -> 512 the MSB leads bits 0 to 8 by about 0.6 ns of
+first-moment delay, which gave 72 mV at LP - LN. A skew in the MSB's driver cannot match this over the corners,
+because the carry's impulse moves 0.4 nV s per ns of skew and inverter delay does not follow the poly RC.
+
+The two top legs therefore carry a MIM to VSS at their midpoints (CD9, CD8). The added delay is that MIM against
+the legs' own poly, so it follows the resistor corner, and the MIM follows the cap corner as the poly capacitance
+does. CD8 is set first (bit 8 against bits 0 to 7, the same structure one node down), then CD9 with CD8 in place,
+since CD8 slows bit 8's share of the lower bits. Bits 7 and below are not trimmed: their carries are half, a quarter
+and so on of the 511 -> 512 spike, and each trim makes the one above it larger.
+
+LP - LN of the two ladders with fb_network in the high range and both outputs held at 0.9 V (design-time deck,
+ideal code edges of 0.1 ns, 2026-12-21, schematic):
+
+| carry | untrimmed, tt | trimmed, tt | trimmed, worst of tt, ss_hot, ss_cold, ff_cold |
+|---|---|---|---|
+| 511 -> 512 | +72 mV, 0.48 nV s | -5.3 mV, 0.06 nV s | -7.3 mV (ff_cold), 0.07 nV s (ss_hot) |
+| 512 -> 511 | -90 mV, 0.60 nV s | -17 mV, 0.08 nV s | -21 mV (ss_cold), 0.14 nV s (ss_hot) |
+| 255 -> 256 | +33 mV, 0.24 nV s | +0.4 / -1.7 mV, 0.01 nV s | not run |
+| 127 -> 128 | +15 mV, 0.11 nV s | +13 mV, 0.11 nV s | not run |
+
+The falling carry keeps more because the drivers' rising and falling delays differ, so the skew between the MSB
+and the lower bits changes sign with the direction of the carry. At the DAC's output the glitch is 0.12 to 0.27 nV s
+with a 7 to 17 mV peak over the four corners (bench `glitch`). The trims add about 22 ns to the full-scale settling at tt.
 
 ## Measured (schematic)
 
@@ -112,9 +142,9 @@ impedance therefore belongs in the INL budget.
 
 - Mismatch: no Monte Carlo run here. The plan's worst of 20 (0.3-0.5 LSB) rests on sigma(unit) of about 0.1 %;
   the switches add little, since a Ron mismatch of 10 % is 1.5 Ohm, about 0.02 LSB on the MSB.
-- Transients: glitch energy at the major carries, charge injection of the 0.9 pF TG gates into the legs, and the
-  settling of the ladder's distributed RC (poly-to-substrate about 1.6 pF in all) after a code step. The
-  break-before-make claim comes from the gate levels, not from a transient run.
+- Transients: charge injection of the 0.9 pF TG gates into the legs was not separated from the carry glitch, and
+  the break-before-make claim comes from the gate levels, not from a transient run. Carries below 127 -> 128 were
+  not run.
 - The N instance (references swapped) was simulated only inside the fb_network bench (codes 0, 512, 1023, with
   gains as expected). No INL run was made with the references swapped.
 - ss_hot was run once with the key codes above. No all-code sweep at any corner other than tt.
