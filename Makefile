@@ -1,13 +1,3 @@
-# pomelo-dac: build and check everything from source.
-#   make netlist   xschem leaf cells -> build/netlist/*.spice
-#   make benches   regenerate the code-sequence decks from benches/*.codes
-#   make gmid      gm/Id, gm/gds, fT and Id/W tables of nfet_01v8 and pfet_01v8 -> build/gmid/, plot -> docs/plots/
-#   make sim       the main job: the whole DAC at typical (full-scale step and the function sequence), figures and a
-#                  PNG of the step in build/sim/
-#   make layout    Magic scripts of the drawn cells -> build/layout/*.mag
-#   make crossings the crossings' runs (outside CI) -> docs/crossings_table.md
-#   make test      all that CI does: measurement-code tests, then `signoff run` on every configuration
-#   make clean
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := r2r_ladder fb_network ota_main booster_p booster_n cmfb_main bias_casc
@@ -68,7 +58,7 @@ test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@# pomelo, the longest, runs beside the others, which run one after another; each keeps its log, printed in
 	@# turn when all are done
-	@signoff run signoff/pomelo.toml -j 6 --out build/signoff/config_pomelo > build/signoff_pomelo.log 2>&1 & \
+	@signoff run signoff/pomelo.toml -j 7 --out build/signoff/config_pomelo > build/signoff_pomelo.log 2>&1 & \
 	for c in $(filter-out signoff/pomelo.toml,$(CONFIGS)); do n=$$(basename $$c .toml); \
 	  signoff run $$c -j 2 --out build/signoff/config_$$n > build/signoff_$$n.log 2>&1; \
 	done; wait

@@ -1,11 +1,4 @@
-* pomelo-dac boost: the booster window, in one run (design review R8), at code 512:
-*   the main differential loop in both ranges (Middlebrook probe at the amp inputs) -> fc in each range;
-*   the main open-loop gain from the same high-range run -> p2 (phase 135 deg below its DC value);
-*   each booster's differential loop around its cascodes (Middlebrook probe between the booster outputs BPO/BNO and the
-*   cascode gates BPG/BNG) -> its unity-gain frequency and phase margin;
-*   each booster's own common-mode loop (Middlebrook probe between its CM amplifier's output CMO and CM control CMI).
-* Post (benches/post.py) prints pm_p_deg, pm_n_deg, cmpm_p_deg, cmpm_n_deg, ugf_p_mhz, ugf_n_mhz, ugf_fc_p, ugf_fc_n (UGF over the worse
-* range's crossover), p2_ugf_p, p2_ugf_n, fc_hi_mhz, fc_lo_mhz, p2_mhz.
+* pomelo-dac boost: booster loops and the main loop's crossover in both ranges, code 512
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/benches/common/code_dc.sp

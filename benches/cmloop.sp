@@ -1,6 +1,4 @@
-* pomelo-dac cmloop: phase margin of the main amp's common-mode loop (amp outputs -> cmfb_main -> stage-1 sinks ->
-* amp outputs), at code 512, high range. A common-mode double-injection (Middlebrook) probe sits in series at both amp
-* outputs (OUTP = AOUTP + v, OUTN = AOUTN + v; then a current into AOUTP and AOUTN). Post prints pm_deg and f_cm_mhz.
+* pomelo-dac cmloop: common-mode loop of the main amplifier, code 512, high range
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/benches/common/code_dc.sp

@@ -1,8 +1,4 @@
-* pomelo-dac loop: phase margin and crossover of the differential loop, in the range {range_hi} (1: high, 0: low),
-* at code 512. The loop is built from the leaf cells and broken at the amp inputs by a differential double-injection
-* (Middlebrook) probe: run 1 injects a differential voltage in series (AINP = GP + 0.5, AINN = GN - 0.5), run 2 a
-* differential current into GP/GN. Post (benches/post.py) prints pm_deg, fc_mhz and f_in_mhz (the -3 dB frequency of
-* the feedback factor from the amp outputs to its inputs: the summing-node pole, design review R1).
+* pomelo-dac loop: differential loop gain in the range {range_hi}, code 512
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/benches/common/code_dc.sp

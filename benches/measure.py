@@ -1,26 +1,3 @@
-"""Measurement arithmetic of the pomelo-dac benches.
-
-The decks simulate and write their vectors with ngspice's wrdata; this module turns those vectors into the figures
-that the specification's rows judge. Every function raises MeasureError when its input is missing, garbled or does
-not decide the figure (no crossing, never settled): an undecided figure is never printed as a pass.
-
-Definitions (pomelo-dac: specification, "Reading the rows"):
-- loop gain T is the return ratio from a double-injection (Middlebrook) probe: a voltage source in series from the return
-  side n to the forward side a (v(a) = v(n) + Vi) and a current source into n. Run 1 injects voltage, run 2 current:
-      Tv = -v(n)/v(a)           (run 1)
-      Ti = (1 - ia)/ia          (run 2; ia = current leaving n towards a)
-      T  = (Tv*Ti - 1)/(Tv + Ti + 2)
-  The crossover fc is the first frequency where |T| falls through 1, and the phase margin is 180 deg plus the phase
-  of T there, with the phase unwrapped from its low-frequency value; a loop with T < 0 at low frequency (positive
-  feedback) has its phase counted from -180 deg, so its margin reads zero or negative.
-- glitch: for a code step, the area of |v - final| from the code edge until the end of its hold (impulse, V s), and
-  the largest |v - final| there (peak); the final is the DC value of the new code.
-- settling: the last time at which |v - final| exceeds the tolerance, counted from the code edge.
-- deviation from the endpoint line: the line through the outputs at codes 0 and 1023; LSB = span / 1023.
-- working point: a DC solution can sit on an unstable equilibrium. A deck that reads a figure at a DC point also runs
-  a transient from that point with small current kicks into each loop; the point is the working one when every
-  probed net ends the transient within a window of its value at the start.
-"""
 import math
 import os
 
@@ -31,8 +8,7 @@ class MeasureError(Exception):
     """A figure could not be measured: missing or garbled input, or an undecided result."""
 
 
-# ---- reading ngspice output ------------------------------------------------------------------------------------
-
+# reading ngspice output
 def read_table(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames; return {name: array} for the given names.
 
@@ -88,10 +64,16 @@ def complex_of(table, stem):
     return table["re_" + stem] + 1j * table["im_" + stem]
 
 
-# ---- loop gain and stability -----------------------------------------------------------------------------------
-
+# loop gain and stability
 def middlebrook_loop_gain(va1, vn1, ia2):
-    """Return ratio T from the two runs of a double-injection probe (see the module text)."""
+    """Return ratio T from the two runs of a double-injection (Middlebrook) probe.
+
+    A voltage source sits in series from the return side n to the forward side a (v(a) = v(n) + Vi), and a current
+    source injects into n. Run 1 injects voltage, run 2 current:
+        Tv = -v(n)/v(a)           (run 1)
+        Ti = (1 - ia)/ia          (run 2; ia = current leaving n towards a)
+        T  = (Tv*Ti - 1)/(Tv + Ti + 2)
+    """
     va1, vn1, ia2 = (np.asarray(x, dtype=complex) for x in (va1, vn1, ia2))
     if np.any(va1 == 0) or np.any(ia2 == 0):
         raise MeasureError("probe run gave a zero forward voltage or current: the probe is not in the loop")
@@ -134,7 +116,8 @@ def dc_phase_deg(ph0):
 
 
 def crossover(f, t):
-    """(fc, pm_deg) of a loop gain T: first downward crossing of |T| = 1 and 180 + phase(T) there."""
+    """(fc, pm_deg) of a loop gain T: first downward crossing of |T| = 1 and 180 + phase(T) there, with the phase
+    unwrapped from its DC value."""
     f = np.asarray(f, dtype=float)
     if f.size < 3 or np.any(np.diff(f) <= 0):
         raise MeasureError("frequency vector too short or not increasing")
@@ -170,7 +153,7 @@ def open_loop(f, a):
     """(dc_gain_db, unity_gain_frequency, p2) of an open-loop gain A(f).
 
     dc gain is |A| at the lowest frequency; p2 is the frequency where the phase has fallen 135 deg below its DC
-    value (the plan's definition of the first non-dominant pole in a one-dominant-pole amplifier), or, when a
+    value (the first non-dominant pole of a one-dominant-pole amplifier), or, when a
     zero turns the phase back up before it gets there, the frequency of the phase's lowest point. The sweep must
     start well below the dominant pole (dc_phase_deg).
     """
@@ -234,8 +217,7 @@ def check_working_point(table, names, window):
     return dev
 
 
-# ---- transients ------------------------------------------------------------------------------------------------
-
+# transients
 def edge_time(t, v, level, rising, after=0.0):
     """First time after `after` at which v crosses level in the given direction (linear interpolation)."""
     t = np.asarray(t, dtype=float)
@@ -293,8 +275,7 @@ def window_mean(t, v, t0, t1):
     return np.trapezoid(vs, ts) / (ts[-1] - ts[0])
 
 
-# ---- static linearity ------------------------------------------------------------------------------------------
-
+# static linearity
 def endpoint_deviation_lsb(values):
     """Deviation of each code's output from the endpoint line, in LSB.
 

@@ -1,7 +1,5 @@
-* pomelo-dac noise: differential output noise density at 100 kHz, high range, code 512, from ngspice's .noise (a
-* small-signal estimate: ngspice has no periodic noise analysis and its devices are silent in transient; the DAC is
-* static at a fixed code, so .noise applies). The default solver is kept (KLU breaks .noise). Post (benches/post.py)
-* prints vn_100k_nv, the density at 100 kHz in nV/rtHz (log-log interpolation between the sweep's points).
+* pomelo-dac noise: differential output noise density, high range, code 512
+* .noise is a small-signal estimate, since ngspice's devices are silent in transient; the DAC is static at one code
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/benches/common/code_dc.sp

@@ -1,7 +1,5 @@
-* pomelo-dac openloop: main OTA open-loop gain vod/vid at its own pins, in the DAC at midscale (code 512, high
-* range), with its real load (feedback network, common-mode sense, 2 pF). The loop stays closed at DC; an AC source
-* in series at the amp's inputs excites it and vid is read at the amp pins (design review R5). Post: benches/post.py.
-* Prints gain_db (at 1 Hz), gbw_mhz (|A| = 1), p2_mhz (open-loop phase 135 deg below its DC value).
+* pomelo-dac openloop: main amplifier's gain at its own pins, in the DAC at code 512, high range
+* the loop stays closed at DC, and an AC source in series at the amplifier's inputs excites it
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/benches/common/code_dc.sp

@@ -1,9 +1,3 @@
-"""Figures of the pomelo-dac benches from the vectors their decks wrote (signoff runs this as each bench's `post`).
-
-Usage: python3 benches/post.py BENCH [RUN_DIR]
-RUN_DIR defaults to $SIGNOFF_DIR. Prints "name = value" lines; exits 1, printing nothing judged, when a figure cannot
-be measured (missing or garbled file, no crossing, never settled).
-"""
 import math
 import os
 import re
@@ -13,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 
-SPAN_HIGH = 1.6          # V, high-range span that the settling band refers to (specification)
+SPAN_HIGH = 1.6          # V, high-range span that the settling band refers to
 SETTLE_TOL = 0.0005 * SPAN_HIGH   # 0.05 % of the span: 0.8 mV
 KICK_NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
 SETTLED_TOL = 50e-3

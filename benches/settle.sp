@@ -1,8 +1,5 @@
-* pomelo-dac settle: full-scale code step, high range, 2 pF per output. The code at the buffer inputs goes 0 -> 1023
-* at 0.5 us and 1023 -> 0 at 3 us (edges of 0.1 ns into kit buffers); each hold is 2.5 us (>= 2 us, design review R8).
-* Each final value is the DC operating point of that final code, not the end of its own hold, so a slow tail cannot
-* hide. Post (benches/post.py) prints t_settle_ns twice: rising step, then falling step, each counted from the code
-* edge at the IP's digital inputs (D9 crossing VDD/2) to the last exit from +-0.8 mV (0.05 % of 1.6 V).
+* pomelo-dac settle: full-scale code step 0 -> 1023 -> 0, high range, 2 pF per output
+* each final is the DC point of its code, not the end of its hold, so that a slow tail cannot hide
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/spice/amp.spice

@@ -1,22 +1,3 @@
-"""pomelo-dac startup bench (a signoff command bench; one run per corner).
-
-Design review R4: a latch with both outputs at a rail is a stable state, and on a supply ramp whether it is reached is
-a race, so a single ramp can pass while the latch exists. This bench therefore runs, in each range, at code 512:
-  ramp                 VDD ramps 0 -> vdd in 1 us (references and IBIAS present);
-  and restarts from forced states, VDD steady: the transient's initial operating point holds the named nets at a
-  rail (.ic), then releases them at t = 0:
-  bp_low, bp_high      both booster_p outputs (the PMOS cascode gates) at VSS / at VDD
-  bn_low, bn_high      both booster_n outputs (the NMOS cascode gates) at VSS / at VDD
-  x_low, x_high        both stage-1 outputs of ota_main at VSS / at VDD
-  out_low, out_high    both main outputs at VSS / at VDD
-A run is valid from the moment OUTP - OUTN stays within 0.05 % of the 1.6 V span (0.8 mV) of its value in the DC
-operating point of the same code and range (a deck of its own, VDD steady, nothing forced), and the output common
-mode, both stage-1 outputs and all four cascode gates stay within 50 mV of theirs. That reference is proved to be the
-working point by a kicked transient from it, as in the other DC benches. A forced level within 0.3 V of the net's
-working level is no wrong state, so that case is left out at that corner with a note. Prints t_valid_us (the worst
-case) and t_valid_us_CASE_rR for each case. A case still invalid at the end of its 12 us run prints 12 (over the
-10 us limit). The whole DAC is built from the leaf cells here ($SIGNOFF_NETLIST) so that these nets are reachable.
-"""
 import os
 import re
 import subprocess
@@ -26,14 +7,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure as m  # noqa: E402
 
+# a case still invalid at the end of its run prints T_STOP_US, over the 10 us limit
 T_STOP_US = 12.0
+# valid once vod stays within 0.05 % of the 1.6 V span of the range's reference point, and every other probed net
+# within NET_BAND of it; the reference is an operating point proved by its own kicked transient
 VOD_BAND = 0.8e-3
 NET_BAND = 50e-3
+# a forced level this close to the net's working level is no wrong state, so the case is left out with a note
 WRONG_STATE = 0.3
 NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
 # Stage-1 outputs of ota_main (net names in its schematic).
 X_NETS = ("xamp.xota.X1", "xamp.xota.X2")
 
+# A latch with both outputs at a rail is a stable state, and whether a supply ramp reaches it is a race. Each range
+# therefore also restarts from forced states: the transient's initial point holds the named nets at a rail (.ic)
+# and releases them at t = 0.
 CASES = {
     "ramp": None,
     "bp_low": ({"BPG1": 0, "BPG2": 0}),

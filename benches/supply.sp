@@ -1,6 +1,5 @@
-* pomelo-dac supply: current from the VDD source alone (references and IBIAS are separate bench sources), averaged
-* over an idle window (2 us to 3 us) of a transient at code 512 in the range {range_hi}. A transient, not an
-* operating point, so no state can be left where a failed operating point would put it. Prints idd_ma.
+* pomelo-dac supply: VDD current at code 512 in the range {range_hi}
+* read in a transient, since a failed operating point could leave a latch set
 .include $ROOT/benches/common/supplies.sp
 .include $ROOT/benches/common/buffers.sp
 .include $ROOT/benches/common/code_dc.sp

@@ -1,5 +1,4 @@
-# drawing shared by booster_p and booster_n: each cell's script sets its sizes, device table, rows and
-# spines, then sources this
+# drawing shared by booster_p and booster_n
 drc off
 box 0 0 1um 1um
 set unit [expr {1.0 / [lindex [box values] 2]}]

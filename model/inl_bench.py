@@ -1,17 +1,3 @@
-"""pomelo-dac inl bench (a signoff command bench, one run per corner and mismatch sample).
-
-1. DC runs of the two r2r_ladder instances on shared references (the P ladder on VREFP/VREFN, the N ladder with them
-   swapped, both fed as in the benches: 1.4 V and 0.6 V through 1 ohm), through $SIGNOFF_HEADER and
-   $SIGNOFF_NETLIST, so the sample's mismatch is in them: every code from 0 to 1023, one operating point each.
-   The D inputs are driven by DC sources at the rails: at DC a kit buffer's output sits at the same rail.
-2. LP - LN of each code -> the model's parameter file (model/pomelo_dac.sv, its ladder table).
-3. The model's static part, run in Icarus, gives the high-range output of all 1024 codes; INL against the endpoint
-   line is computed from them (benches/measure.py). Prints inl_lsb (worst |INL|), dnl_lsb (worst |DNL|), and
-   superposition_lsb: the worst distance, over all codes, between the simulated LP - LN and the sum of the single
-   bits' steps (how wrong a model built from bit weights would be: the current through the references' source
-   resistance, and so their drop, depends on the whole code).
-Exits non-zero when a simulation fails or a figure cannot be measured.
-"""
 import os
 import subprocess
 import sys
@@ -42,6 +28,7 @@ set numdgt=12
 """
 
 
+# at DC a kit buffer's output sits at its rail, so the D inputs come from DC sources at the rails
 def bit_sources():
     return "\n".join(f"vd{k} D{k} 0 dc 0" for k in range(10))
 
@@ -87,7 +74,9 @@ def model_parameters(lad):
 
 
 def superposition_error(lad):
-    """Worst |(LP - LN)(code) - ((LP - LN)(0) + sum of its single bits' steps)| over all codes, in volts."""
+    """Worst |(LP - LN)(code) - ((LP - LN)(0) + sum of its single bits' steps)| over all codes, in volts: how wrong a
+    model of bit weights would be, since the drop across the references' source resistance depends on the whole
+    code."""
     diff = {c: lad[c][0] - lad[c][1] for c in range(1024)}
     step = [diff[1 << k] - diff[0] for k in range(10)]
     return max(abs(diff[c] - diff[0] - sum(step[k] for k in range(10) if (c >> k) & 1)) for c in range(1024))

@@ -1,5 +1,3 @@
-"""Tests of the pomelo-dac measurement code (benches/measure.py, benches/post.py): signals with known answers, tight
-enough to catch a factor of 2 or a swapped edge or sign; worst-of picks in both orders; missing or garbled inputs."""
 import math
 import os
 import subprocess
@@ -399,8 +397,7 @@ def test_post_openloop_prints_the_gain_even_when_the_amplifier_is_dead(tmp_path)
     assert figs == {"gain_db": pytest.approx(20 * math.log10(0.3), abs=0.01)}
 
 
-# ---- start-up trajectories (benches/startup.py) ----
-
+# start-up trajectories (benches/startup.py)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import startup  # noqa: E402
 
@@ -456,8 +453,7 @@ def test_startup_leaves_out_a_forced_level_that_is_no_wrong_state():
     assert startup.is_wrong_state("out_low", REF, 1.8) and startup.is_wrong_state("x_high", REF, 1.8)
 
 
-# ---- the booster window (benches/post.py bench_boost) ----
-
+# the booster window (benches/post.py bench_boost)
 def boost_file(d, beta_hi, beta_lo):
     """Ideal probe data (current injection at a node of infinite impedance, so T = Tv) for: the main loop
     T = A beta in each range with A = 1e7 / (1 + jf/1 Hz) / (1 + jf/300 MHz); booster loops of 1000 with poles at
@@ -494,8 +490,7 @@ def test_boost_window_takes_the_faster_range_in_either_order(tmp_path):
         assert figs["pm_p_deg"] == pytest.approx(90, abs=0.5) and figs["cmpm_n_deg"] == pytest.approx(90.6, abs=0.3)
 
 
-# ---- major-carry glitch (benches/post.py bench_glitch) ----
-
+# major-carry glitch (benches/post.py bench_glitch)
 def glitch_files(d, kick_up, kick_down, lsb=1.56e-3):
     """511 -> 512 at 5 us and back at 10 us; each edge kicks the output by kick (V) the wrong way, decaying with
     20 ns, on top of a 1 LSB step settling with 10 ns."""

@@ -1,5 +1,3 @@
-"""Tests of the pomelo-dac model's static part (model/pomelo_dac.sv in Icarus) and the inl bench's arithmetic
-(model/inl_bench.py): known transfer curves, garbled and missing inputs."""
 import os
 import shutil
 import sys

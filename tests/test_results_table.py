@@ -1,5 +1,3 @@
-"""Tests of the README table generator (tools/results_table.py): the worst value against each kind of limit, in
-both orders; rows with no value; a garbled value, which must fail."""
 import os
 import subprocess
 import sys

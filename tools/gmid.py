@@ -1,9 +1,3 @@
-"""gm/Id characterisation of nfet_01v8 and pfet_01v8 at the lengths pomelo-dac uses (make gmid).
-
-Sweeps VGS at |VDS| = 0.6 V, 27 C, tt, for W = 10 um and L in LENGTHS, and writes build/gmid/{nfet,pfet}_L{L}.csv
-with columns vgs, id_per_w (A/um), gm_id (1/V), gm_gds, ft (Hz). The device quantities come from ngspice's operating
-point values (gm, gds, cgg), and draws docs/plots/gmid.png (gm/Id against Id/W, gm/gds and fT against gm/Id).
-"""
 import os
 import subprocess
 import sys

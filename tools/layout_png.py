@@ -1,7 +1,3 @@
-"""PNG of a drawn cell's layout, with the kit's layer colours (run with $PYTHON_EXE, which has the klayout module).
-
-Usage: $PYTHON_EXE tools/layout_png.py CELL.gds OUT.png [WIDTH_PX]
-"""
 import os
 import sys
 

@@ -1,5 +1,4 @@
-"""matplotlib for the project's PNG plots (make gmid, make sim), headless. A missing matplotlib stops the run: the
-Makefile installs it first, and a plot the README promises is never skipped quietly."""
+# a missing matplotlib stops the run: the Makefile installs it first, so that no promised plot is skipped quietly
 import matplotlib
 
 matplotlib.use("Agg")

@@ -1,12 +1,3 @@
-"""Write the README's table of results from a signoff run's values (build/signoff/config_pomelo/spec/values.csv) and the
-locked limits (signoff/pomelo.limits.toml), plus the project's own rows (signoff/pomelo.toml).
-
-Usage: python3 tools/results_table.py [VALUES_CSV [CONFIG]] > table.md
-With CONFIG (a configuration that names its own corners and rows, such as the crossings'), the table has that
-configuration's corners and rows instead.
-Each row gets its limit, its worst value at each corner (over ranges and mismatch samples), where the values come
-from (schematic or extracted), and its state: met, missed, stretch, or pending (no value: the part is not built).
-"""
 import csv
 import sys
 import tomllib

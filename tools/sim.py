@@ -1,7 +1,3 @@
-"""The main job of pomelo-dac (make sim): the whole DAC on transistors at typical, a full-scale step (settle) and the
-function sequence (func), through `signoff sim` at the tt corner. Prints the figures and writes build/sim/step.png
-(OUTP - OUTN around both edges of the full-scale step, from the schematic). Exits non-zero when a run fails.
-"""
 import os
 import subprocess
 import sys

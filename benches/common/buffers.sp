@@ -1,5 +1,4 @@
-* pomelo-dac bench: the IP's digital inputs come from kit buffers (sky130_fd_sc_hd__buf_2 on VDD), so each input sees
-* a real edge and a real source impedance. The deck drives the buffer inputs DI0..DI9 and DIR.
+* digital inputs through kit buffers: real edges and source impedance
 xbd0 DI0 0 0 VDD VDD D0 sky130_fd_sc_hd__buf_2
 xbd1 DI1 0 0 VDD VDD D1 sky130_fd_sc_hd__buf_2
 xbd2 DI2 0 0 VDD VDD D2 sky130_fd_sc_hd__buf_2

@@ -1,5 +1,4 @@
-* pomelo-dac bench: a static code and range on the buffer inputs, from the parameters code (0..1023) and rhi (0 or 1).
-* Bit k of code is floor(code/2^k) - 2*floor(code/2^(k+1)). A deck changes them with alterparam and reset.
+* static code and range from the parameters code and rhi
 vdi0 DI0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vdi1 DI1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vdi2 DI2 0 {vdd*(floor(code/4)-2*floor(code/8))}

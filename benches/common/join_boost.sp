@@ -1,5 +1,4 @@
-* pomelo-dac bench: booster outputs joined to the cascode gates, and each booster's common-mode loop closed
-* (no probe there)
+* booster loops closed
 vjbp1 BPG1 BPO1 0
 vjbp2 BPG2 BPO2 0
 vjbn1 BNG1 BNO1 0

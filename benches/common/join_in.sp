@@ -1,3 +1,3 @@
-* pomelo-dac bench: main amp inputs joined (no probe there)
+* amp inputs joined
 vjinp AINP GP 0
 vjinn AINN GN 0

@@ -1,3 +1,3 @@
-* pomelo-dac bench: main amp outputs joined (no probe there)
+* amp outputs joined
 vjoutp AOUTP OUTP 0
 vjoutn AOUTN OUTN 0

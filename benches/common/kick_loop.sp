@@ -1,5 +1,4 @@
-* pomelo-dac bench: kicks that prove a DC point is the working one, for decks built by loop_build.sp (amp_core as
-* xamp). Each source is 0 at DC; in a transient each injects 1 uA for 2 ns into one side of a loop, one after another.
+* kicks into each loop, for decks built by loop_build.sp
 ikbn 0 BNO1 dc 0 pulse(0 1u 50n 0.2n 0.2n 2n 1)
 ikbp 0 BPO1 dc 0 pulse(0 1u 150n 0.2n 0.2n 2n 1)
 ikx 0 xamp.xota.X1 dc 0 pulse(0 1u 250n 0.2n 0.2n 2n 1)

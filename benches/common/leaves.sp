@@ -1,5 +1,5 @@
-* pomelo-dac bench: every leaf cell's schematic netlist. signoff drops the copies of the cells that a configuration
-* lists and supplies its own (extracted where drawn), so a configuration that lists one drawn cell still finds the rest.
+* leaf netlists
+* signoff drops the copies of the cells that a configuration lists and supplies its own (extracted where drawn)
 .include $ROOT/build/netlist/r2r_ladder.spice
 .include $ROOT/build/netlist/fb_network.spice
 .include $ROOT/build/netlist/ota_main.spice
