@@ -14,17 +14,16 @@ the project's own settling target of 175 ns). The table, `docs/crossings_table.m
 | ff_rc_high_hot | ff | 1.71 V | 125 C | high |
 | ff_rc_high_cold | ff | 1.89 V | -40 C | high |
 
-Run: `signoff run signoff/crossings/crossings.toml -j 3` on commit 9cce076 (the circuit of the later commits is the same;
-their benches widened the inner nets' kick window from 1 to 10 mV and changed the operating-point settings), 2026-12-20, 14 minutes. Every row is met at every crossing. The thinnest are the headroom at ss, 1.71 V,
-125 C with res low (50.9 mV, booster_n's PMOS cascode), the common-mode loop's margin at ff, 1.71 V, 125 C with res
-low and ss, 1.71 V, 125 C with res low (53.5 and 51.7 deg) and the loop's phase margin at the hot, low-supply crossings (68.8 deg).
+Run: `make crossings` (`signoff run signoff/crossings/crossings.toml`) on commit 9a4a61b, with the ladders' MSB and
+bit-8 delay trims, 2026-12-21, 7 minutes for the rows. Every row is met at every crossing. The thinnest are the
+headroom at ss, 1.71 V, 125 C with res low (50.9 mV, booster_n's PMOS cascode), the common-mode loop's margin at ff,
+1.71 V, 125 C with res low and at ss, 1.71 V, 125 C with res low (53.5 and 51.7 deg), the loop's phase margin at the hot,
+low-supply crossings (68.0 deg), and the settling at ff, 1.71 V, 125 C with res and cap high (147.1 ns against the
+175 ns target; the trims add about 6 ns there).
 
-One run gave no value: `cmloop` at ss_rc_low_cold stopped with "Transient op failed, timestep too small" after a
-singular matrix at booster_p's common-mode output. The same deck, run again alone in ngspice
-(`ngspice -b run.sp` in its run folder), converged through the transient operating point and gave 60.2 deg
-(f_cm 15.2 MHz); the cause of the first failure was not found. signoff keeps no value of a row with a failed run, so
-the table shows `cm_phase_margin` empty; the other five runs' posts printed 86.7 deg (ss_cold), 53.5 deg
-(ff_hot_low), 51.7 deg (ss_rc_low_hot), 77.7 deg (ff_rc_high_hot) and 88.8 deg (ff_rc_high_cold).
+The run before the trims (commit 9cce076, 2026-12-20) gave no value for `cmloop` at ss_rc_low_cold: the deck stopped
+with "Transient op failed, timestep too small" after a singular matrix at booster_p's common-mode output, and passed
+when run again alone (60.2 deg). This run gave 61.5 deg there; the cause of the earlier failure was not found.
 
 Cases that failed earlier and were mended, each kept as a row:
 
