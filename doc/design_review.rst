@@ -183,8 +183,13 @@ Runs
 
 - Corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of f27ae63 with an empty HOME,
   2026-12-20 (every configuration in signoff/; the four amplifier cells extracted, capacitance only), 62 minutes on 8 cores, 388 CPU-minutes.
-- Crossings: ``signoff run signoff/crossings/crossings.toml -j 3`` on 9cce076 (same circuit), 2026-12-20, schematic;
-  table in docs/crossings_table.md.
+- Crossings: ``make crossings`` on 9a4a61b (with the ladders' delay trims), 2026-12-21, schematic; table in
+  docs/crossings_table.md.
+- Major-carry trims: a design-time deck of the two ladders and fb_network with both outputs held at 0.9 V, ideal code
+  edges, at the four corners, 2026-12-21 (schematic); the DAC's glitch from ``signoff sim signoff/pomelo.toml glitch
+  --corner C`` at each corner, 2026-12-21 (amplifier cells extracted).
+- Convergence attempts: design-time decks of the whole DAC at ss_cold and tt, 2026-12-21 (recorded attempts,
+  ``amp_convergence_cold``).
 - Glitch cause: a 0.5 us transient of the glitch deck at tt saving LP, LN, GP and GN (schematic ladders, amplifier
   cells extracted), 2026-12-20; full-scale kick read from the ``settle`` run at tt.
 - Mismatch sensitivities: a 1 mV ``delvto`` on each of the amplifier's 80 devices in turn at tt, 2026-12-20.
