@@ -7,7 +7,7 @@ DRAWN := ota_main booster_p booster_n cmfb_main
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout crossings benches plotlib gmid sim test unit signoff clean
+.PHONY: all netlist layout crossings benches plotlib gmid sim plots test unit signoff clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -46,6 +46,10 @@ gmid: plotlib
 
 sim: netlist plotlib
 	$(PYTHON) tools/sim.py
+
+# the datasheet's curves, each from a run at tt that its caption names
+plots: netlist layout plotlib
+	$(PYTHON) tools/plots.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
