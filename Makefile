@@ -7,7 +7,7 @@ DRAWN := ota_main booster_p booster_n cmfb_main
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout crossings benches plotlib gmid sim plots test unit signoff clean
+.PHONY: all netlist layout flow crossings benches plotlib gmid sim plots test unit signoff clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -35,6 +35,17 @@ crossings: netlist layout
 
 build/layout/booster_p.mag build/layout/booster_n.mag: layout/booster_draw.tcl layout/booster_order.tcl
 
+# the sequencer through the kit's stock OpenROAD flow, and its gate netlist as kit cells for ngspice
+FLOW_SOURCES := rtl/pomelo_seq.sv flow/run.sh flow/config.mk.in flow/constraint.sdc flow/sta.tcl
+
+flow: build/netlist/pomelo_seq_gates.spice
+
+build/flow/sources.sha256: $(FLOW_SOURCES)
+	flow/run.sh build/flow
+
+build/netlist/pomelo_seq_gates.spice: build/flow/sources.sha256 flow/gates_spice.py
+	$(PYTHON) flow/gates_spice.py build/flow/results/sky130hd/pomelo_seq/base/6_final.v -o $@
+
 benches:
 	$(PYTHON) benches/gen_codes.py
 
@@ -54,10 +65,10 @@ plots: netlist layout plotlib
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout flow
 	for c in $(CONFIGS); do signoff run $$c; done
 
-test: netlist layout
+test: netlist layout flow
 	$(PYTHON) benches/gen_codes.py --check
 	$(PYTHON) -m pytest -q tests
 	@# pomelo, the longest, runs beside the others, which run one after another; each keeps its log, printed in
