@@ -74,11 +74,11 @@ def test_unknown_row_fails(tmp_path, monkeypatch):
 def test_the_table_replaces_exactly_the_marked_section(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     doc = tmp_path / "ds.md"
-    doc.write_text(f"# x\n\n{dt.BEGIN}\nold\n{dt.END}\n\nafter\n")
+    doc.write_text(f"# x\n\n{dt.BEGIN}\nstale table\n{dt.END}\n\nafter\n")
     v = values(tmp_path, ["settling,tt,144.5,ns,schematic"])
     assert dt.main(["x", str(doc), v]) == 0
     text = doc.read_text()
-    assert "old" not in text and text.endswith("\n\nafter\n") and "| Full-scale settling to 0.05 % |" in text
+    assert "stale table" not in text and text.endswith("\n\nafter\n") and "| Full-scale settling to 0.05 % |" in text
     doc.write_text("# no markers\n")
     with pytest.raises(SystemExit):
         dt.main(["x", str(doc), v])

@@ -13,6 +13,8 @@ END = "<!-- end of electrical characteristics -->"
 AMP = "extracted amplifier"
 SCH = "schematic"
 MODEL = "model"
+RTL = "RTL in Icarus"
+ROUTED = "routed gates"
 
 # row, parameter, conditions, netlist
 TABLE = [
@@ -42,6 +44,15 @@ TABLE = [
     ("headroom", "Least VDS - Vdsat of the amplifier", "codes 0, 512, 1023", SCH),
     ("model_settling", "Model against transistors, settling", "tt, high range", MODEL + " and " + AMP),
     ("sfdr", "SFDR, 1 kHz full-scale sine", "model", MODEL),
+    ("logic_bench_failures", "Sequencer bench: failed checks", "RTL around the model", RTL),
+    ("logic_bench_checks", "Sequencer bench: checks made", "RTL around the model", RTL),
+    ("logic_reset", "Output bits unknown after reset", "RTL", RTL),
+    ("flow_drc", "Routing DRC violations", "stock flow", ROUTED),
+    ("flow_antenna", "Antenna violations", "stock flow", ROUTED),
+    ("setup_slack_slow", "Setup slack, slow", "ss, 1.60 V, 100 C, 5 % derate", ROUTED),
+    ("setup_slack_fast", "Setup slack, fast", "ff, 1.95 V, -40 C, 5 % derate", ROUTED),
+    ("hold_slack_slow", "Hold slack, slow", "ss, 1.60 V, 100 C, 5 % derate", ROUTED),
+    ("hold_slack_fast", "Hold slack, fast", "ff, 1.95 V, -40 C, 5 % derate", ROUTED),
 ]
 
 
