@@ -249,3 +249,13 @@
   outputs held at 0.9 V, 2026-12-21), and the DAC's glitch to 0.12 to 0.27 nV s with a 7 to 17 mV peak
   (`signoff sim signoff/pomelo.toml glitch --corner C` for each corner, amplifier cells extracted, 2026-12-21).
   The full-scale step settles about 22 ns later at tt (144.5 ns against 122.1 ns) and 7 ns later at ss_hot.
+
+## benches: a deck run by hand lands in another state
+- Block: benches (design-time decks outside signoff).
+- Symptom: the glitch deck of the DAC, copied from a signoff run folder and run by plain `ngspice -b`, gave 0.98 and
+  1.17 nV s where the signoff run gave 0.10 and 0.12 nV s; a copy of the settle deck found an operating point with the
+  output common mode at 0.8814 V instead of 0.8933 V and settled in 157 ns instead of 144 ns. tt, 2026-12-21.
+- Cause: signoff runs ngspice with its own .spiceinit, which sets the HSPICE compatibility mode (`ngbehavior=hsa`)
+  that the kit's models are written for. A folder without it reads the same models differently.
+- Fix: a design-time copy of a deck takes the run folder's `spice/.spiceinit` with it; every figure in the project
+  comes from signoff's runs or from decks run that way.
