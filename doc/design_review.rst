@@ -164,8 +164,10 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - D3
      - Gates on transistors in the long function run would take 35 to 50 CPU-minutes.
      - medium
-     - Not built yet (the sequencer is not built).
-     - Open (pending ``sequencer``).
+     - The sequencer's routed netlist (147 cells, 1902 transistors) runs as kit cells in ``func_typ``; the sequence
+       keeps reset, every major carry and two range changes in 10 us with 0.3 us holds. Its gates cost about 2.7
+       CPU-minutes per microsecond at 20 MHz, so the run stays over the 15 CPU-minute aim.
+     - Row ``function_typ`` (bench ``func_typ``, tt).
    * - D4
      - CI time with every sample and configuration added.
      - medium
@@ -175,8 +177,9 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - D5
      - A model slew fitted from stage 2 reads 45 to 70 V/us and settles 44 % fast.
      - medium
-     - Not built yet (the model's dynamic part is not built).
-     - Open (pending ``model_dynamics``).
+     - The slew is fitted from a whole-amplifier step (9.31 V/us per output at tt), the loop's crossover and the
+       network's lead and lag from an AC run of the whole DAC in each range.
+     - Row ``model_settling`` (bench ``model``, tt): 10.2 % (129.75 ns against 144.48 ns).
 
 Runs
 ----
