@@ -127,7 +127,8 @@ in).
 
 ## Commands
 
-On a fresh machine of this kind (the EDA tools and the SKY130 kit installed, `signoff` on the PATH):
+On a fresh machine of this kind (the EDA tools, OpenROAD-flow-scripts and the SKY130 kit installed, `signoff` on the
+PATH):
 
     make sim        # the main job: the whole DAC at typical (amplifier cells extracted), a full-scale step and
                     # the function sequence; prints the figures and writes build/sim/step.png
@@ -135,7 +136,9 @@ On a fresh machine of this kind (the EDA tools and the SKY130 kit installed, `si
 
 `.ci/run` installs what these use (Debian packages, pytest), then runs `make test` and prints `signoff/pending`.
 Other targets: `make netlist` (xschem → `build/netlist/`), `make layout` (the four Magic scripts →
-`build/layout/`), `make crossings` (the crossings, outside CI → `docs/crossings_table.md`), `make benches`
+`build/layout/`), `make flow` (the sequencer through the kit's stock OpenROAD flow → `build/flow/`, and its gate
+netlist for ngspice → `build/netlist/pomelo_seq_gates.spice`), `make plots` (the datasheet's curves →
+`docs/plots/`), `make crossings` (the crossings, outside CI → `docs/crossings_table.md`), `make benches`
 (regenerates the code-sequence decks), `make gmid`, `make clean`.
 
 ## Sign-off
@@ -154,9 +157,11 @@ ERROR. `make test` runs every configuration in `signoff/`:
 
 ## Layout of the tree
 
-`xschem/` leaf schematics · `spice/` levels above · `layout/` Magic scripts of the drawn cells · `benches/` decks,
+`xschem/` leaf schematics · `spice/` levels above · `layout/` Magic scripts of the drawn cells · `rtl/` the range
+sequencer · `flow/` its OpenROAD flow script, constraints, report reader and gate-netlist writer · `benches/` decks,
 their shared includes (`benches/common/`), the measurement code (`benches/measure.py`, `benches/post.py`) and the
-start-up bench · `model/` the real-number model (static part) and the INL bench · `tb/` its test bench · `tools/`
-gm/Id characterisation, `make sim`, the results table and layout pictures · `signoff/` configurations, locked
-copies, pending list · `tests/` measurement-code and model tests, `faults/` · `doc/` the design review record ·
-`docs/` block notes, crossings, design failures, plots.
+start-up bench · `model/` the real-number model, its fitting code and bench, and the INL bench · `tb/` the model's
+and the sequencer's test benches and reset test · `tools/` gm/Id characterisation, `make sim`, `make plots`, the
+results and datasheet tables and layout pictures · `signoff/` configurations, locked copies, pending list · `tests/`
+tests of the measurement, fitting, report and plotting code, `cases/`, `faults/` · `doc/` the design review record ·
+`docs/` the datasheet, block notes, the model's note, crossings, design failures, recorded attempts, plots.
