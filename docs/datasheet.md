@@ -148,3 +148,19 @@ Each cell is clean in Magic's DRC and the kit's KLayout deck and matches its sch
 feedback network, the bias and the sequencer's placement beside the core are not drawn.
 
 ## Not covered
+
+- Only the amplifier's four cells are drawn. The ladders, the feedback network, the bias, the sequencer's placement
+  beside the core and the wiring between the blocks are schematics with estimated wire loads; the extraction is
+  capacitance only, with no wire resistance.
+- Mismatch is run at tt only (20 samples for INL, offset, output common mode and the full-scale ratio, 10 for the
+  function, 4 for the restart from latch states). Its spread at the other corners is not simulated.
+- Noise is ngspice's small-signal estimate at a fixed code; the sequencer's clock and the switching of the ladders
+  make no noise in a transient, so clock feedthrough into the output noise is not covered.
+- SFDR comes from the model, whose dynamic part has one pole set per range and a constant output common mode; the
+  transistors' own distortion at 1 kHz is not simulated.
+- At -40 C every operating point is found by ngspice's transient operating point (Newton and the stepping methods
+  fail); each is proved by a kicked transient.
+- The sequencer's timing is signed off at ss 1.60 V 100 C and ff 1.95 V -40 C, the nearest Liberty views; the gate
+  netlist on transistors runs at tt only.
+- The glitch at carries other than 511 -> 512 was run only on the two ladders with ideal code edges (255 -> 256 and
+  127 -> 128), not through the whole DAC; the charge injection of the ladders' switches was not separated from it.
