@@ -45,7 +45,9 @@ No parameter is taken from the full-scale step that the model is compared with.
 | bench CPU time | 4.1 to 4.7 minutes |
 
 Run: `signoff sim signoff/pomelo.toml model --corner tt`, 2026-12-21, amplifier cells extracted (ladders, network and
-bias as schematics). The model slews at the transistors' rate (18.6 against 18.3 V/us differential) but overshoots
+bias as schematics). The same bench at the cold corners (`--corner ss_cold` and `--corner ff_cold`, 2026-12-21), where
+the agreement is printed but not judged, gave 145.7 against 145.0 ns (0.5 %, slew 8.04 V/us) at ss_cold and 109.5
+against 131.4 ns (16.6 %, slew 10.44 V/us) at ff_cold. The model slews at the transistors' rate (18.6 against 18.3 V/us differential) but overshoots
 9 mV after the slew where the transistors overshoot 28 mV and then cross into the 0.8 mV band near 140 ns, so the
 model settles 15 ns early. The open-loop gain of the bench's AC run shows no slow doublet between 100 kHz and 3 MHz,
 so a slow pole-zero pair does not explain the difference; its cause is not found.
