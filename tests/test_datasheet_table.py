@@ -33,7 +33,7 @@ def test_min_typ_max_over_corners_and_samples(tmp_path, only_three):
         "settling,ff_cold,120.0,ns,schematic",
         "phase_margin,tt range_hi=1,74.2,deg,schematic", "phase_margin,tt range_hi=0,75.5,deg,schematic",
         "phase_margin,ff_cold range_hi=1,71.8,deg,schematic",
-        "inl,tt_sample_1,0.30,LSB,schematic", "inl,tt_sample_2,0.39,LSB,schematic"])])
+        "inl,tt sample 1,0.30,LSB,schematic", "inl,tt sample 2,0.39,LSB,schematic"])])
     text = dt.table(ROWS, vals)
     # typ is the worse of the two values at tt (the slower step), min and max span every corner
     assert line_of(text, "Settling").split(" | ")[2:5] == ["120", "144.5", "152.3"]

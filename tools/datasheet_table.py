@@ -42,6 +42,7 @@ TABLE = [
     ("startup", "Start-up to valid output", "supply ramp and forced states, both ranges", AMP),
     ("startup_mismatch", "Restart from latch states", "4 mismatch samples, tt", AMP),
     ("headroom", "Least VDS - Vdsat of the amplifier", "codes 0, 512, 1023", SCH),
+    ("headroom_mismatch", "Least VDS - Vdsat of the amplifier", "20 mismatch samples, tt", SCH),
     ("model_settling", "Model against transistors, settling", "tt, high range", MODEL + " and " + AMP),
     ("sfdr", "SFDR, 1 kHz full-scale sine", "model", MODEL),
     ("logic_bench_failures", "Sequencer bench: failed checks", "RTL around the model", RTL),
@@ -69,9 +70,10 @@ def read_values(paths):
                     v = float(rec["value"])
                 except (TypeError, ValueError):
                     raise SystemExit(f"{path}: unreadable value {rec['value']!r} in row {rec['row']}")
-                where = rec["where"].split()[0]
+                where = rec["where"].split()
                 vals[rec["row"]]["all"].append(v)
-                if where.split("_range")[0] == "tt":
+                # "tt", "tt range_hi=1" and the like are typical; "tt sample 3" is a mismatch sample
+                if where and where[0] == "tt" and "sample" not in where:
                     vals[rec["row"]]["typ"].append(v)
     return vals
 
@@ -89,8 +91,8 @@ def table(rows, vals):
         if not got or not got["all"]:
             out.append(f"| {label} | {cond} | - | - | - | {unit} | {limit_text(row)} | not run |")
             continue
-        typ = f"{worst(row, got['typ']):.4g}" if got["typ"] else "-"
-        out.append(f"| {label} | {cond} | {min(got['all']):.4g} | {typ} | {max(got['all']):.4g} | {unit} | "
+        typ = f"{worst(row, got['typ']):.6g}" if got["typ"] else "-"
+        out.append(f"| {label} | {cond} | {min(got['all']):.6g} | {typ} | {max(got['all']):.6g} | {unit} | "
                    f"{limit_text(row)} | {netlist} |")
     return "\n".join(out)
 

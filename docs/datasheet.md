@@ -64,9 +64,49 @@ ss with resistors and capacitors high at 1.71 V and 125 C and at 1.71 V and -40 
 -40 C) and over the fixed-seed mismatch samples where the conditions say so. Typical is the tt value, the worse one
 where a row has two (both ranges or both step directions). The netlist column gives what was simulated: "extracted
 amplifier" means ota_main, booster_p, booster_n and cmfb_main extracted from their layouts (capacitance only) with
-the ladders, the network and the bias as schematics.
+the ladders, the network and the bias as schematics. Every figure comes from `.ci/run` on a clean clone of 16b596a
+with an empty HOME, 2026-12-21 (`signoff run` of signoff/pomelo.toml and signoff/schematic.toml); the table is written
+by `tools/datasheet_table.py` from that run's values.
 
 <!-- electrical characteristics: written by tools/datasheet_table.py -->
+| parameter | conditions | min | typ | max | unit | limit | netlist |
+|---|---|---|---|---|---|---|---|
+| Open-loop DC gain of the amplifier | code 512, high range, real load | 138.931 | 143.718 | 145.527 | dB | >= 90 dB | extracted amplifier |
+| Loop phase margin | code 512, both ranges | 71.7643 | 74.1908 | 82.1147 | deg | >= 60 deg | extracted amplifier |
+| Common-mode loop phase margin | code 512, high range | 61.3522 | 68.9871 | 84.6618 | deg | >= 45 deg | extracted amplifier |
+| booster_p loop phase margin | code 512 | 67.2657 | 69.575 | 71.8082 | deg | >= 45 deg | extracted amplifier |
+| booster_n loop phase margin | code 512 | 78.4801 | 80.3767 | 81.9042 | deg | >= 45 deg | extracted amplifier |
+| Full-scale settling to 0.05 % | 0 -> 1023 -> 0, high range, 2 pF per output | 130.981 | 144.478 | 152.288 | ns | <= 250 ns | extracted amplifier |
+| Major-carry glitch impulse | 511 <-> 512, high range | 0.122025 | 0.122025 | 0.273453 | nV s | <= 0.6 nV s | extracted amplifier |
+| Major-carry glitch peak | 511 <-> 512, high range | 7.09258 | 10.0593 | 16.4925 | mV | <= 40 mV | extracted amplifier |
+| Output noise density | 100 kHz, code 512, high range (.noise) | 58.5257 | 63.8378 | 73.4532 | nV/rtHz | <= 80 nV/rtHz | extracted amplifier |
+| Full scale, high range | OUTP - OUTN, code 1023 minus code 0 | 1.59809 | 1.59818 | 1.59818 | V | 1.568 to 1.632 V | extracted amplifier |
+| Full scale, low range | OUTP - OUTN, code 1023 minus code 0 | 0.799075 | 0.799108 | 0.799122 | V | 0.784 to 0.816 V | extracted amplifier |
+| Ratio of the two full scales | corners | 1.99983 | 1.99995 | 1.99995 |  | 1.998 to 2.002 | extracted amplifier |
+| Ratio of the two full scales | 20 mismatch samples, tt | 1.99894 | - | 2.00101 |  | 1.998 to 2.002 | extracted amplifier |
+| INL, high range | 20 mismatch samples, tt, endpoint line | 0.168181 | - | 0.503852 | LSB | <= 1 LSB | schematic ladders, model |
+| INL, high range | corners, no mismatch | 0.153141 | 0.182369 | 0.21021 | LSB | <= 1 LSB | schematic ladders, model |
+| Settled deviation from the endpoint line | short code sequence, both ranges | 0.0566611 | 0.0679804 | 0.0817372 | LSB | <= 1 LSB | extracted amplifier |
+| Settled deviation from the endpoint line | 10 mismatch samples, tt | 0.0727383 | - | 0.295012 | LSB | <= 1 LSB | extracted amplifier |
+| Settled deviation, with the sequencer | long code sequence, range changes, tt | 0.117035 | 0.117035 | 0.117035 | LSB | <= 1 LSB | extracted amplifier |
+| Output offset | code 512, high range, 20 mismatch samples | -3.95841 | - | 5.06515 | mV | -10 to 10 mV | extracted amplifier |
+| Output common mode against VCM | code 512, 20 mismatch samples | -19.3303 | - | 3.2833 | mV | -25 to 25 mV | extracted amplifier |
+| Supply current (VDD) | tt, either range | 0.97612 | 0.976221 | 0.976221 | mA | <= 1.4 mA | extracted amplifier |
+| Start-up to valid output | supply ramp and forced states, both ranges | 0.9748 | 0.9758 | 1.014 | us | <= 10 us | extracted amplifier |
+| Restart from latch states | 4 mismatch samples, tt | 0.2828 | - | 0.3441 | us | <= 10 us | extracted amplifier |
+| Least VDS - Vdsat of the amplifier | codes 0, 512, 1023 | 51.1583 | 71.8447 | 71.8447 | mV | >= 50 mV | schematic |
+| Least VDS - Vdsat of the amplifier | 20 mismatch samples, tt | 57.6652 | - | 74.7699 | mV | >= 50 mV | schematic |
+| Model against transistors, settling | tt, high range | 10.2 | 10.2 | 10.2 | % | <= 15 % | model and extracted amplifier |
+| SFDR, 1 kHz full-scale sine | model | 76.7 | 76.7 | 76.73 | dBc | >= 66 dBc | model |
+| Sequencer bench: failed checks | RTL around the model | 0 | 0 | 0 |  | <= 0 | RTL in Icarus |
+| Sequencer bench: checks made | RTL around the model | 1593 | 1593 | 1593 |  | >= 100 | RTL in Icarus |
+| Output bits unknown after reset | RTL | 0 | 0 | 0 |  | <= 0 | RTL in Icarus |
+| Routing DRC violations | stock flow | 0 | 0 | 0 |  | <= 0 | routed gates |
+| Antenna violations | stock flow | 0 | 0 | 0 |  | <= 0 | routed gates |
+| Setup slack, slow | ss, 1.60 V, 100 C, 5 % derate | 37.4584 | 37.4584 | 37.4584 | ns | >= 0 ns | routed gates |
+| Setup slack, fast | ff, 1.95 V, -40 C, 5 % derate | 38.9809 | 38.9809 | 38.9809 | ns | >= 0 ns | routed gates |
+| Hold slack, slow | ss, 1.60 V, 100 C, 5 % derate | 0.1159 | 0.1159 | 0.1159 | ns | >= 0 ns | routed gates |
+| Hold slack, fast | ff, 1.95 V, -40 C, 5 % derate | 0.1057 | 0.1057 | 0.1057 | ns | >= 0 ns | routed gates |
 <!-- end of electrical characteristics -->
 
 ## Range sequencer
@@ -103,6 +143,21 @@ switch's own transient at midscale. The routed block has no DRC or antenna viola
 5 % derate are given in the electrical characteristics' logic rows below.
 
 ## Glitch, offset and output common mode
+
+The major-carry glitch is measured at 511 -> 512 and back in the high range with 5 us holds: the area of
+|OUTP - OUTN - final| over the hold, the worse edge, is 0.12 nV s at tt and at most 0.27 nV s over the corners, with a
+peak of 10.1 mV at tt and at most 16.5 mV (ss_cold), the larger on the falling edge. The MIM delay trims on the
+ladders' two top legs set these figures: without them the ladders' own carry spike gave 0.85 to 1.66 nV s and 59 to
+83 mV. At 255 -> 256 the ladders' spike is trimmed as well (under 2 mV at the ladder pair); at 127 -> 128 and below
+it is not (13 mV at the ladder pair at tt, against 72 mV for the untrimmed 511 -> 512).
+
+Over 20 fixed-seed mismatch samples at tt, the output offset at code 512 in the high range (ideal 0 V) is -4.0 to
++5.1 mV with a standard deviation of 2.6 mV (3.3 LSB), and the output common mode sits -19.3 to +3.3 mV from VCM with
+a mean of -6.9 mV and a standard deviation of 6.5 mV. The full-scale ratio of the two ranges stays within 1.99894 to
+2.00101.
+
+Figures from `.ci/run` on a clean clone of 16b596a, 2026-12-21 (amplifier cells extracted), as in the electrical
+characteristics.
 
 ## Main curves
 
