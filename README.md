@@ -3,7 +3,9 @@
 pomelo-dac is transistor-level IP for SKY130: a 10-bit fully differential voltage-output DAC with ±0.8 V and
 ±0.4 V differential ranges, on a 1.71–1.89 V supply from −40 to 125 °C. Its output amplifier is a gain-boosted
 folded-cascode stage, sized by gm/Id, followed by an NMOS common-source stage; a full-scale step settles to 0.05 %
-within 250 ns into 2 pF per output.
+within 250 ns into 2 pF per output. A range sequencer in the kit's standard cells (`rtl/pomelo_seq.sv`) changes range
+with the ladders parked at midscale, and a real-number SystemVerilog model (`model/pomelo_dac.sv`) serves chip
+simulations. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -34,96 +36,106 @@ kit's devices (`make gmid`, tt, 27 °C, schematic) are in `docs/plots/gmid.png`.
 
 ## Results
 
-Every binding row that has its part built is met at all four locked corners, and so is every project row. The four
-amplifier cells (ota_main, booster_p, booster_n, cmfb_main) are simulated as their extracted netlists (Magic,
-capacitance only) in every row; the ladders, the feedback network and the bias stay schematics with junction areas
-and estimated wire loads, and signoff labels such a mixed run "schematic" in the table's `from` column. The figures
-come from `signoff run signoff/pomelo.toml` as `.ci/run` calls it (`make test`) on a clean clone of f27ae63 (62 minutes on 8 cores, 388 CPU-minutes),
-2026-12-20; the table is written by `tools/results_table.py` from that run's
-`build/signoff/config_pomelo/spec/values.csv`. Each cell is the worst value at that corner over both ranges and,
-for rows with mismatch samples, over the fixed-seed samples at tt (20 for `inl`, `output_cm_error`, `output_offset`
-and `fs_ratio_mismatch`, 10 for `function_mismatch`, 4 for `startup_mismatch`). The verdict is SIGNOFF OPEN: the rows
-with no value belong to parts not built yet (`signoff/pending`). `glitch_*`, `output_*`, `*_mismatch` are the
-project's own rows; `sfdr` and `noise_stretch` are stretch rows and gate nothing.
+Every binding row is met at all four locked corners, and so is every project row: `signoff run signoff/pomelo.toml`
+ends in SIGNOFF PASS. The four amplifier cells (ota_main, booster_p, booster_n, cmfb_main) are simulated as their
+extracted netlists (Magic, capacitance only) in every row; the ladders, the feedback network and the bias stay
+schematics with junction areas and estimated wire loads, and signoff labels such a mixed run "schematic" in the
+table's `from` column ("configured" for the sequencer's RTL and flow rows). The figures come from `.ci/run` (`make
+test`) on a clean clone of 16b596a with an empty HOME, 2026-12-21: 47 minutes on 8 cores, 248 CPU-minutes. The table
+is written by `tools/results_table.py` from that run's `build/signoff/config_pomelo/spec/values.csv`. Each cell is
+the worst value at that corner over both ranges and, for rows with mismatch samples, over the fixed-seed samples at
+tt (20 for `inl`, `output_cm_error`, `output_offset` and `fs_ratio_mismatch`, 10 for `function_mismatch`, 4 for
+`startup_mismatch`). `glitch_*`, `output_*`, `*_mismatch` and `inl_corners` are the project's own rows; `sfdr` and
+`noise_stretch` are stretch rows and gate nothing. The datasheet (`docs/datasheet.md`) gives the same run's figures
+as minimum, typical and maximum.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | from | state |
 |---|---|---|---|---|---|---|---|
-| ota_dc_gain | >= 90 dB | 143.718 | 138.931 | 141.759 | 145.516 | schematic | met |
-| phase_margin | >= 60 deg | 75.9318 | 77.7545 | 80.3565 | 73.0688 | schematic | met |
-| settling | <= 250 ns | 122.073 | 145.282 | 139.656 | 127.863 | schematic | met |
-| noise | <= 80 nV/rtHz | 63.8375 | 73.4526 | 61.7121 | 58.5259 | schematic | met |
-| inl | <= 1 LSB | 0.391088 | - | - | - | schematic | met |
-| fs_ratio | 1.998 to 2.002 | 1.99995 | 1.99989 | 2.00002 | 2.00015 | schematic | met |
+| ota_dc_gain | >= 90 dB | 143.718 | 138.931 | 141.62 | 145.527 | schematic | met |
+| phase_margin | >= 60 deg | 74.1908 | 75.8965 | 78.5422 | 71.7643 | schematic | met |
+| settling | <= 250 ns | 144.478 | 152.288 | 144.967 | 131.359 | schematic | met |
+| noise | <= 80 nV/rtHz | 63.8378 | 73.4532 | 61.7132 | 58.5257 | schematic | met |
+| inl | <= 1 LSB | 0.503852 | - | - | - | schematic | met |
+| fs_ratio | 1.998 to 2.002 | 1.99995 | 1.99989 | 1.99983 | 1.99989 | schematic | met |
 | supply_current | <= 1.4 mA | 0.976221 | - | - | - | schematic | met |
-| sfdr | >= 66 dBc | - | - | - | - | - | no value: part not built (pending) |
-| noise_stretch | <= 50 nV/rtHz | 63.8375 | 73.4526 | 61.7121 | 58.5259 | schematic | stretch: missed |
-| function_typ | <= 1 LSB | 0.171651 | - | - | - | schematic | met |
-| function | <= 1 LSB | 0.067981 | 0.0566615 | 0.0619754 | 0.0817313 | schematic | met |
+| sfdr | >= 66 dBc | 76.7 | 76.7 | 76.73 | 76.72 | schematic | stretch: met |
+| noise_stretch | <= 50 nV/rtHz | 63.8378 | 73.4532 | 61.7132 | 58.5257 | schematic | stretch: missed |
+| function_typ | <= 1 LSB | 0.117035 | - | - | - | schematic | met |
+| function | <= 1 LSB | 0.0679804 | 0.0566611 | 0.0619761 | 0.0817372 | schematic | met |
 | full_scale_high | 1.568 to 1.632 V | 1.59818 | 1.59816 | 1.59809 | 1.59818 | schematic | met |
 | full_scale_low | 0.784 to 0.816 V | 0.799108 | 0.799122 | 0.799075 | 0.799102 | schematic | met |
-| cm_phase_margin | >= 45 deg | 68.9649 | 74.0471 | 84.5814 | 61.2951 | schematic | met |
-| booster_p_phase_margin | >= 45 deg | 69.518 | 71.7614 | 70.3734 | 67.1865 | schematic | met |
-| booster_n_phase_margin | >= 45 deg | 80.3757 | 81.9031 | 80.6901 | 78.6475 | schematic | met |
-| booster_p_cm_phase_margin | >= 45 deg | 63.8066 | 66.9951 | 64.8863 | 59.3854 | schematic | met |
-| booster_n_cm_phase_margin | >= 45 deg | 65.7737 | 69.8037 | 69.8554 | 62.6629 | schematic | met |
-| booster_p_above_crossover | >= 1 | 3.19527 | 3.39584 | 3.37784 | 3.09544 | schematic | met |
-| booster_p_below_p2 | >= 1 | 3.97068 | 4.4166 | 4.11591 | 3.49861 | schematic | met |
-| booster_n_above_crossover | >= 1 | 2.48632 | 2.49849 | 2.64845 | 2.56281 | schematic | met |
-| booster_n_below_p2 | >= 1 | 5.10289 | 6.00285 | 5.24944 | 4.22573 | schematic | met |
-| startup | <= 10 us | 0.9758 | 0.9748 | 1.015 | 0.9764 | schematic | met |
-| model_settling | <= 15 % | - | - | - | - | - | no value: part not built (pending) |
-| logic_bench_failures | <= 0 | - | - | - | - | - | no value: part not built (pending) |
-| logic_bench_checks | >= 100 | - | - | - | - | - | no value: part not built (pending) |
-| logic_reset | <= 0 | - | - | - | - | - | no value: part not built (pending) |
-| flow_drc | <= 0 | - | - | - | - | - | no value: part not built (pending) |
-| flow_antenna | <= 0 | - | - | - | - | - | no value: part not built (pending) |
-| setup_slack_slow | >= 0 ns | - | - | - | - | - | no value: part not built (pending) |
-| setup_slack_fast | >= 0 ns | - | - | - | - | - | no value: part not built (pending) |
-| hold_slack_slow | >= 0 ns | - | - | - | - | - | no value: part not built (pending) |
-| hold_slack_fast | >= 0 ns | - | - | - | - | - | no value: part not built (pending) |
-| glitch_impulse | <= 2.5 nV s | 1.1452 | 1.66008 | 1.4998 | 0.853552 | schematic | met |
-| glitch_peak | <= 100 mV | 66.6499 | 71.3464 | 82.5112 | 59.0265 | schematic | met |
-| output_cm_error | -25 to 25 mV | -18.5815 | - | - | - | schematic | met |
-| output_offset | -10 to 10 mV | 3.76871 | - | - | - | schematic | met |
-| fs_ratio_mismatch | 1.998 to 2.002 | 2.00069 | - | - | - | schematic | met |
-| startup_mismatch | <= 10 us | 0.3057 | - | - | - | schematic | met |
-| function_mismatch | <= 1 LSB | 0.358413 | - | - | - | schematic | met |
+| cm_phase_margin | >= 45 deg | 68.9871 | 74.0774 | 84.6618 | 61.3522 | schematic | met |
+| booster_p_phase_margin | >= 45 deg | 69.575 | 71.8082 | 70.357 | 67.2657 | schematic | met |
+| booster_n_phase_margin | >= 45 deg | 80.3767 | 81.9042 | 80.5799 | 78.4801 | schematic | met |
+| booster_p_cm_phase_margin | >= 45 deg | 63.8071 | 66.9958 | 64.8742 | 59.3817 | schematic | met |
+| booster_n_cm_phase_margin | >= 45 deg | 65.773 | 69.8035 | 69.8772 | 62.6752 | schematic | met |
+| booster_p_above_crossover | >= 1 | 3.2699 | 3.47508 | 3.50052 | 3.15915 | schematic | met |
+| booster_p_below_p2 | >= 1 | 3.94563 | 4.39275 | 4.08497 | 3.42282 | schematic | met |
+| booster_n_above_crossover | >= 1 | 2.53869 | 2.55186 | 2.74833 | 2.59688 | schematic | met |
+| booster_n_below_p2 | >= 1 | 5.08208 | 5.98199 | 5.20298 | 4.16392 | schematic | met |
+| startup | <= 10 us | 0.9758 | 0.9748 | 1.014 | 0.9766 | schematic | met |
+| model_settling | <= 15 % | 10.2 | - | - | - | schematic | met |
+| logic_bench_failures | <= 0 | 0 | - | - | - | configured | met |
+| logic_bench_checks | >= 100 | 1593 | - | - | - | configured | met |
+| logic_reset | <= 0 | 0 | - | - | - | configured | met |
+| flow_drc | <= 0 | 0 | - | - | - | configured | met |
+| flow_antenna | <= 0 | 0 | - | - | - | configured | met |
+| setup_slack_slow | >= 0 ns | 37.4584 | - | - | - | configured | met |
+| setup_slack_fast | >= 0 ns | 38.9809 | - | - | - | configured | met |
+| hold_slack_slow | >= 0 ns | 0.1159 | - | - | - | configured | met |
+| hold_slack_fast | >= 0 ns | 0.1057 | - | - | - | configured | met |
+| glitch_impulse | <= 0.6 nV s | 0.122025 | 0.273453 | 0.256051 | 0.240229 | schematic | met |
+| glitch_peak | <= 40 mV | 10.0593 | 13.6761 | 16.4925 | 7.09258 | schematic | met |
+| output_cm_error | -25 to 25 mV | -19.3303 | - | - | - | schematic | met |
+| output_offset | -10 to 10 mV | 5.06515 | - | - | - | schematic | met |
+| fs_ratio_mismatch | 1.998 to 2.002 | 1.99894 | - | - | - | schematic | met |
+| startup_mismatch | <= 10 us | 0.3441 | - | - | - | schematic | met |
+| function_mismatch | <= 1 LSB | 0.295012 | - | - | - | schematic | met |
+| inl_corners | <= 1 LSB | 0.182369 | 0.153141 | 0.174475 | 0.21021 | schematic | met |
 
 The project row `headroom` (least VDS − Vdsat over every stack device of the amplifier, configuration `schematic`)
-is 71.8 mV at tt, 51.2 mV at ss_hot, 56.7 mV at ss_cold and 58.7 mV at ff_cold, and at least 55.6 mV over 20
+is 71.8 mV at tt, 51.2 mV at ss_hot, 56.7 mV at ss_cold and 58.7 mV at ff_cold, and at least 57.7 mV over 20
 mismatch samples at tt. Over the six crossings that the specification's ranges allow beyond these corners every
-row is met (`docs/crossings.md`, `docs/crossings_table.md`, schematic, `make crossings`, 2026-12-20).
+row is met (`docs/crossings.md`, `docs/crossings_table.md`, schematic, `make crossings` on 9a4a61b, 2026-12-21).
 
-Where the margins are thinnest: the noise at ss_hot (73.5 of 80 nV/√Hz), the headroom at ss_hot (51.2 of 50 mV) and
-the output common-mode error under mismatch (−18.6 mV worst of 20, sigma 7.6 mV; limit ±25 mV). The 50 nV/√Hz stretch goal is missed at
-every corner. The major-carry glitch (511 ↔ 512) is 0.85 to 1.66 nV·s with a peak of 59 to 83 mV: it is the
-ladders' own, the MSB's leg reaching the ladder node before the lower bits' change arrives through the ladders'
-distributed capacitance, and it is not mended (`signoff/pending`). The full-scale step's wrong-way kick is 1.8 mV
-at tt (17 mV with the earlier lead caps). At −40 °C every operating point is found by ngspice's transient operating
-point; each bench proves its point by a kicked transient and says so in a note.
+Where the margins are thinnest: the noise at ss_hot (73.5 of 80 nV/√Hz), the headroom at ss_hot (51.2 of 50 mV), the
+output common-mode error under mismatch (−19.3 mV worst of 20, sigma 6.5 mV; limit ±25 mV) and the model's agreement
+(10.2 % of 15 %). The 50 nV/√Hz stretch goal is missed at every corner. The major-carry glitch (511 ↔ 512) is 0.12 to
+0.27 nV·s with a peak of 7 to 17 mV, set by the MIM delay trims on the ladders' two top legs (0.85 to 1.66 nV·s and 59
+to 83 mV without them). The function run with the sequencer's routed gates on transistors (`function_typ`, tt)
+deviates 0.117 LSB from the endpoint lines; it costs 33 CPU-minutes, the longest single job of CI. At −40 °C every
+operating point is found by ngspice's transient operating point; each bench proves its point by a kicked transient
+and says so in a note (`signoff/pending`, `amp_convergence_cold`, three attempts in `docs/attempts/`).
 
-`docs/plots/step.png` (written by `make sim`, tt, amplifier cells extracted, 2026-12-20) shows the full-scale step
-in both directions: about 90 ns of slewing, then the linear tail; settling takes 122 ns.
+`docs/plots/fs_step.png` (written by `make plots`, tt, amplifier cells extracted, 2026-12-21) shows the full-scale step
+in both directions: about 90 ns of slewing, then the linear tail; settling takes 144.5 ns. The datasheet shows the
+other curves.
 
 Conditions of every figure: VREFP = 1.4 V and VREFN = 0.6 V, each from a source of 1 Ω with 100 nF at the pins;
-IBIAS = 10 µA; VCM = 0.9 V; 2 pF on each output; digital inputs from kit buffers (sky130_fd_sc_hd__buf_2). The
-reference source resistance matters: with 10 Ω the ladders' code-dependent current gives 1.81 LSB of INL at tt
-(`inl` bench with 10 Ω, no mismatch) against 0.18 LSB at 1 Ω.
+IBIAS = 10 µA; VCM = 0.9 V; 2 pF on each output; digital inputs from kit buffers (sky130_fd_sc_hd__buf_2), or from the
+sequencer's gates in `func_typ`. The reference source resistance matters: with 10 Ω the ladders' code-dependent current
+gives 1.81 LSB of INL at tt (`inl` bench with 10 Ω, no mismatch) against 0.18 LSB at 1 Ω.
 
 ### Drawn cells
 
 | cell | size (µm) | area (µm²) | extracted wiring (fF) | its row, worst of the four corners (extracted) | picture |
 |---|---|---|---|---|---|
 | ota_main | 187.0 × 67.8 | 12676 | 1481 | `ota_dc_gain` 138.9 dB (ss_hot) | `docs/plots/ota_main_layout.png` |
-| booster_p | 31.4 × 67.5 | 2117 | 276 | `booster_p_phase_margin` 68.5° (ff_cold) | `docs/plots/booster_p_layout.png` |
+| booster_p | 31.4 × 67.5 | 2117 | 276 | `booster_p_phase_margin` 68.6° (ff_cold) | `docs/plots/booster_p_layout.png` |
 | booster_n | 37.3 × 67.4 | 2510 | 356 | `booster_n_phase_margin` 78.8° (ff_cold) | `docs/plots/booster_n_layout.png` |
-| cmfb_main | 35.6 × 101.5 | 3617 | 291 | `cm_phase_margin` 61.7° (ff_cold) | `docs/plots/cmfb_main_layout.png` |
+| cmfb_main | 35.6 × 101.5 | 3617 | 291 | `cm_phase_margin` 61.8° (ff_cold) | `docs/plots/cmfb_main_layout.png` |
 
 Each is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in LVS (`signoff run
-signoff/CELL.toml`, same run as the table). The planted layout fault `layout_booster_p_spine_short` (a metal3 spine
-one pitch off, shorting booster_p's folding node to its output) fails LVS; the planted circuit fault
-`booster_n_straight` fails `ota_dc_gain` at every corner (about −35 dB, measured at the state the circuit latches
-in).
+signoff/CELL.toml`, same run as the table).
+
+### Planted faults
+
+| fault | slip | caught by (same run) |
+|---|---|---|
+| `booster_n_straight` | booster_n wired straight instead of crossed | `ota_dc_gain` −34.7 to −36.8 dB at every corner |
+| `ladder_msb_leg_length` | the MSB leg's upper unit at L = 112.91 µm instead of 121.91 µm | `inl_corners` (the model's INL from the ladder table) 9.5 LSB at every corner |
+| `layout_booster_p_spine_short` | a metal3 spine one pitch off in booster_p's script | LVS of `booster_p.toml` |
+| `seq_toggle_range` | the sequencer toggles range_hi instead of setting it to the request | `logic_bench_failures`: 8 |
 
 ## Commands
 
@@ -145,11 +157,11 @@ netlist for ngspice → `build/netlist/pomelo_seq_gates.spice`), `make plots` (t
 
 The project needs `signoff`, the project's sign-off command. Only a last line of **SIGNOFF PASS** is signed off.
 While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN; CI fails on SIGNOFF FAIL or SIGNOFF
-ERROR. `make test` runs every configuration in `signoff/`:
+ERROR. In the run of the table every configuration ends in SIGNOFF PASS. `make test` runs every configuration in `signoff/`:
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `pomelo.toml` | models | every row of the specification (`signoff/pomelo.limits.toml`, an equal copy of the lock) and the project's own rows, at the locked corners (tt; ss at 1.71 V and 125 °C; ss at 1.71 V and −40 °C; ff at 1.89 V and −40 °C), with the four drawn cells extracted |
+| `pomelo.toml` | models | every row of the specification (`signoff/pomelo.limits.toml`, an equal copy of the lock) and the project's own rows, at the locked corners (tt; ss at 1.71 V and 125 °C; ss at 1.71 V and −40 °C; ff at 1.89 V and −40 °C), with the four drawn cells extracted; the model's bench, the sequencer's bench, reset test and flow rows; three of the four planted faults |
 | `ota_main.toml`, `booster_p.toml`, `booster_n.toml`, `cmfb_main.toml` | analog | one drawn cell each: DRC, LVS, extraction and one row on the extracted netlist; `booster_p.toml` holds the layout fault |
 | `schematic.toml` | models | the rows that read device operating points by name (`headroom`), on schematics, because extraction renumbers devices |
 
