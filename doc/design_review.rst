@@ -25,23 +25,23 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - high
      - ota_main is two-stage: boosted folded cascode, then an NMOS common source with Miller Cc and Rz.
      - Rows ``ota_dc_gain`` (bench ``openloop``, gain at the amp pins with the real load) and ``fs_ratio``.
-       Worst 138.9 dB (ss_hot); fs_ratio 1.99989 to 2.00015.
+       Worst 138.9 dB (ss_hot); fs_ratio 1.99983 to 1.99995.
    * - R1
      - The input pair that noise needs puts a summing-node pole at 17 to 60 MHz against an 18 to 24 MHz crossover.
      - high
      - R = 10 kOhm; MIM lead caps across Ra and Rb (Ra Ca = Rb Cb).
      - Bench ``loop`` prints the feedback factor's -3 dB frequency ``f_in_mhz``; rows ``phase_margin`` and
-       ``noise``. Worst phase margin 73.1 deg (ff_cold); noise 73.5 nV/rtHz at ss_hot.
+       ``noise``. Worst phase margin 71.8 deg (ff_cold); noise 73.5 nV/rtHz at ss_hot.
    * - R2
      - Range-tap switches in a dead zone at 0.93 to 0.95 V: Ron 10 to 150 kOhm at ss_cold.
      - high
      - NMOS-only tap switches with the body on the tap node.
-     - Rows ``phase_margin`` and ``noise`` at ss_cold. ss_cold: 80.4 deg, 61.7 nV/rtHz.
+     - Rows ``phase_margin`` and ``noise`` at ss_cold. ss_cold: 78.5 deg, 61.7 nV/rtHz.
    * - R3
      - The main common-mode loop crosses above the output pole when its error amplifier has gain.
      - high
      - Degenerated low-gain error pair mirrored into stage 1's sinks.
-     - Row ``cm_phase_margin`` (bench ``cmloop``). Worst 61.3 deg (ff_cold); 61.7 deg with cmfb_main alone extracted.
+     - Row ``cm_phase_margin`` (bench ``cmloop``). Worst 61.4 deg (ff_cold); 61.8 deg with cmfb_main alone extracted.
    * - R4
      - With both outputs at a rail the string holds the input pair off, a stable latch.
      - high
@@ -57,24 +57,24 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - high
      - Crossed wiring in amp_core; booster ports VBNC and VBPC.
      - Rows ``booster_n_phase_margin`` and ``booster_p_phase_margin``; planted fault ``booster_n_straight``,
-       which fails ``ota_dc_gain`` at every corner. Booster loops at least 67.2 deg (P) and 78.6 deg (N); with the fault -35.5 dB (tt), -34.7 (ss_hot), -36.8 (ss_cold), -36.6 dB (ff_cold).
+       which fails ``ota_dc_gain`` at every corner. Booster loops at least 67.3 deg (P) and 78.5 deg (N); with the fault -34.7 to -36.8 dB over the four corners.
    * - R7
      - With the kit's PMOS threshold a PMOS stage 2 leaves booster_p no room at ss_cold.
      - high
      - NMOS stage 2; booster_p's output a single NMOS sink; a headroom bench.
-     - Project row ``headroom`` (configuration ``schematic``). Worst 51.2 mV (ss_hot); at least 55.6 mV over 20 samples at tt.
+     - Project row ``headroom`` (configuration ``schematic``). Worst 51.2 mV (ss_hot); at least 57.7 mV over 20 samples at tt.
    * - R8
      - A slow doublet could pass a settling bench that judges against its own hold's end; the booster window had no
        single run.
      - high
      - ``settle`` judges against each final code's DC point with 2.5 us holds; ``boost`` measures the whole
        window in one run.
-     - Rows ``settling``, ``booster_*_above_crossover``, ``booster_*_below_p2``. Settling worst 145.3 ns (ss_hot); UGF/fc at least 3.10 (P) and 2.49 (N); p2/UGF at least 3.50 (P) and 4.23 (N).
+     - Rows ``settling``, ``booster_*_above_crossover``, ``booster_*_below_p2``. Settling worst 152.3 ns (ss_hot); UGF/fc at least 3.16 (P) and 2.54 (N); p2/UGF at least 3.42 (P) and 4.16 (N).
    * - case 1
      - The references' source impedance adds code-dependent INL that summed bit weights cannot see.
      - high
      - The benches feed the references through 1 Ohm; the ``inl`` bench runs every code on shared references.
-     - Row ``inl``. 0.391 LSB, worst of 20 samples.
+     - Row ``inl``. 0.504 LSB, worst of 20 samples; 0.15 to 0.21 LSB over the corners without mismatch (``inl_corners``).
    * - case 2
      - A sequencer that acts on a change of range_in misses a request held through reset.
      - medium
@@ -113,7 +113,7 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - Lead caps twice too large: Ra Ca = 17.6 ns in the signal path, settling 230.8 ns at ss_hot.
      - medium
      - Units of 12x12 um, sized for about 70 deg at the worst corner; Rz 2x4 um.
-     - Rows ``settling`` and ``phase_margin``; crossings table. Settling worst 145.3 ns (ss_hot), at most 141.2 ns over the six crossings; phase margin at least 73.1 deg.
+     - Rows ``settling`` and ``phase_margin``; crossings table. Settling worst 152.3 ns (ss_hot), at most 147.1 ns over the six crossings; phase margin at least 71.8 deg.
    * - L5
      - Glitch unmeasured: full-scale edges kicked about 17 mV the wrong way and 511 to 512 overshot by 29 to
        37 mV.
@@ -149,7 +149,7 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - high
      - cmfb_main's mirrors, tails and fixed sinks and bias_casc's mirrors sized for matching (design failures).
      - Project rows ``output_cm_error``, ``output_offset``, ``fs_ratio_mismatch`` (20 samples),
-       ``function_mismatch`` (10), ``startup_mismatch`` (4), ``headroom_mismatch`` (20). Worst of the samples: output CM error -18.6 mV (sigma 7.6 mV), offset 3.77 mV (sigma 2.0 mV), fs_ratio 2.00069, function 0.358 LSB, start-up 0.31 us, headroom 55.6 mV.
+       ``function_mismatch`` (10), ``startup_mismatch`` (4), ``headroom_mismatch`` (20). Worst of the samples: output CM error -19.3 mV (sigma 6.5 mV), offset 5.07 mV (sigma 2.6 mV), fs_ratio 1.99894, function 0.295 LSB, start-up 0.34 us, headroom 57.7 mV.
    * - D1
      - ``headroom`` reads device operating points by name, which extraction renumbers.
      - high
@@ -172,8 +172,9 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - CI time with every sample and configuration added.
      - medium
      - Start-up 4 samples on the latch cases, function 10; CPU time counted before adding samples.
-     - CI (``.ci/run``, every configuration) took 62 minutes on 8 cores (388 CPU-minutes) on f27ae63, over the
-       30-minute aim: the operating points at -40 C go through ngspice's transient operating point (L6).
+     - CI (``.ci/run``, every configuration) took 47 minutes on 8 cores (248 CPU-minutes) on 16b596a, over the
+       30-minute aim. The longest job is ``func_typ`` with the sequencer's gates (33 minutes alone); the glitch and
+       start-up decks' longest time step was raised, and the longest runs start first.
    * - D5
      - A model slew fitted from stage 2 reads 45 to 70 V/us and settles 44 % fast.
      - medium
@@ -184,8 +185,9 @@ take; *low* misleads a reader or a bench without changing the circuit.
 Runs
 ----
 
-- Corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of f27ae63 with an empty HOME,
-  2026-12-20 (every configuration in signoff/; the four amplifier cells extracted, capacitance only), 62 minutes on 8 cores, 388 CPU-minutes.
+- Corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of 16b596a with an empty HOME,
+  2026-12-21 (every configuration in signoff/; the four amplifier cells extracted, capacitance only), 47 minutes on 8
+  cores, 248 CPU-minutes.
 - Crossings: ``make crossings`` on 9a4a61b (with the ladders' delay trims), 2026-12-21, schematic; table in
   docs/crossings_table.md.
 - Major-carry trims: a design-time deck of the two ladders and fb_network with both outputs held at 0.9 V, ideal code
