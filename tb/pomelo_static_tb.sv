@@ -1,5 +1,3 @@
-// Static transfer of the pomelo_dac model: loads a parameter file (+params=PATH), steps every code in the range
-// given by +range=0|1 and writes "code vod" lines to +out=PATH. Used by model/inl_bench.py.
 `timescale 1ns / 1ps
 
 module pomelo_static_tb;
