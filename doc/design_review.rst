@@ -174,7 +174,10 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - Start-up 4 samples on the latch cases, function 10; CPU time counted before adding samples.
      - CI (``.ci/run``, every configuration) took 47 minutes on 8 cores (248 CPU-minutes) on 16b596a, over the
        30-minute aim. The longest job is ``func_typ`` with the sequencer's gates (33 minutes alone); the glitch and
-       start-up decks' longest time step was raised, and the longest runs start first.
+       start-up decks' longest time step was raised, and the longest runs start first. CPU-minutes of the pomelo
+       configuration by bench in that run: ratio 49, func_typ 33, func 25, startup 22, model 18 (four corners, because
+       the stretch row ``sfdr`` reads it everywhere), inl 15, boost 11, the ladder fault 10, startup_latch 9, offset 9,
+       the rest under 7 each; 240 in all.
    * - D5
      - A model slew fitted from stage 2 reads 45 to 70 V/us and settles 44 % fast.
      - medium

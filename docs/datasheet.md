@@ -30,7 +30,7 @@ busy <---------|         |   |       +-------------+    |  Ra Ca, Rb Cb --> ota_
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| VREFP, VREFN | reference input | 1.4 V and 0.6 V; the ladders draw 35 to 98 uA from VREFP with the code |
+| VREFP, VREFN | reference input | 1.4 V and 0.6 V; the ladders draw 35 to 98 uA from VREFP with the code (tt, schematic ladders and network, 2026-12-20) |
 | VCM | input | output common-mode level, 0.9 V; drives gates only |
 | IBIAS | input | 10 uA into the pin |
 | clk | digital input | sequencer clock, 20 MHz |
@@ -199,7 +199,9 @@ Loop gain and phase at code 512 in both ranges: crossover 14.2 MHz with 74.2 deg
 | booster_n | 37.3 x 67.4 | 2510 | 356 | ![booster_n](plots/booster_n_layout.png) |
 | cmfb_main | 35.6 x 101.5 | 3617 | 291 | ![cmfb_main](plots/cmfb_main_layout.png) |
 
-Each cell is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in LVS. The ladders, the
+Areas from the cells' own configurations in the CI run of 16b596a; extracted wiring capacitance from their
+extraction (capacitance only), unchanged since the cells were drawn. Each cell is clean in Magic's DRC and the kit's
+KLayout deck and matches its schematic in LVS in that run. The ladders, the
 feedback network, the bias and the sequencer's placement beside the core are not drawn.
 
 ## Not covered
@@ -216,6 +218,7 @@ feedback network, the bias and the sequencer's placement beside the core are not
 - At -40 C every operating point is found by ngspice's transient operating point (Newton and the stepping methods
   fail); each is proved by a kicked transient.
 - The sequencer's timing is signed off at ss 1.60 V 100 C and ff 1.95 V -40 C, the nearest Liberty views; the gate
-  netlist on transistors runs at tt only.
+  netlist on transistors runs at tt only, from the kit's cell netlists (which give no junction areas), with no
+  extracted wiring inside the block and no wire load between its outputs and the ladders' inputs.
 - The glitch at carries other than 511 -> 512 was run only on the two ladders with ideal code edges (255 -> 256 and
   127 -> 128), not through the whole DAC; the charge injection of the ladders' switches was not separated from it.
