@@ -259,3 +259,14 @@
   that the kit's models are written for. A folder without it reads the same models differently.
 - Fix: a design-time copy of a deck takes the run folder's `spice/.spiceinit` with it; every figure in the project
   comes from signoff's runs or from decks run that way.
+
+## func_typ: the run with the sequencer's gates timed out
+- Block: benches (func_typ).
+- Symptom: with the sequencer's routed netlist driving the DAC, `signoff sim signoff/pomelo.toml func_typ --corner tt`
+  stopped at signoff's 30-minute limit for one ngspice run before the 10 us sequence ended; a first sequence of 20 us
+  with 0.5 us holds would have taken about an hour. 2026-12-21.
+- Cause: the gates (147 cells, 1902 transistors) cost about 2.7 CPU-minutes per microsecond at 20 MHz, because every
+  clock edge forces short time steps on the whole matrix, and the operating point with them takes about 3 minutes.
+- Fix: holds of 0.3 us (two edges of latency and the full-scale settling fit in them), the low range reduced to its
+  endpoints, a longest step of 5 ns between edges, and `minutes = 60` on the bench. The run takes 33 CPU-minutes, over
+  the 15 CPU-minute aim.
