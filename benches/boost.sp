@@ -4,6 +4,7 @@
 .include $ROOT/benches/common/code_dc.sp
 .include $ROOT/benches/common/loop_build.sp
 .include $ROOT/benches/common/join_out.sp
+.include $ROOT/benches/common/kick_loop.sp
 .param code=512 rhi=1
 * main loop probe (return side GP/GN, forward side AINP/AINN)
 vprp AINP GP dc 0 ac 0
@@ -30,6 +31,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+set kickfile = op_hi
+.include $ROOT/benches/common/kick_write_loop.sp
 * -- main loop, high range: voltage run (ac1) and current run (ac2)
 alter @vprp[acmag]=0.5
 alter @vprn[acmag]=0.5
@@ -51,6 +54,8 @@ alter @iprn[acmag]=0
 alterparam rhi=0
 reset
 op
+set kickfile = op_lo
+.include $ROOT/benches/common/kick_write_loop.sp
 alter @vprp[acmag]=0.5
 alter @vprn[acmag]=0.5
 alter @vprn[acphase]=180
@@ -66,6 +71,10 @@ ac dec 50 0.01 2g
 let ia = -(i(vprp)-i(vprn))
 alter @iprp[acmag]=0
 alter @iprn[acmag]=0
+* -- each range's point proved by its kicked transient (tran1 low, tran2 high)
+tran 1n 0.7u
+set kickfile = kick_lo
+.include $ROOT/benches/common/kick_write_loop.sp
 alterparam rhi=1
 reset
 op
@@ -160,5 +169,8 @@ let im_nc_vn = imag(ac11.vn)
 let re_nc_ia = real(ia)
 let im_nc_ia = imag(ia)
 wrdata boost.dat re_hi_va im_hi_va re_hi_vn im_hi_vn re_hi_vo im_hi_vo re_hi_ia im_hi_ia re_lo_va im_lo_va re_lo_vn im_lo_vn re_lo_ia im_lo_ia re_bp_va im_bp_va re_bp_vn im_bp_vn re_bp_ia im_bp_ia re_bn_va im_bn_va re_bn_vn im_bn_vn re_bn_ia im_bn_ia re_pc_va im_pc_va re_pc_vn im_pc_vn re_pc_ia im_pc_ia re_nc_va im_nc_va re_nc_vn im_nc_vn re_nc_ia im_nc_ia
+tran 1n 0.7u
+set kickfile = kick_hi
+.include $ROOT/benches/common/kick_write_loop.sp
 .endc
 .end

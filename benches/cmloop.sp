@@ -5,6 +5,7 @@
 .include $ROOT/benches/common/loop_build.sp
 .include $ROOT/benches/common/join_in.sp
 .include $ROOT/benches/common/join_boost.sp
+.include $ROOT/benches/common/kick_loop.sp
 .param code=512 rhi=1
 vcpp OUTP AOUTP dc 0 ac 1
 vcpn OUTN AOUTN dc 0 ac 1
@@ -15,6 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+set kickfile = op
+.include $ROOT/benches/common/kick_write_loop.sp
 ac dec 50 0.01 2g
 let va1 = (v(outp)+v(outn))/2
 let vn1 = (v(aoutp)+v(aoutn))/2
@@ -31,5 +34,8 @@ let im_vn1 = imag(ac1.vn1)
 let re_ia2 = real(ia2)
 let im_ia2 = imag(ia2)
 wrdata cmloop.dat re_va1 im_va1 re_vn1 im_vn1 re_ia2 im_ia2
+tran 1n 0.7u
+set kickfile = kick
+.include $ROOT/benches/common/kick_write_loop.sp
 .endc
 .end

@@ -5,6 +5,7 @@
 .include $ROOT/benches/common/loop_build.sp
 .include $ROOT/benches/common/join_out.sp
 .include $ROOT/benches/common/join_boost.sp
+.include $ROOT/benches/common/kick_loop.sp
 .param code=512 rhi={range_hi}
 vprp AINP GP dc 0 ac 0.5
 vprn AINN GN dc 0 ac 0.5 180
@@ -15,6 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+set kickfile = op
+.include $ROOT/benches/common/kick_write_loop.sp
 ac dec 50 0.01 2g
 let va1 = v(ainp)-v(ainn)
 let vn1 = v(gp)-v(gn)
@@ -35,5 +38,8 @@ let im_vo1 = imag(ac1.vo1)
 let re_ia2 = real(ia2)
 let im_ia2 = imag(ia2)
 wrdata loop.dat re_va1 im_va1 re_vn1 im_vn1 re_vo1 im_vo1 re_ia2 im_ia2
+tran 1n 0.7u
+set kickfile = kick
+.include $ROOT/benches/common/kick_write_loop.sp
 .endc
 .end

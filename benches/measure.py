@@ -196,13 +196,20 @@ def density_at(f, v, f0):
     return 10 ** np.interp(math.log10(f0), np.log10(f), np.log10(v))
 
 
-def kick_deviation(table, names, window):
-    """Largest |v(end) - v(start)| / window over the named columns of a kicked transient, with the column that gives
-    it and its deviation. window is one value for every net or {name: value}."""
-    if table["scale"].size < 2:
+KICK_TAIL = 100e-9  # s: the end of a kicked transient that must lie back at its start
+
+
+def kick_deviation(table, names, window, tail=KICK_TAIL):
+    """Largest |v(t) - v(start)| / window over the named columns of a kicked transient and over its last `tail`
+    seconds, with the column that gives it and its deviation. window is one value for every net or {name: value}.
+    A net that is still ringing or creeping at the end is judged by its largest excursion there, not by the one
+    sample that happens to be last."""
+    t = table["scale"]
+    if t.size < 2:
         raise MeasureError("kicked transient holds fewer than two points")
     limit = window if isinstance(window, dict) else {n: window for n in names}
-    devs = {n: abs(float(table[n][-1] - table[n][0])) for n in names}
+    sel = t >= t[-1] - tail
+    devs = {n: float(np.max(np.abs(table[n][sel] - table[n][0]))) for n in names}
     name = max(devs, key=lambda n: devs[n] / limit[n])
     return devs[name] / limit[name], name, devs[name]
 

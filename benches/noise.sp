@@ -16,12 +16,14 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
+set kickfile = op
+.include $ROOT/benches/common/kick_write.sp
 alter @vrefp_src[acmag]=1
 noise v(outp,outn) vrefp_src dec 10 1k 10meg
 setplot noise1
-set wr_singlescale
-set wr_vecnames
 let vn = onoise_spectrum
 wrdata noise.dat vn
 setplot op1

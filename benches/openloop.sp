@@ -15,21 +15,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+set kickfile = op
+.include $ROOT/benches/common/kick_write_loop.sp
 ac dec 50 0.01 2g
 let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let re_a = real(a)
 let im_a = imag(a)
 wrdata openloop.dat re_a im_a
 tran 1n 0.7u
-let vod = v(aoutp)-v(aoutn)
-let vcm = (v(aoutp)+v(aoutn))/2
-let x1 = v(xamp.xota.x1)
-let x2 = v(xamp.xota.x2)
-let bpg1 = v(bpg1)
-let bpg2 = v(bpg2)
-let bng1 = v(bng1)
-let bng2 = v(bng2)
-wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+set kickfile = kick
+.include $ROOT/benches/common/kick_write_loop.sp
 wrnodev settled.ic
 .endc
 .end

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
@@ -18,10 +19,62 @@ KICK_WINDOW = {"vod": 1e-3, "vcm": 1e-3, "x1": 10e-3, "x2": 10e-3, "bpg1": 10e-3
                "bng2": 10e-3}
 
 
+def data_path(d, stem):
+    """A file that wrdata wrote under a name set in the deck (with or without .dat)."""
+    return os.path.join(d, stem if os.path.isfile(os.path.join(d, stem)) else f"{stem}.dat")
+
+
 def working_point(d, stem="kick"):
     """Refuse a DC figure unless the kicked transient of its deck returned to the operating point."""
-    t = m.read_table(os.path.join(d, stem if os.path.isfile(os.path.join(d, stem)) else f"{stem}.dat"), KICK_NETS)
+    t = m.read_table(data_path(d, stem), KICK_NETS)
     return m.check_working_point(t, KICK_NETS, KICK_WINDOW)
+
+
+VCM_PIN = 0.9   # V, the benches' VCM source
+CONFIG = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "pomelo.toml")
+
+
+def row_limits(name, config=CONFIG):
+    """(min, max) of a project row of signoff/pomelo.toml, in the row's unit."""
+    try:
+        with open(config, "rb") as fh:
+            rows = tomllib.load(fh).get("spec", [])
+        row = next(r for r in rows if r.get("name") == name)
+        return float(row["min"]), float(row["max"])
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise m.MeasureError(f"cannot read {config}: {err}") from None
+    except (StopIteration, KeyError, TypeError, ValueError):
+        raise m.MeasureError(f"{config}: no row {name} with a min and a max") from None
+
+
+def check_midscale(point, config=CONFIG):
+    """Refuse a code-512 point whose vod or output common mode lies outside the output_offset and output_cm_error
+    rows' limits. A latch can be stable, so a kicked transient alone does not show that a point is the working one:
+    at -40 C ngspice's transient operating point can land straight in the latched state and stay there."""
+    lo, hi = row_limits("output_offset", config)
+    if not lo <= point["vod"] * 1e3 <= hi:
+        raise m.MeasureError(f"not the working point: vod {point['vod'] * 1e3:.4g} mV at code 512 lies outside "
+                             f"output_offset's {lo:g} to {hi:g} mV")
+    lo, hi = row_limits("output_cm_error", config)
+    err = (point["vcm"] - VCM_PIN) * 1e3
+    if not lo <= err <= hi:
+        raise m.MeasureError(f"not the working point: the output common mode is {err:.4g} mV from VCM, outside "
+                             f"output_cm_error's {lo:g} to {hi:g} mV")
+
+
+def proved_point(d, op_stem="op", kick_stem="kick", midscale=True):
+    """Refuse a figure read about the operating point written as op_stem unless the kicked transient kick_stem
+    starts at that same point and returns to it, and, at code 512, the point's outputs are where the circuit works."""
+    op = m.read_point(data_path(d, op_stem), KICK_NETS)
+    t = m.read_table(data_path(d, kick_stem), KICK_NETS)
+    for n in KICK_NETS:
+        if abs(t[n][0] - op[n]) > KICK_WINDOW[n]:
+            raise m.MeasureError(f"the kicked transient does not start at the analysis's operating point ({n} "
+                                 f"{t[n][0]:.4g} V against {op[n]:.4g} V)")
+    dev = m.check_working_point(t, KICK_NETS, KICK_WINDOW)
+    if midscale:
+        check_midscale(op)
+    return dev
 
 
 def middlebrook_from(table, prefix):
@@ -106,7 +159,7 @@ def bench_openloop(d):
     the state the circuit settled in, which is what the amplifier does on silicon."""
     t = m.read_table(os.path.join(d, "openloop.dat"), ["re_a", "im_a"])
     try:
-        working_point(d)
+        proved_point(d, midscale=False)
     except m.MeasureError as err:
         if "not the working point" not in str(err):
             raise
@@ -187,6 +240,7 @@ def bench_headroom(d):
 
 
 def bench_loop(d):
+    proved_point(d)
     t = m.read_table(os.path.join(d, "loop.dat"), columns("", ["va1", "vn1", "vo1", "ia2"]))
     loop = m.middlebrook_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
     fc, pm = m.crossover(t["scale"], loop)
@@ -200,6 +254,7 @@ def bench_loop(d):
 
 
 def bench_cmloop(d):
+    proved_point(d)
     t = m.read_table(os.path.join(d, "cmloop.dat"), columns("", ["va1", "vn1", "ia2"]))
     loop = m.middlebrook_loop_gain(m.complex_of(t, "va1"), m.complex_of(t, "vn1"), m.complex_of(t, "ia2"))
     fc, pm = m.crossover(t["scale"], loop)
@@ -208,7 +263,10 @@ def bench_cmloop(d):
 
 def bench_boost(d):
     """Every loop of the run is measured on its own: a loop that cannot be measured leaves out its own figures
-    (and the ratios built on them), with a note, and the others are still printed. Nothing is printed for it."""
+    (and the ratios built on them), with a note, and the others are still printed. Nothing is printed unless the
+    operating points of both ranges are proved by their kicked transients."""
+    proved_point(d, "op_hi", "kick_hi")
+    proved_point(d, "op_lo", "kick_lo")
     names = (columns("hi_", ["va", "vn", "vo", "ia"]) + columns("lo_", ["va", "vn", "ia"])
              + columns("bp_", ["va", "vn", "ia"]) + columns("bn_", ["va", "vn", "ia"])
              + columns("pc_", ["va", "vn", "ia"]) + columns("nc_", ["va", "vn", "ia"]))
@@ -253,9 +311,27 @@ def bench_boost(d):
 
 
 def bench_noise(d):
-    working_point(d)
+    proved_point(d)
     t = m.read_table(os.path.join(d, "noise.dat"), ["vn"])
     return {"vn_100k_nv": m.density_at(t["scale"], t["vn"], 100e3) * 1e9}
+
+
+SUPPLY_WINDOW = (2e-6, 3e-6)   # s: idle, well after the last kick
+
+
+def bench_supply(d):
+    """idd_ma: the mean of the VDD source's current over the idle window, once the kicked transient around it has
+    returned to its start, which must be the working point at code 512."""
+    working_point(d)
+    t0 = m.read_table(data_path(d, "kick"), KICK_NETS)
+    check_midscale({n: t0[n][0] for n in KICK_NETS})
+    t = m.read_table(os.path.join(d, "supply.dat"), ["idd"])
+    if t["scale"][-1] < SUPPLY_WINDOW[1] * (1 - 1e-6):
+        raise m.MeasureError(f"the run stops at {t['scale'][-1]:.3g} s, before the idle window ends")
+    idd = m.window_mean(t["scale"], t["idd"], *SUPPLY_WINDOW)
+    if not idd > 0:
+        raise m.MeasureError(f"the supply current {idd:.3g} A is not positive")
+    return {"idd_ma": idd * 1e3}
 
 
 def read_finals(path):
@@ -297,31 +373,63 @@ def bench_settle(d, vdd=None):
     return [("t_settle_ns", rise * 1e9), ("t_settle_ns", fall * 1e9)]
 
 
-def bench_glitch(d, vdd=None):
-    """Worst impulse (nV s) and peak (mV) of the two major-carry steps 511 -> 512 and 512 -> 511, each against the
-    DC value of its final code, over the hold that follows the edge (D9 crossing VDD/2)."""
-    t = m.read_table(os.path.join(d, "glitch.dat"), ["vod", "d9"] + KICK_NETS[1:])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0")) if vdd is None else vdd
-    if not vdd > 0:
-        raise m.MeasureError("SIGNOFF_VDD is not set")
-    op = {c: m.read_point(os.path.join(d, f"glitch_op{c}.dat"), KICK_NETS) for c in (511, 512)}
-    if not op[512]["vod"] > op[511]["vod"]:
-        raise m.MeasureError("code 512 does not sit above code 511: polarity is wrong")
+GLITCH_CODES = "benches/glitch.codes"
+
+
+def glitch_edges(d, vdd, codes_path=GLITCH_CODES):
+    """Each carry of the glitch run (a step of one code in benches/glitch.codes): its edge (the carry bit crossing
+    VDD/2), and the area and peak of |vod - final| over its hold against the DC value of its final code. Each
+    hold's end must find every probed net at that code's DC point."""
+    steps = read_codes(codes_path)
+    t = m.read_table(os.path.join(d, "glitch.dat"), KICK_NETS)
     time = t["scale"]
-    t_up = m.edge_time(time, t["d9"], vdd / 2, rising=True)
-    t_down = m.edge_time(time, t["d9"], vdd / 2, rising=False, after=t_up)
-    steps = ((t_up, t_down, 512), (t_down, time[-1], 511))
-    out = []
-    for t0, t1, code in steps:
+    starts = list(m.np.cumsum([0.0] + [h for _, _, h in steps]))
+    carries = [k for k in range(1, len(steps)) if abs(steps[k][0] - steps[k - 1][0]) == 1]
+    if not carries:
+        raise m.MeasureError(f"{codes_path}: no step of one code")
+    bit_of = {k: (steps[k][0] ^ steps[k - 1][0]).bit_length() - 1 for k in carries}
+    bits = m.read_table(os.path.join(d, "glitch_bits.dat"), sorted({f"d{b}" for b in bit_of.values()}))
+    if bits["scale"].shape != time.shape or m.np.any(bits["scale"] != time):
+        raise m.MeasureError("glitch_bits.dat and glitch.dat are not on the same time points")
+    if time[-1] < starts[-1] * (1 - 1e-6):
+        raise m.MeasureError(f"the run stops at {time[-1]:.4g} s, before its last hold ends at {starts[-1]:.4g} s")
+    op = {}
+    edges = []
+    for k in carries:
+        prev, code = steps[k - 1][0], steps[k][0]
+        for c in (prev, code):
+            if c not in op:
+                op[c] = m.read_point(os.path.join(d, f"glitch_op{c}.dat"), KICK_NETS)
+        if not (op[code]["vod"] - op[prev]["vod"]) * (code - prev) > 0:
+            raise m.MeasureError(f"code {max(code, prev)} does not sit above code {min(code, prev)}: polarity is wrong")
+        b = bit_of[k]
+        rising = bool((code >> b) & 1)
+        t0 = m.edge_time(time, bits[f"d{b}"], vdd / 2, rising=rising, after=starts[k] - 50e-9)
+        t1 = starts[k + 1] if k + 1 < len(steps) else time[-1]
+        if not t0 < t1:
+            raise m.MeasureError(f"the carry {prev} -> {code} has no edge of d{b} within its hold")
         area, peak = m.glitch(time, t["vod"], t0, t1, op[code]["vod"])
-        out.append((area * 1e9, peak * 1e3))
+        t_check = t1 - 5e-9 if k + 1 < len(steps) else t1
         for n in KICK_NETS:
-            v_end = float(m.np.interp(t1 - (5e-9 if t1 < time[-1] else 0.0), time, t[n]))
+            v_end = float(m.np.interp(t_check, time, t[n]))
             if abs(v_end - op[code][n]) > KICK_WINDOW[n]:
                 raise m.MeasureError(f"not the working point: {n} ends its hold {abs(v_end - op[code][n]) * 1e3:.3g} "
                                      f"mV from the DC point of code {code}")
-    return [("impulse_nvs", max(a for a, _ in out)), ("peak_mv", max(p for _, p in out)),
-            ("impulse_up_nvs", out[0][0]), ("impulse_down_nvs", out[1][0])]
+        edges.append({"from": prev, "to": code, "t0": t0, "final": op[code]["vod"], "impulse_nvs": area * 1e9,
+                      "peak_mv": peak * 1e3})
+    return edges, t
+
+
+def bench_glitch(d, vdd=None, codes_path=GLITCH_CODES):
+    """Worst impulse (nV s) and peak (mV) over every carry of the run, and each carry's own."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0")) if vdd is None else vdd
+    if not vdd > 0:
+        raise m.MeasureError("SIGNOFF_VDD is not set")
+    edges, _ = glitch_edges(d, vdd, codes_path)
+    out = [("impulse_nvs", max(e["impulse_nvs"] for e in edges)), ("peak_mv", max(e["peak_mv"] for e in edges))]
+    for e in edges:
+        out += [(f"impulse_{e['from']}_{e['to']}_nvs", e["impulse_nvs"]), (f"peak_{e['from']}_{e['to']}_mv", e["peak_mv"])]
+    return out
 
 
 def read_codes(path):
@@ -366,12 +474,10 @@ def bench_func(d, name="func", codes_path="benches/func.codes"):
         devs.extend(dev.values())
     if not devs:
         raise m.MeasureError(f"{name}: no codes")
-    out = [("max_dev_lsb", abs(m.worst(devs)))]
-    if name == "func":
-        if 0 not in spans or 1 not in spans:
-            raise m.MeasureError("func needs both ranges")
-        out += [("fs_hi_v", spans[1]), ("fs_lo_v", spans[0])]
-    return out
+    if 0 not in spans or 1 not in spans:
+        raise m.MeasureError(f"{name} needs codes 0 and 1023 in both ranges")
+    # each range is judged against its own endpoint line, so only its span shows which range it ran in
+    return [("max_dev_lsb", abs(m.worst(devs))), ("fs_hi_v", spans[1]), ("fs_lo_v", spans[0])]
 
 
 def bench_func_typ(d):
@@ -379,7 +485,7 @@ def bench_func_typ(d):
 
 
 BENCHES = {"glitch": bench_glitch, "offset": bench_offset, "ratio": bench_ratio, "headroom": bench_headroom, "openloop": bench_openloop, "loop": bench_loop, "cmloop": bench_cmloop, "boost": bench_boost,
-           "noise": bench_noise, "settle": bench_settle, "func": bench_func, "func_typ": bench_func_typ}
+           "noise": bench_noise, "supply": bench_supply, "settle": bench_settle, "func": bench_func, "func_typ": bench_func_typ}
 
 
 def main(argv):

@@ -154,8 +154,8 @@ def run_all(jobs):
 
 
 def loop_parameters(folder):
-    """Fitted loop of one range, its operating point proved by the kicked transient."""
-    post.working_point(folder)
+    """Fitted loop of one range, its operating point proved by the kicked transient that starts from it."""
+    post.proved_point(folder, "loop_op.dat", "kick.dat", midscale=False)
     t = m.read_table(os.path.join(folder, "loop_ac.dat"), ["re_h", "im_h", "re_a", "im_a"])
     params = fit.fit_loop(t["scale"], m.complex_of(t, "h"), m.complex_of(t, "a"))
     op = m.read_point(os.path.join(folder, "loop_op.dat"), ["vod", "vcm"])

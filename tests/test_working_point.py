@@ -1,0 +1,213 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m  # noqa: E402
+import post  # noqa: E402
+from test_measure import F, known_loop  # noqa: E402
+
+NETS = post.KICK_NETS
+START = [2.46e-6, 0.8934, 0.6964, 0.6964, 0.3943, 0.3943, 1.0871, 1.0871]
+
+# the loop bench's kicked transient with booster_n wired straight (tt, high range), a few of its samples typed in:
+# the kicks into BNG1 and X1 throw the N-side cascode gates to the rails and vod to +1.69 V, where it stays
+LATCHED = [
+    (0.0, START),
+    (55.4e-9, [4.44e-4, 0.8935, 0.6962, 0.6967, 0.3942, 0.3943, 1.0959, 1.0822]),
+    (95.4e-9, [0.2208, 0.7797, 0.6918, 0.7320, 0.3592, 0.4263, 1.6991, 0.3793]),
+    (237.4e-9, [1.4899, 0.7883, 0.6504, 0.8319, 0.3323, 0.4547, 1.7969, 0.0824]),
+    (441.4e-9, [1.6145, 0.8155, 0.6585, 1.6348, 0.4576, 0.3469, 1.7960, 0.0820]),
+    (601.4e-9, [1.6885, 0.8516, 0.6448, 1.6833, 0.5420, 0.2140, 1.7965, 0.0821]),
+    (641.4e-9, [1.6861, 0.8504, 0.6458, 1.6833, 0.5422, 0.2121, 1.7965, 0.0821]),
+    (681.4e-9, [1.6850, 0.8499, 0.6460, 1.6834, 0.5423, 0.2112, 1.7965, 0.0821]),
+    (700.0e-9, [1.6848, 0.8498, 0.6460, 1.6834, 0.5423, 0.2111, 1.7965, 0.0821]),
+]
+
+
+def write(path, text):
+    with open(path, "w") as fh:
+        fh.write(text)
+
+
+def write_kick(d, rows, stem="kick", op_stem="op", op=None):
+    write(os.path.join(d, stem), "time " + " ".join(NETS) + "\n"
+          + "".join(" ".join(f"{x:.9e}" for x in [t] + v) + "\n" for t, v in rows))
+    write(os.path.join(d, op_stem), "vdd " + " ".join(NETS) + "\n"
+          + " ".join(f"{x:.9e}" for x in [1.8] + (op or rows[0][1])) + "\n")
+
+
+def returning(tail_bump=0.0, net="vod", t_bump=650e-9):
+    """A kicked transient that leaves and comes back; `net` is off by tail_bump at t_bump."""
+    times = [0.0, 60e-9, 200e-9, 400e-9, 550e-9, t_bump, 690e-9, 700e-9]
+    rows = []
+    for t in times:
+        v = list(START)
+        if 50e-9 < t < 400e-9:
+            v = [x + 0.02 for x in v]
+        if t == t_bump:
+            v[NETS.index(net)] += tail_bump
+        rows.append((t, v))
+    return rows
+
+
+def loop_run(d, kick_rows):
+    va1, vn1, ia2, _ = known_loop()
+    vo1 = 2 * vn1
+    cols = {"va1": va1, "vn1": vn1, "vo1": vo1, "ia2": ia2}
+    names = [f"{p}_{s}" for s in ("va1", "vn1", "vo1", "ia2") for p in ("re", "im")]
+    write(os.path.join(d, "loop.dat"), "frequency " + " ".join(names) + "\n" + "".join(
+        " ".join(f"{x:.9e}" for x in [F[i]] + [getattr(cols[n[3:]][i], "real" if n[:2] == "re" else "imag")
+                                              for n in names]) + "\n" for i in range(F.size)))
+    write_kick(d, kick_rows)
+
+
+def test_the_kick_check_judges_the_whole_tail_not_the_last_sample():
+    # vod 3 mV off 50 ns before the end and back at the last sample: refused; the same bump 150 ns before the end,
+    # outside the tail, is part of the kicks and passes
+    def table(rows):
+        t = np.array([r[0] for r in rows])
+        return {"scale": t, **{n: np.array([r[1][k] for r in rows]) for k, n in enumerate(NETS)}}
+    with pytest.raises(m.MeasureError, match="vod moved 3 mV"):
+        m.check_working_point(table(returning(3e-3, t_bump=650e-9)), NETS, post.KICK_WINDOW)
+    assert m.check_working_point(table(returning(3e-3, t_bump=550e-9 - 1e-12)), NETS, post.KICK_WINDOW) < 1e-3
+    # a bump of either sign inside the tail, on an inner net with its 10 mV window
+    with pytest.raises(m.MeasureError, match="bng2 moved 12 mV"):
+        m.check_working_point(table(returning(-12e-3, net="bng2")), NETS, post.KICK_WINDOW)
+    assert m.check_working_point(table(returning(6e-3, net="bng2")), NETS, post.KICK_WINDOW) == pytest.approx(6e-3)
+
+
+def test_the_loop_reader_measures_a_proved_point(tmp_path):
+    loop_run(str(tmp_path), returning())
+    figs = post.bench_loop(str(tmp_path))
+    _, _, _, t = known_loop()
+    fc, pm = m.crossover(F, t)
+    assert figs["pm_deg"] == pytest.approx(pm, abs=0.05) and figs["fc_mhz"] == pytest.approx(fc / 1e6, rel=1e-3)
+
+
+def test_the_loop_reader_refuses_a_latched_kick_record(tmp_path):
+    loop_run(str(tmp_path), LATCHED)
+    with pytest.raises(m.MeasureError, match="not the working point: vod moved 1.69e\\+03 mV"):
+        post.bench_loop(str(tmp_path))
+
+
+def test_the_loop_reader_refuses_a_kick_from_another_point(tmp_path):
+    loop_run(str(tmp_path), returning())
+    write_kick(str(tmp_path), returning(), op=[START[0], START[1] + 0.2] + START[2:])
+    with pytest.raises(m.MeasureError, match="does not start at the analysis's operating point \\(vcm"):
+        post.bench_loop(str(tmp_path))
+
+
+def test_the_loop_reader_fails_without_its_records(tmp_path):
+    loop_run(str(tmp_path), returning())
+    os.remove(os.path.join(str(tmp_path), "op"))
+    with pytest.raises(m.MeasureError, match="missing"):
+        post.bench_loop(str(tmp_path))
+    loop_run(str(tmp_path), returning())
+    write(os.path.join(str(tmp_path), "kick"), "time vod\n0 1\n1e-6 x\n")
+    with pytest.raises(m.MeasureError):
+        post.bench_loop(str(tmp_path))
+
+
+def test_the_common_mode_and_noise_readers_refuse_a_latched_point(tmp_path):
+    d = str(tmp_path)
+    write_kick(d, LATCHED)
+    write(os.path.join(d, "cmloop.dat"), "frequency re_va1 im_va1 re_vn1 im_vn1 re_ia2 im_ia2\n"
+          + "".join(f"{f:.6e} 1 0 -10 0 0.1 0\n" for f in F))
+    with pytest.raises(m.MeasureError, match="not the working point"):
+        post.bench_cmloop(d)
+    write(os.path.join(d, "noise.dat"), "frequency vn\n1e3 1e-7\n1e5 6e-8\n1e7 5e-8\n")
+    with pytest.raises(m.MeasureError, match="not the working point"):
+        post.bench_noise(d)
+    write_kick(d, returning())
+    assert post.bench_noise(d)["vn_100k_nv"] == pytest.approx(60.0)
+
+
+def test_the_booster_reader_needs_both_ranges_proved(tmp_path):
+    d = str(tmp_path)
+    write_kick(d, returning(), "kick_hi", "op_hi")
+    write_kick(d, LATCHED, "kick_lo", "op_lo")
+    with pytest.raises(m.MeasureError, match="not the working point"):
+        post.bench_boost(d)
+    write_kick(d, returning(), "kick_lo", "op_lo")
+    write_kick(d, LATCHED, "kick_hi", "op_hi")
+    with pytest.raises(m.MeasureError, match="not the working point"):
+        post.bench_boost(d)
+
+
+def supply_run(d, idd, stop=3e-6, kick_rows=None):
+    t = np.linspace(0, stop, 301)
+    write(os.path.join(d, "supply.dat"), "time idd\n" + "".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, idd(t))))
+    rows = kick_rows or [(x * stop / 0.7e-6, v) for x, v in returning()]
+    write(os.path.join(d, "kick"), "time " + " ".join(NETS) + "\n"
+          + "".join(" ".join(f"{x:.9e}" for x in [t] + v) + "\n" for t, v in rows))
+
+
+def test_the_supply_reader_averages_the_idle_window(tmp_path):
+    d = str(tmp_path)
+    # 1.2 mA while the kicks settle, then 0.95 mA with a 0.1 mA ripple that averages out over the window
+    supply_run(d, lambda t: np.where(t < 2e-6, 1.2e-3, 0.95e-3 + 0.1e-3 * np.sin(2 * np.pi * (t - 2e-6) / 0.5e-6)))
+    assert post.bench_supply(d)["idd_ma"] == pytest.approx(0.95, rel=2e-3)
+    supply_run(d, lambda t: np.full_like(t, 0.48e-3))
+    assert post.bench_supply(d)["idd_ma"] == pytest.approx(0.48, rel=1e-6)
+
+
+def test_the_supply_reader_refuses_a_latched_point_a_short_run_and_a_missing_record(tmp_path):
+    d = str(tmp_path)
+    supply_run(d, lambda t: np.full_like(t, 0.9e-3), kick_rows=[(t * 3e-6 / 0.7e-6, v) for t, v in LATCHED])
+    with pytest.raises(m.MeasureError, match="not the working point"):
+        post.bench_supply(d)
+    supply_run(d, lambda t: np.full_like(t, 0.9e-3), stop=2.5e-6)
+    with pytest.raises(m.MeasureError, match="before the idle window ends"):
+        post.bench_supply(d)
+    supply_run(d, lambda t: np.full_like(t, -0.9e-3))
+    with pytest.raises(m.MeasureError, match="not positive"):
+        post.bench_supply(d)
+    os.remove(os.path.join(d, "supply.dat"))
+    with pytest.raises(m.MeasureError, match="missing"):
+        post.bench_supply(d)
+
+
+# the cmloop bench's operating point with booster_n wired straight at ss_cold (ngspice's transient operating point):
+# already latched, and stable, so its kicked transient returns to it
+LATCHED_STABLE = [1.6731, 0.8422, 0.6252, 1.6135, 0.3529, 0.0652, 1.7045, 0.0654]
+
+
+def test_a_stable_latch_is_not_the_working_point(tmp_path):
+    d = str(tmp_path)
+    rows = [(t, [x + (0.3e-3 if 50e-9 < t < 400e-9 else 0.0) for x in LATCHED_STABLE])
+            for t in (0.0, 100e-9, 300e-9, 650e-9, 700e-9)]
+    write_kick(d, rows)
+    assert m.check_working_point(m.read_table(os.path.join(d, "kick"), NETS), NETS, post.KICK_WINDOW) < 1e-3
+    write(os.path.join(d, "cmloop.dat"), "frequency re_va1 im_va1 re_vn1 im_vn1 re_ia2 im_ia2\n"
+          + "".join(f"{f:.6e} 1 0 -10 0 0.1 0\n" for f in F))
+    with pytest.raises(m.MeasureError, match="vod 1673 mV at code 512"):
+        post.bench_cmloop(d)
+
+
+@pytest.mark.parametrize("vod, vcm, ok", [(9e-3, 0.9, True), (-9e-3, 0.9, True), (11e-3, 0.9, False),
+                                          (-11e-3, 0.9, False), (0.0, 0.876, True), (0.0, 0.924, True),
+                                          (0.0, 0.874, False), (0.0, 0.926, False)])
+def test_the_midscale_point_is_held_to_the_offset_and_cm_rows(vod, vcm, ok):
+    point = {"vod": vod, "vcm": vcm}
+    if ok:
+        post.check_midscale(point)
+    else:
+        with pytest.raises(m.MeasureError, match="not the working point"):
+            post.check_midscale(point)
+
+
+def test_the_midscale_check_fails_without_its_rows(tmp_path):
+    config = tmp_path / "x.toml"
+    config.write_text('[[spec]]\nname = "output_offset"\nmin = -10\nmax = 10\n')
+    with pytest.raises(m.MeasureError, match="no row output_cm_error"):
+        post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
+    config.write_text('[[spec]]\nname = "output_offset"\nmin = -10\n')
+    with pytest.raises(m.MeasureError, match="no row output_offset"):
+        post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
+    with pytest.raises(m.MeasureError, match="cannot read"):
+        post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(tmp_path / "none.toml"))
