@@ -171,20 +171,10 @@ def step_data(d, vdd):
 
 
 def glitch_data(d, vdd):
-    """Major-carry steps: vod against the DC value of each new code, and each edge's impulse and peak."""
-    path = os.path.join(d, "glitch.dat")
-    t = m.read_table(path, ["vod", "d9"])
-    figures = dict(post.bench_glitch(d, vdd))
-    final = {c: m.read_point(os.path.join(d, f"glitch_op{c}.dat"), ["vod"])["vod"] for c in (511, 512)}
-    time = t["scale"]
-    t_up = m.edge_time(time, t["d9"], vdd / 2, rising=True)
-    t_down = m.edge_time(time, t["d9"], vdd / 2, rising=False, after=t_up)
-    edges = []
-    for t0, t1, code in ((t_up, t_down, 512), (t_down, time[-1], 511)):
-        impulse, peak = m.glitch(time, t["vod"], t0, t1, final[code])
-        edges.append({"t0": t0, "code": code, "final": final[code], "impulse_nvs": impulse * 1e9,
-                      "peak_mv": peak * 1e3})
-    return {"t": time, "vod": t["vod"], "edges": edges, "figures": figures, "file": path}
+    """Every carry of the glitch run: vod against the DC value of each new code, and each edge's impulse and peak."""
+    edges, t = post.glitch_edges(d, vdd)
+    return {"t": t["scale"], "vod": t["vod"], "edges": edges, "figures": dict(post.bench_glitch(d, vdd)),
+            "file": os.path.join(d, "glitch.dat")}
 
 
 def noise_data(d):
@@ -305,18 +295,20 @@ def plot_fs_step():
 def plot_glitch():
     d = run_folder("glitch", CORNER)
     g = glitch_data(d, corner_conditions(os.path.join(ROOT, CORNERS), CORNER)[0])
-    plt, fig, ax = figure(1, 2)
-    for a, e, label in zip(ax[0], g["edges"], ("code 511 -> 512", "code 512 -> 511")):
+    plt, fig, ax = figure(2, 3)
+    # rising carries on the top row, falling below, one column for each carry bit
+    order = sorted(g["edges"], key=lambda e: (e["to"] < e["from"], min(e["to"], e["from"])))
+    for a, e in zip([a for row in ax for a in row], order):
         sel = (g["t"] > e["t0"] - 10e-9) & (g["t"] < e["t0"] + 80e-9)
         tn = (g["t"][sel] - e["t0"]) * 1e9
         a.plot(tn, (g["vod"][sel] - e["final"]) * 1e3, lw=1.2, color="k")
         a.axvline(0, color="0.5", lw=0.8, ls=":")
         a.set(xlabel="time from the code edge (ns)", ylabel="OUTP - OUTN - final (mV)", xlim=(tn[0], tn[-1]),
-              title=f"{label}: peak {e['peak_mv']:.1f} mV, impulse {e['impulse_nvs']:.2f} nV s")
+              title=f"{e['from']} -> {e['to']}: {e['peak_mv']:.1f} mV, {e['impulse_nvs']:.2f} nV s")
         a.grid(alpha=0.3)
-    finish(plt, fig, "Major-carry glitch, high range, 2 pF per output (impulse over the 5 us hold)",
+    finish(plt, fig, "Carry glitches, high range, 2 pF per output (impulse over each 5 us hold)",
            caption("glitch", d, g["file"]), "glitch.png")
-    return {"peak_up_mv": g["edges"][0]["peak_mv"], "peak_down_mv": g["edges"][1]["peak_mv"], **g["figures"]}
+    return g["figures"]
 
 
 def plot_inl_dnl():
