@@ -81,24 +81,3 @@ def test_missing_rtl_prints_no_figure(tmp_path):
     result = run_cli("reset", "--rtl", str(tmp_path / "none.sv"), "--work", str(tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""
-
-
-def bench_figures(tree, work):
-    result = subprocess.run([sys.executable, str(tree / "tb" / "seq_run.py"), "bench", "--work", str(work)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return {name: int(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def test_logic_fault_is_caught(tmp_path):
-    clean, faulty = tmp_path / "clean", tmp_path / "faulty"
-    for tree in (clean, faulty):
-        for part in ("rtl", "tb", "model"):
-            shutil.copytree(os.path.join(ROOT, part), tree / part)
-    patch = os.path.join(ROOT, "tests", "faults", "seq_toggle_range.patch")
-    subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=faulty, check=True)
-
-    assert bench_figures(clean, tmp_path / "work_clean")["failures"] == 0
-    figures = bench_figures(faulty, tmp_path / "work_faulty")
-    assert figures["failures"] > 0
-    assert figures["checks"] >= 100

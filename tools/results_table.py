@@ -1,4 +1,7 @@
 import csv
+import json
+import os
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -21,8 +24,34 @@ def worst(row, values):
     return min(values)
 
 
-def holds(row, v):
-    return ("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"])
+def report_states(path):
+    """{row: state} from signoff's report.json: each row's item as signoff judged it (met or missed, marked pending
+    where the pending list holds it), and each stretch row from the note that signoff writes for it."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"missing signoff's report {path}")
+    try:
+        with open(path) as fh:
+            spec = json.load(fh)["checks"]["spec"]
+        items, notes = spec["items"], spec.get("notes", [])
+    except (ValueError, KeyError, TypeError) as err:
+        raise SystemExit(f"{path}: no spec check in the report ({err})") from None
+    states = {}
+    for item in items:
+        try:
+            name, status = item["name"], item["status"]
+        except (KeyError, TypeError):
+            raise SystemExit(f"{path}: unreadable spec item {item!r}") from None
+        if status not in ("pass", "fail"):
+            raise SystemExit(f"{path}: unknown status {status!r} of row {name}")
+        if "pending" in item:
+            states[name] = f"pending ({'met' if status == 'pass' else 'missed'})"
+        else:
+            states[name] = "met" if status == "pass" else "missed"
+    for note in notes:
+        mt = re.match(r"stretch row (\S+), (met|missed)\b", note)
+        if mt:
+            states[mt.group(1)] = f"stretch: {mt.group(2)}"
+    return states
 
 
 def limit_text(row):
@@ -34,10 +63,10 @@ def limit_text(row):
 
 def main(argv):
     values_path = argv[1] if len(argv) > 1 else "build/signoff/config_pomelo/spec/values.csv"
+    # the report lies two levels above the values (OUT/spec/values.csv, OUT/report.json)
+    states = report_states(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(values_path))), "report.json"))
     corners = CORNERS
-    empty = "no value: part not built (pending)"
     if len(argv) > 2:
-        empty = "no value from the run"
         with open(argv[2], "rb") as fh:
             config = tomllib.load(fh)
         rows = config.get("spec", [])
@@ -58,23 +87,14 @@ def main(argv):
            "|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         name = row["name"]
-        cells, states = [], []
+        if name not in states:
+            raise SystemExit(f"row {name} has no state in signoff's report")
+        cells = []
         for corner in corners:
             got = vals[name].get(corner)
-            if got:
-                v = worst(row, got)
-                cells.append(f"{v:.6g}")
-                states.append(holds(row, v))
-            else:
-                cells.append("-")
-        if not states:
-            state = empty
-        elif row.get("stretch"):
-            state = "stretch: " + ("met" if all(states) else "missed")
-        else:
-            state = "met" if all(states) else "missed"
+            cells.append(f"{worst(row, got):.6g}" if got else "-")
         src = ", ".join(sorted(kinds[name])) or "-"
-        out.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {src} | {state} |")
+        out.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {src} | {states[name]} |")
     print("\n".join(out))
     return 0
 
