@@ -119,16 +119,17 @@ def closed_loop_response(params, f):
 
 
 def settle_error_pct(model_times, transistor_times):
-    """(worst model time, worst transistor time, |difference| / transistor x 100): the worse (longer) of each set."""
+    """(model time, transistor time, |difference| / transistor x 100) of the edge that the model misses most, the
+    edges taken in the same order from both (rise, fall): a model fast on one edge and slow on the other must not
+    pass because its longer edge happens to match the transistors' longer one."""
     model_times = list(model_times)
     transistor_times = list(transistor_times)
-    if not model_times or not transistor_times:
-        raise m.MeasureError("a settling time is missing")
+    if not model_times or len(model_times) != len(transistor_times):
+        raise m.MeasureError("the model and the transistors do not give a settling time for each edge")
     if not all(math.isfinite(x) and x > 0 for x in model_times + transistor_times):
         raise m.MeasureError("a settling time is not positive and finite")
-    tm = max(model_times)
-    tt = max(transistor_times)
-    return tm, tt, abs(tm - tt) / tt * 100
+    return max(((tm, tt, abs(tm - tt) / tt * 100) for tm, tt in zip(model_times, transistor_times)),
+               key=lambda r: r[2])
 
 
 def sine_codes(samples, cycles, bits=10):

@@ -115,19 +115,29 @@ def test_fit_loop_refuses_garbled_sweeps():
 
 # ---- settling comparison
 
-def test_settle_error_takes_the_worse_edge_of_each_in_both_orders():
+def test_settle_error_takes_the_worse_edge_in_both_orders():
     for model_times, transistor_times in (([120e-9, 130e-9], [140e-9, 150e-9]),
                                           ([130e-9, 120e-9], [150e-9, 140e-9])):
         tm, tt, err = fit.settle_error_pct(model_times, transistor_times)
-        assert (tm, tt) == (130e-9, 150e-9)
-        assert err == pytest.approx(100 * 20 / 150, rel=1e-9)
+        assert (tm, tt) == (120e-9, 140e-9)
+        assert err == pytest.approx(100 * 20 / 140, rel=1e-9)
     # a model slower than the transistors is off by as much
     assert fit.settle_error_pct([170e-9], [150e-9])[2] == pytest.approx(100 * 20 / 150, rel=1e-9)
+
+
+def test_settle_error_opposite_edges_do_not_cancel():
+    # each set's longer edge is 150 ns, but each edge is 50 ns off
+    tm, tt, err = fit.settle_error_pct([150e-9, 100e-9], [100e-9, 150e-9])
+    assert (tm, tt) == (150e-9, 100e-9) and err == pytest.approx(50.0, rel=1e-9)
+    tm, tt, err = fit.settle_error_pct([100e-9, 150e-9], [150e-9, 100e-9])
+    assert (tm, tt) == (150e-9, 100e-9) and err == pytest.approx(50.0, rel=1e-9)
 
 
 def test_settle_error_refuses_missing_or_meaningless_times():
     with pytest.raises(m.MeasureError):
         fit.settle_error_pct([], [150e-9])
+    with pytest.raises(m.MeasureError):
+        fit.settle_error_pct([130e-9], [150e-9, 140e-9])
     with pytest.raises(m.MeasureError):
         fit.settle_error_pct([130e-9], [0.0])
     with pytest.raises(m.MeasureError):

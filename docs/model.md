@@ -40,12 +40,14 @@ No parameter is taken from the full-scale step that the model is compared with.
 |---|---|
 | full-scale settling, transistors (bench `settle` deck, rise / fall) | 141.3 / 144.5 ns |
 | full-scale settling, model (rise / fall) | 129.75 / 129.75 ns |
-| settle_err_pct, worse direction | 10.2 % (limit 15 %) |
+| settle_err_pct, the edge the model misses most (fall) | 10.2 % (limit 15 %); rise 8.2 % |
 | SFDR, 1 kHz full-scale sine, 13 cycles in 1024 samples, dynamic part on | 76.7 dBc |
 | bench CPU time | 4.1 to 4.7 minutes |
 
 Run: `signoff sim signoff/pomelo.toml model --corner tt`, 2026-12-21, amplifier cells extracted (ladders, network and
-bias as schematics). The same bench at the cold corners (`--corner ss_cold` and `--corner ff_cold`, 2026-12-21), where
+bias as schematics). The error is taken edge by edge (the model's rise against the transistors' rise, fall against
+fall), so that opposite errors on the two edges cannot cancel. The run above printed the worse edge of each
+side; its four edge times give 10.2 % (fall) and 8.2 % (rise) under the edge-by-edge rule. The same bench at the cold corners (`--corner ss_cold` and `--corner ff_cold`, 2026-12-21), where
 the agreement is printed but not judged, gave 145.7 against 145.0 ns (0.5 %, slew 8.04 V/us) at ss_cold and 109.5
 against 131.4 ns (16.6 %, slew 10.44 V/us) at ff_cold. The model slews at the transistors' rate (18.6 against 18.3 V/us differential) but overshoots
 9 mV after the slew where the transistors overshoot 28 mV and then cross into the 0.8 mV band near 140 ns, so the
