@@ -202,8 +202,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CO2 model=cap_mim_m3_1 W=12 L
 C {lab_pin.sym} 0 1570 0 0 {name=l79 lab=OUTP}
 C {lab_pin.sym} 0 1630 0 0 {name=l80 lab=VSS}
 T {CO2: as CO1} 70 1640 0 0 0.15 0.15 {}
-T {CW1: wire load, output inside the cell, about 60 um at 0.1 fF/um} 770 1640 0 0 0.15 0.15 {}
-T {CW2: wire load, about 60 um} 1470 1640 0 0 0.15 0.15 {}
-T {CW3: wire load, CMI across both loads, about 40 um} 2170 1640 0 0 0.15 0.15 {}
-T {CW4: wire load, folding node, about 30 um} 70 1960 0 0 0.15 0.15 {}
-T {CW5: wire load, folding node, about 30 um} 770 1960 0 0 0.15 0.15 {}

@@ -184,8 +184,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1280 0 0 {name=CO2 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1400 1250 0 0 {name=l71 lab=OUTP}
 C {lab_pin.sym} 1400 1310 0 0 {name=l72 lab=VSS}
 T {CO2: as CO1} 1470 1320 0 0 0.15 0.15 {}
-T {CW1: wire load, output inside the cell, about 60 um at 0.1 fF/um} 2170 1320 0 0 0.15 0.15 {}
-T {CW2: wire load, about 60 um} 70 1640 0 0 0.15 0.15 {}
-T {CW3: wire load, CMI across both sinks, about 40 um} 770 1640 0 0 0.15 0.15 {}
-T {CW4: wire load, folding node, about 30 um} 1470 1640 0 0 0.15 0.15 {}
-T {CW5: wire load, folding node, about 30 um} 2170 1640 0 0 0.15 0.15 {}

@@ -156,8 +156,10 @@ netlist for ngspice → `build/netlist/pomelo_seq_gates.spice`), `make plots` (t
 ## Sign-off
 
 The project needs `signoff`, the project's sign-off command. Only a last line of **SIGNOFF PASS** is signed off.
-While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN; CI fails on SIGNOFF FAIL or SIGNOFF
-ERROR. In the run of the table every configuration ends in SIGNOFF PASS. `make test` runs every configuration in `signoff/`:
+signoff reads the rows of `signoff/pending` whose keys name a configuration and a check (`pomelo:spec:ROW`): a row
+that fails under such a key turns the verdict into SIGNOFF OPEN. The rows whose keys have no colon are the project's
+own list of parts not built and goals not met, which signoff prints and does not judge, so a run can end in SIGNOFF
+PASS while they stand. CI fails on SIGNOFF FAIL or SIGNOFF ERROR. In the run of the table every configuration ends in SIGNOFF PASS. `make test` runs every configuration in `signoff/`:
 
 | configuration | kind | what it holds |
 |---|---|---|
