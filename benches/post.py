@@ -34,17 +34,22 @@ VCM_PIN = 0.9   # V, the benches' VCM source
 CONFIG = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff", "pomelo.toml")
 
 
-def row_limits(name, config=CONFIG):
-    """(min, max) of a project row of signoff/pomelo.toml, in the row's unit."""
+def row_limits(name, config=CONFIG, unit="mV"):
+    """(min, max) of the one project row of signoff/pomelo.toml with that name, which must be in `unit`."""
     try:
         with open(config, "rb") as fh:
-            rows = tomllib.load(fh).get("spec", [])
-        row = next(r for r in rows if r.get("name") == name)
-        return float(row["min"]), float(row["max"])
+            rows = [r for r in tomllib.load(fh).get("spec", []) if r.get("name") == name]
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise m.MeasureError(f"cannot read {config}: {err}") from None
-    except (StopIteration, KeyError, TypeError, ValueError):
-        raise m.MeasureError(f"{config}: no row {name} with a min and a max") from None
+    if len(rows) != 1:
+        raise m.MeasureError(f"{config}: {len(rows)} rows named {name}, not one")
+    row = rows[0]
+    lo, hi = row.get("min"), row.get("max")
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in (lo, hi)) or not lo < hi:
+        raise m.MeasureError(f"{config}: row {name} has no numeric min below its max")
+    if row.get("unit") != unit:
+        raise m.MeasureError(f"{config}: row {name} is in {row.get('unit')!r}, not {unit}")
+    return float(lo), float(hi)
 
 
 def check_midscale(point, config=CONFIG):

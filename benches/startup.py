@@ -6,22 +6,28 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure as m  # noqa: E402
+import post  # noqa: E402
 
 # a case still invalid at the end of its run prints T_STOP_US, over the 10 us limit
 T_STOP_US = 12.0
-# valid once vod stays within 0.05 % of the 1.6 V span of the range's reference point, and every other probed net
-# within NET_BAND of it; the reference is an operating point proved by its own kicked transient
-VOD_BAND = 0.8e-3
+# valid once vod stays within 0.05 % of the range's span of the reference point, vcm within CM_BAND of it and every
+# inner net within NET_BAND. The reference is the range's operating point, proved by its own kicked transient and
+# by outputs within the output_offset and output_cm_error rows, since a latch can be stable too.
+SPAN = {1: post.SPAN_HIGH, 0: post.SPAN_HIGH / 2}
+VOD_FRACTION = 0.05e-2
+CM_BAND = 10e-3
 NET_BAND = 50e-3
 # a forced level this close to the net's working level is no wrong state, so the case is left out with a note
 WRONG_STATE = 0.3
+FORCE_TOL = 10e-3
 NETS = ["vod", "vcm", "x1", "x2", "bpg1", "bpg2", "bng1", "bng2"]
 # Stage-1 outputs of ota_main (net names in its schematic).
 X_NETS = ("xamp.xota.X1", "xamp.xota.X2")
 
 # A latch with both outputs at a rail is a stable state, and whether a supply ramp reaches it is a race. Each range
-# therefore also restarts from forced states: the transient's initial point holds the named nets at a rail (.ic)
-# and releases them at t = 0.
+# therefore also restarts from forced states: a bench switch holds each named net at its rail through the operating
+# point and opens within the first nanosecond. It is a switch and not an .ic because ngspice's last resort for an
+# operating point, the transient one, drops the .ic (bp_low, high range, ff_cold) but keeps every source and switch.
 CASES = {
     "ramp": None,
     "bp_low": ({"BPG1": 0, "BPG2": 0}),
@@ -30,8 +36,12 @@ CASES = {
     "bn_high": ({"BNG1": "vdd", "BNG2": "vdd"}),
     "x_low": ({X_NETS[0]: 0, X_NETS[1]: 0}),
     "x_high": ({X_NETS[0]: "vdd", X_NETS[1]: "vdd"}),
+    "x_pn": ({X_NETS[0]: "vdd", X_NETS[1]: 0}),
+    "x_np": ({X_NETS[0]: 0, X_NETS[1]: "vdd"}),
     "out_low": ({"OUTP": 0, "OUTN": 0}),
     "out_high": ({"OUTP": "vdd", "OUTN": "vdd"}),
+    "out_pn": ({"OUTP": "vdd", "OUTN": 0}),
+    "out_np": ({"OUTP": 0, "OUTN": "vdd"}),
 }
 
 DECK = """* pomelo-dac startup, case {case}, range_hi {rng} (written by benches/startup.py)
@@ -46,11 +56,11 @@ crefp VREFP 0 100n
 vrefn_src refn_s 0 0.6
 rrefn refn_s VREFN 1
 crefn VREFN 0 100n
-vcm_src VCM 0 0.9
+vcm_src VCM 0 {vcm}
 ibias 0 IBIAS 10u
 {build}
 {kicks}
-{ic}
+{force}
 .save v(outp) v(outn) v(xamp.xota.x1) v(xamp.xota.x2) v(bpg1) v(bpg2) v(bng1) v(bng2)
 .control
 set num_threads=1
@@ -76,6 +86,11 @@ REF = """op
 tran 1n 0.7u
 """ + PROBES + """wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
+FORCE = """* forced nets: held through 0.01 ohm until the switches open at 0.6 ns
+vfrc_on frc_on 0 pwl(0 1 1n 0)
+.model frc_sw sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+"""
+
 TRAN = """tran 1n {stop}u 0 20n
 """ + PROBES + """wrdata startup.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
@@ -99,7 +114,7 @@ BUILD = ["buffers.sp", "code_dc.sp", "loop_build.sp", "join_in.sp", "join_out.sp
 def build_text(guess):
     """The benches' common build, with $ROOT (which signoff fills in for decks) set to the project's root. The leaf
     netlists come from $SIGNOFF_NETLIST here, so the build's own include of them is left out; so is the starting
-    guess for the DC solution unless asked for (a forced case sets its own initial state)."""
+    guess for the DC solution unless asked for (the ramp starts from 0 V)."""
     parts = []
     for name in BUILD:
         with open(os.path.join(ROOT, "benches", "common", name)) as fh:
@@ -111,34 +126,41 @@ def build_text(guess):
 def write_deck(workdir, case, rng, env, buf):
     """The deck of one case (a transient), or with case None the reference deck of the range (an operating point
     with VDD steady and nothing forced)."""
-    vdd = env["vdd"]
     forced = CASES.get(case)
     if case == "ramp":
         supply = "vdd VDD 0 pwl(0 0 1u {vdd})"
     else:
         supply = "vdd VDD 0 {vdd}"
-    ic = ""
+    force = ""
     if forced:
-        ic = ".ic " + " ".join(f"v({n})={vdd if v == 'vdd' else v}" for n, v in forced.items())
+        force = FORCE + "".join(f"sfrc{k} {n} {'VDD' if v == 'vdd' else 0} frc_on 0 frc_sw\n"
+                                for k, (n, v) in enumerate(forced.items()))
     analysis = REF if case is None else TRAN.format(stop=T_STOP_US)
     kicks = ""
     if case is None:
         with open(os.path.join(ROOT, "benches", "common", "kick_loop.sp")) as fh:
             kicks = fh.read()
     text = DECK.format(case=case or "reference", rng=rng, header=env["header"], netlist=env["netlist"], buf=buf,
-                       supply=supply, build=build_text(case is None), kicks=kicks, ic=ic, analysis=analysis)
+                       supply=supply, vcm=post.VCM_PIN, build=build_text(case != "ramp"), kicks=kicks, force=force,
+                       analysis=analysis)
     path = os.path.join(workdir, f"startup_{case or 'reference'}_r{rng}.sp")
     with open(path, "w") as fh:
         fh.write(text)
     return path
 
 
-def reference(run_dir):
-    """{net: value} of the range's DC operating point, proved to be the working point by its kicked transient."""
+def reference(run_dir, config=post.CONFIG):
+    """{net: value} of the range's DC operating point, proved to be the working point by its kicked transient and
+    by outputs within the offset and output CM rows of config."""
     row = m.read_point(os.path.join(run_dir, "ref.dat"), NETS)
     kick = m.read_table(os.path.join(run_dir, "kick.dat"), NETS)
     m.check_working_point(kick, NETS, {n: (1e-3 if n in ("vod", "vcm") else 10e-3) for n in NETS})
-    return {n: row[n] for n in NETS}
+    ref = {n: row[n] for n in NETS}
+    try:
+        post.check_midscale(ref, config)
+    except m.MeasureError as err:
+        raise m.MeasureError(f"reference refused in {os.path.basename(run_dir)}: {err}") from None
+    return ref
 
 
 def forced_level(net, ref):
@@ -158,11 +180,29 @@ def is_wrong_state(case, ref, vdd):
     return all(abs((vdd if v == "vdd" else v) - forced_level(n, ref)) >= WRONG_STATE for n, v in CASES[case].items())
 
 
-def t_valid(run_dir, ref):
-    """Time (us) from which the run stays valid: vod within VOD_BAND, every other probed net within NET_BAND."""
+def check_forced(run_dir, case, vdd):
+    """Raise unless every forced net of the case starts at its rail: a case that starts at the working point would
+    pass at once."""
     t = m.read_table(os.path.join(run_dir, "startup.dat"), NETS)
-    err = abs(t["vod"] - ref["vod"]) / VOD_BAND
-    for n in NETS[1:]:
+    start = {n: t[n][0] for n in NETS}
+    for net, v in CASES[case].items():
+        level, rail = forced_level(net, start), (vdd if v == "vdd" else v)
+        if abs(level - rail) > FORCE_TOL:
+            raise m.MeasureError(f"case {case}: {net} starts at {level:.3g} V, not at its forced {rail:g} V "
+                                 f"(the operating point did not hold it)")
+
+
+def vod_band(rng):
+    return VOD_FRACTION * SPAN[rng]
+
+
+def t_valid(run_dir, ref, rng):
+    """Time (us) from which the run stays valid: vod within the range's band, vcm within CM_BAND, every inner net
+    within NET_BAND."""
+    t = m.read_table(os.path.join(run_dir, "startup.dat"), NETS)
+    err = abs(t["vod"] - ref["vod"]) / vod_band(rng)
+    err = m.np.maximum(err, abs(t["vcm"] - ref["vcm"]) / CM_BAND)
+    for n in NETS[2:]:
         err = m.np.maximum(err, abs(t[n] - ref[n]) / NET_BAND)
     try:
         return m.settling_time(t["scale"], err, 0.0, t["scale"][-1], 0.0, 1.0) * 1e6
@@ -206,7 +246,9 @@ def main(argv):
                 run_dir = os.path.join(env["dir"], f"{case}_r{rng}")
                 os.makedirs(run_dir, exist_ok=True)
                 run_deck(run_dir, write_deck(run_dir, case, rng, env, buf))
-                results[(case, rng)] = t_valid(run_dir, ref)
+                if CASES[case]:
+                    check_forced(run_dir, case, float(env["vdd"]))
+                results[(case, rng)] = t_valid(run_dir, ref, rng)
     except (m.MeasureError, OSError) as err:
         print(f"startup: {err}", file=sys.stderr)
         return 1

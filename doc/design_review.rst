@@ -2,7 +2,8 @@ pomelo-dac design review record
 ===============================
 
 One row per finding of the reviews of the design: of the plan (P0, R1 to R8), the second review of the plan (cases
-1 to 3), the review of the first landing (L1 to L9) and the review of the plan for the drawn core (D1 to D5). Each
+1 to 3), the review of the first landing (L1 to L9), the review of the plan for the drawn core (D1 to D5) and the
+review of the signed-off 10-bit DAC (S1 to S15, and its lesser points at the end of the table). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test, bench or run that covers it.
 Figures are from the schematic unless marked extracted (ota_main, booster_p, booster_n and cmfb_main drawn in Magic,
 capacitance extracted); the run that gave them is named in the last section.
@@ -78,8 +79,10 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - case 2
      - A sequencer that acts on a change of range_in misses a request held through reset.
      - medium
-     - Not built yet: the sequencer's rule stands in its pending entry.
-     - Open (pending ``sequencer``).
+     - pomelo_seq compares the registered request with range_hi on every edge, not a change of range_in, and reset
+       enters the end of a sequence with range_hi at 0, so a request held at 1 through reset is served after release.
+     - Row ``logic_bench_failures`` (``tb/seq_bench.sv``: range_in held at 0 and at 1 through reset, reset in the
+       middle of a sequence); ``func_typ`` starts with the request held at 1 through reset.
    * - case 3
      - The common-mode loop cannot pull the amplifier out of the state with both outputs low.
      - high
@@ -88,17 +91,18 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - L1
      - A DC figure read on an unstable equilibrium: with booster_n wired straight, ``openloop`` read 146.6 dB at tt.
      - high
-     - Every bench that reads a DC point runs a transient from it with 1 uA, 2 ns kicks into BNG1, BPG1, X1 and OUTP
-       and refuses the figure unless the outputs and their common mode return within 1 mV and X1/X2, BPG1/2 and
-       BNG1/2 within 10 mV; ``settle`` and ``glitch`` hold each final's inner nets to its DC point at the end of each hold.
-       ``openloop`` measures the gain again about the state the circuit settled in.
+     - The benches ``openloop``, ``offset``, ``ratio``, ``headroom`` and the start-up reference run a transient from
+       their DC point with 1 uA, 2 ns kicks into BNG1, BPG1, X1 and OUTP and refuse the figure unless the outputs and
+       their common mode return within 1 mV and X1/X2, BPG1/2 and BNG1/2 within 10 mV; ``settle`` and ``glitch`` hold
+       each final's inner nets to its DC point at the end of each hold. ``openloop`` measures the gain again about
+       the state the circuit settled in. The AC benches, ``noise`` and ``supply`` joined them later (S1).
      - benches/post.py ``working_point``; tests ``test_working_point_*``, ``test_settled_deck_*``. The planted fault now reads about -35 dB at every corner.
    * - L2
      - Start-up validity looked at the outputs only: with BPG1/2 pinned at 0 V a case read valid at 0 us.
      - high
-     - A case counts as started only when vod is within 0.8 mV and the output CM, X1/X2, BPG1/2 and BNG1/2 within
-       50 mV of the reference; the reference is proved by a kicked transient; a forced level within 0.3 V of the
-       net's working level is left out with a note.
+     - A case counts as started only when vod, the output CM and the inner nets X1/X2, BPG1/2 and BNG1/2 are back
+       at the reference (bands as in S3); the reference is proved by a kicked transient; a forced level within 0.3 V
+       of the net's working level is left out with a note.
      - Row ``startup``; tests ``test_startup_*``. Worst 1.015 us (ss_cold).
    * - L3
      - Loop sweeps started at 1 kHz, where the main loop's phase is -89.9 deg, so p2 and the loop's sign hinged on
@@ -184,6 +188,157 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - The slew is fitted from a whole-amplifier step (9.31 V/us per output at tt), the loop's crossover and the
        network's lead and lag from an AC run of the whole DAC in each range.
      - Row ``model_settling`` (bench ``model``, tt): 10.2 % (129.75 ns against 144.48 ns).
+   * - S1
+     - The AC benches read unproven points: with booster_n wired straight, ``loop`` read 74.21 deg and ``cmloop``
+       68.99 deg on a latched amplifier; ``loop``, ``cmloop``, ``boost`` and ``supply`` never called the working-point
+       check, ``noise`` did not tie its kicked transient to its analysis's point, and the check compared the last
+       sample of the kicked transient only.
+     - high
+     - Each of these benches writes the operating point that its analysis uses and runs the kicked transient from it
+       (``boost`` once in each range, ``supply`` in the transient that it reads); the figure is refused unless the
+       transient starts at that point, its largest deviation over the last 100 ns stays within the windows, and, at
+       code 512, vod lies within the ``output_offset`` limits and the output common mode within the
+       ``output_cm_error`` limits of VCM. The last test is needed because a latch can be stable: at ss_cold and
+       ff_cold ngspice's transient operating point lands straight in the latched state (vod 1.673 V with the fault)
+       and the kicks return to it. ``openloop`` keeps its rule of measuring the gain where the circuit settles.
+       ``model`` also checks that its kicked transient starts at its AC run's point.
+     - Tests in ``tests/test_working_point.py`` (a latched kick record typed in from the fault run, a ringing tail,
+       a kick from another point, the stable latch, the offset and CM bounds both ways, missing records). Fault
+       run at tt (``signoff sim signoff/pomelo.toml loop cmloop --corner tt`` on a copy with
+       tests/faults/booster_n_straight.patch, 2026-12-21): ``loop`` refused in both ranges and ``cmloop`` refused,
+       each with "not the working point: vod moved 1.69e+03 mV after the kicks". The same at the four corners
+       (``--out build/fault_all``, same day): every run of both benches refused, at ss_hot by the kicks (vod moved
+       1.65 V), at ss_cold and ff_cold by the offset bound (vod 1673 and 1706 mV at code 512) or because the
+       transient's own operating point was not the analysis's (the AC run's point latched, the transient's at vod
+       8 uV). [[fault]] ``booster_n_straight_cmloop`` holds ``cm_phase_margin`` to failing at every corner in CI.
+       Clean figures unchanged at the four corners (``signoff sim ... loop cmloop boost noise supply openloop``,
+       2026-12-21).
+   * - S2
+     - ``func_typ`` judged each range against its own endpoint line, so a range switch stuck high or low for the
+       whole run read 3e-11 LSB.
+     - high
+     - ``func_typ`` prints each range's span (codes 0 and 1023 in each range) as ``fs_hi_v`` and ``fs_lo_v``; the
+       project rows ``function_typ_fs_high`` and ``function_typ_fs_low`` hold them to the locked ``full_scale_high``
+       and ``full_scale_low`` limits at tt. The reader refuses a run without both ranges.
+     - Tests in ``tests/test_function_range.py``: records built from ``benches/func_typ.codes`` with the range
+       stuck high (low span 1.6 V) and stuck low (high span 0.8 V), each outside the locked limits.
+   * - S3
+     - The start-up bench judged vod within 0.8 mV in both ranges (the low range's 0.05 % is 0.4 mV) and the output
+       common mode within 50 mV (the row says 10 mV), accepted a reference that is a stable latch, and forced no
+       differential latch.
+     - high
+     - A case counts as started when vod is within 0.05 % of its range's span (0.8 mV high, 0.4 mV low) of the
+       reference, the output common mode within 10 mV of the reference's and the inner nets within 50 mV. The
+       reference is refused unless its vod and output CM error lie within the ``output_offset`` and
+       ``output_cm_error`` limits. Four differential latch cases in both ranges: OUTP and OUTN at opposite rails
+       both ways (``out_pn``, ``out_np``) and X1 and X2 the same (``x_pn``, ``x_np``); ``startup_latch`` runs them
+       as well. Each forced net is held at its rail by a bench switch (0.01 ohm, opens at 0.6 ns) instead of an
+       .ic, because ngspice's transient operating point dropped the .ic: ``bp_low`` in the high range started at
+       the working level and read 0 us at tt. The bench now fails a forced case whose first sample is more than
+       10 mV from its rail.
+     - Rows ``startup`` and ``startup_mismatch``; tests in ``tests/test_startup.py`` (each range's band and the CM
+       band with known crossings, a tail valid in the high range and not in the low, references refused and
+       accepted both ways, missing and garbled limit rows, the new cases). ``signoff sim signoff/pomelo.toml
+       startup`` at the four corners (2026-12-21): worst 0.976 us at tt, 0.975 at ss_hot, 1.056 at ss_cold and
+       0.977 at ff_cold; the new cases at tt 0.14 to 0.25 us. ``startup_latch`` over its 4 samples at tt: 0.373 us
+       worst; the split cases 0.332 us worst. References at ss_cold sit -19.9 and -20.8 mV from VCM, 4 mV inside
+       the ``output_cm_error`` limit (the margin work, S6, re-centres them).
+   * - S4
+     - ``make sim`` stops on a fresh clone: ``sim`` does not depend on ``layout``.
+     - low
+     - Open: the target is to depend on what it simulates, and the README to say what the run costs. This belongs
+       with the power-up and CI work that follows.
+     - Open.
+   * - S5
+     - tools/results_table.py decided met or missed from min and max itself, and a pytest re-ran the logic fault
+       that signoff's [[fault]] ``seq_toggle_range`` runs.
+     - medium
+     - The table takes each row's state from signoff's report.json (the item's status, pending where the pending
+       list holds it, and signoff's note for a stretch row); it fails on a missing, garbled or silent report. The
+       duplicate test is gone.
+     - Tests in ``tests/test_results_table.py`` (states that the values alone would contradict, in both
+       directions; missing, garbled and incomplete reports).
+   * - S6
+     - Under fixed-seed mismatch at ss_cold the output CM error reaches -35.3 mV and a seed finds no operating
+       point; the headroom misses 50 mV at ss_hot (16.5 mV), ss_cold (38.8 mV) and ff_cold (41.2 mV).
+     - high
+     - Open: mismatch rows for the output CM and offset at ss_cold and for headroom at every corner, a re-centred
+       CM loop and room for booster_n's loads, in the margin work that follows.
+     - Open.
+   * - S7
+     - The CM loop's degeneration follows the poly while its pole follows the transistors (51.7 deg at ss, res low,
+       125 C), and MNF removes its current ahead of MND, so the CM gain has a dead zone.
+     - medium
+     - Open, with S6.
+     - Open.
+   * - S8
+     - Noise is 73.5 of 80 nV/rtHz at ss_hot; the CM trims MNT give 23 nV/rtHz of it.
+     - medium
+     - Open, with S6: trims re-sized within the CM loop's and start-up's budgets, and three recorded attempts at
+       the 50 nV/rtHz stretch row.
+     - Open (``noise_stretch`` in signoff/pending).
+   * - S9
+     - The glitch bench covered 511 <-> 512 only; 127 <-> 128 gives 0.375 nV s and 18.3 mV at ss_cold.
+     - medium
+     - The glitch bench runs every carry of benches/glitch.codes (127 <-> 128, 255 <-> 256, 511 <-> 512, 5 us holds,
+       each against the DC point of its final code) and the rows take the worst. Limits unchanged.
+     - Rows ``glitch_impulse`` and ``glitch_peak``; tests in ``tests/test_glitch.py`` (the worst carry in each of
+       the six places, the long steps between carries left out, broken records). ``signoff sim signoff/pomelo.toml glitch``
+       at the four corners (2026-12-21, amplifier cells extracted): worst impulse 0.285 nV s at tt, 0.411 at ss_hot,
+       0.373 at ss_cold (each 128 -> 127) and 0.381 at ff_cold (256 -> 255); worst peak 14.9, 15.8, 18.4 and
+       13.4 mV (128 -> 127). 511 <-> 512 reads as before (0.122 nV s and 10.1 mV at tt). At ff_cold the transient
+       settles 67 uV (0.04 LSB) from the DC point of code 255, found by ngspice's transient operating point, and that
+       offset over the 5 us hold is 0.33 of the 0.381 nV s; the measurement keeps the DC point as the final.
+   * - S10
+     - The ladders' MIM delay trims do not track the poly's capacitance over the kit's cap corners, and they cost
+       about 22 ns of settling.
+     - medium
+     - Open: a poly delay element sized from the drawn ladder, both ladders' conducting halves on one driver net.
+       This comes with the drawing of the ladder.
+     - Open.
+   * - S11
+     - The reference bus resistance is not modelled: a 4.7 ohm bus is about 0.85 LSB of INL.
+     - high
+     - Open: star-routed references with a budget of about 1 ohm, measured by resistance extraction of the drawn
+       ladder and added to the benches' reference source. This comes with the drawing of the ladder.
+     - Open.
+   * - S12
+     - fs_ratio under mismatch leaves about 2.7 ohm for the network's routing; the tap switches' well junctions are
+       not modelled.
+     - medium
+     - Open: Kelvin taps, Ra and Rb interleaved, the row on the extracted network. This comes with the drawing of
+       the network.
+     - Open.
+   * - S13
+     - Power-up is tried only from a VDD ramp with the references, VCM and IBIAS present from t = 0.
+     - medium
+     - Open: IBIAS after VDD, a slower ramp, recorded sweeps both ways at the cold corners, starting guesses per
+       corner. This belongs with the power-up work that follows.
+     - Open (``amp_convergence_cold`` in signoff/pending).
+   * - S14
+     - The integrator's view lacks area, supply current over corners, DNL, PSRR, INL against reference resistance,
+       input timing, model parameter files, and an error on an X code.
+     - medium
+     - Open, with S13.
+     - Open.
+   * - S15
+     - CI takes 47 minutes on 8 cores, over the 30-minute aim; func_typ alone 33.
+     - medium
+     - Open, with S13. The repairs here add CPU time (CI_COST).
+     - Open.
+   * - S lesser
+     - Lesser points of the same review.
+     - low
+     - Mended: the drawn boosters' schematics lost their stale wire-load notes; case 2 names the built sequencer;
+       L1 names the benches that it covered then; the README says what the pending list does to the verdict;
+       ``amp_convergence_cold`` no longer says that every bench's point is proved; the kick check judges the last
+       100 ns (S1); the model's agreement is taken edge by edge (rise against rise, fall against fall), so that
+       opposite errors cannot cancel (10.2 % at tt either way). Listed, not mended: ota_main's extracted INP
+       (30.4 fF) against INN (26.0 fF) and booster_p's outputs (42.3 and 40.7 fF), Cc as a single plate with no
+       dummy ring, which need ota_main and booster_p redrawn; the VREFBN and VREFBP replica diodes (0.53 and
+       0.28 um2) and booster_p's output at 0.22 V at ss_cold, which the margin work (S6) re-sizes.
+     - docs/model.md (agreement); ``tests/test_model_fit.py``
+       (``test_settle_error_opposite_edges_do_not_cancel``).
 
 Runs
 ----

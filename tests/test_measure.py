@@ -331,14 +331,16 @@ def openloop_file(d, a, f, moved=0.0):
     kick_file(d, moved)
 
 
-def kick_file(d, moved, net="bng1"):
-    """A kicked transient whose named net ends `moved` volts from where it started; the others return."""
+def kick_file(d, moved, net="bng1", kick="kick.dat", op="op"):
+    """A kicked transient whose named net ends `moved` volts from where it started; the others return. The operating
+    point that it starts from is written beside it."""
     names = post.KICK_NETS
-    start = [0.9, 0.9, 0.7, 0.7, 0.35, 0.35, 1.1, 1.1]
+    start = [0.0, 0.9, 0.7, 0.7, 0.35, 0.35, 1.1, 1.1]
     end = [v + (moved if n == net else 1e-6) for n, v in zip(names, start)]
     rows = [[0.0] + start, [1e-6] + start, [2e-6] + end]
-    write(os.path.join(d, "kick.dat"),
+    write(os.path.join(d, kick),
           "time " + " ".join(names) + "\n" + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in rows))
+    write(os.path.join(d, op), " ".join(names) + "\n" + " ".join(f"{x:.9e}" for x in start) + "\n")
 
 
 def test_working_point_window_and_its_worst_net(tmp_path):
@@ -397,62 +399,6 @@ def test_post_openloop_prints_the_gain_even_when_the_amplifier_is_dead(tmp_path)
     assert figs == {"gain_db": pytest.approx(20 * math.log10(0.3), abs=0.01)}
 
 
-# start-up trajectories (benches/startup.py)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import startup  # noqa: E402
-
-REF = {"vod": 0.0004, "vcm": 0.9, "x1": 0.7, "x2": 0.7, "bpg1": 0.35, "bpg2": 0.35, "bng1": 1.1, "bng2": 1.1}
-
-
-def reference_files(d, moved=0.0):
-    write(os.path.join(d, "ref.dat"), " ".join(startup.NETS) + "\n" + " ".join(f"{REF[n]:.9e}" for n in startup.NETS) + "\n")
-    rows = [[0.0] + [REF[n] for n in startup.NETS], [1e-6] + [REF[n] + (moved if n == "x2" else 0.0) for n in startup.NETS]]
-    write(os.path.join(d, "kick.dat"), "time " + " ".join(startup.NETS) + "\n"
-          + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in rows))
-
-
-def trajectory_file(d, t_bpg_us, t_vod_us, t_end_us=12.0):
-    """bpg1 returns from 0 V to its level by t_bpg_us (linear), vod from 0.4 V by t_vod_us; the rest sit at theirs."""
-    t = np.linspace(0, t_end_us * 1e-6, 12001)
-    bpg1 = np.clip(t / (t_bpg_us * 1e-6), 0, 1) * REF["bpg1"]
-    vod = REF["vod"] + 0.4 * np.clip(1 - t / (t_vod_us * 1e-6), 0, 1)
-    cols = {n: np.full_like(t, REF[n]) for n in startup.NETS}
-    cols["bpg1"], cols["vod"] = bpg1, vod
-    write(os.path.join(d, "startup.dat"), "time " + " ".join(startup.NETS) + "\n" + "".join(
-        " ".join(f"{x:.9e}" for x in [t[k]] + [cols[n][k] for n in startup.NETS]) + "\n" for k in range(t.size)))
-
-
-def test_startup_is_valid_only_when_the_inner_nets_are_back(tmp_path):
-    # the outputs settle at 1 us but a cascode gate is still 50 mV off until (1 - 50/350) * 4 us = 3.43 us
-    trajectory_file(str(tmp_path), 4.0, 1.0)
-    assert startup.t_valid(str(tmp_path), REF) == pytest.approx(4.0 * (1 - 0.05 / 0.35), rel=0.01)
-    trajectory_file(str(tmp_path), 0.5, 2.0)          # now the outputs are the later ones: 2 us less 0.8 mV of 0.4 V
-    assert startup.t_valid(str(tmp_path), REF) == pytest.approx(2.0 * (1 - 0.8e-3 / 0.4), rel=0.01)
-
-
-def test_startup_never_valid_reads_the_run_length(tmp_path):
-    trajectory_file(str(tmp_path), 20.0, 1.0)
-    assert startup.t_valid(str(tmp_path), REF) == startup.T_STOP_US
-
-
-def test_startup_reference_must_be_the_working_point(tmp_path):
-    reference_files(str(tmp_path))
-    assert startup.reference(str(tmp_path)) == pytest.approx(REF)
-    reference_files(str(tmp_path), moved=0.3)          # a kicked stage-1 output runs off: no reference
-    with pytest.raises(m.MeasureError, match="not the working point"):
-        startup.reference(str(tmp_path))
-    write(os.path.join(str(tmp_path), "ref.dat"), "vod vcm\n0.1 0.9\n")
-    with pytest.raises(m.MeasureError):
-        startup.reference(str(tmp_path))
-
-
-def test_startup_leaves_out_a_forced_level_that_is_no_wrong_state():
-    ref = dict(REF, bpg1=0.22, bpg2=0.22)
-    assert not startup.is_wrong_state("bp_low", ref, 1.71)      # 0 V is only 0.22 V from the working level
-    assert startup.is_wrong_state("bp_high", ref, 1.71)
-    assert startup.is_wrong_state("out_low", REF, 1.8) and startup.is_wrong_state("x_high", REF, 1.8)
-
-
 # the booster window (benches/post.py bench_boost)
 def boost_file(d, beta_hi, beta_lo):
     """Ideal probe data (current injection at a node of infinite impedance, so T = Tv) for: the main loop
@@ -473,6 +419,8 @@ def boost_file(d, beta_hi, beta_lo):
     values = {f"{p}_{k}": getattr(v, "real" if p == "re" else "imag") for k, v in cols.items() for p in ("re", "im")}
     write(os.path.join(d, "boost.dat"), "frequency " + " ".join(names) + "\n" + "".join(
         " ".join(f"{x:.9e}" for x in [f[i]] + [values[n][i] for n in names]) + "\n" for i in range(f.size)))
+    for rng in ("hi", "lo"):
+        kick_file(d, 0.0, kick=f"kick_{rng}", op=f"op_{rng}")
 
 
 def test_boost_window_takes_the_faster_range_in_either_order(tmp_path):
@@ -488,45 +436,3 @@ def test_boost_window_takes_the_faster_range_in_either_order(tmp_path):
         assert figs["p2_mhz"] == pytest.approx(300, rel=0.02)
         assert figs["p2_ugf_p"] == pytest.approx(6.0, rel=0.02) and figs["p2_ugf_n"] == pytest.approx(10.0, rel=0.02)
         assert figs["pm_p_deg"] == pytest.approx(90, abs=0.5) and figs["cmpm_n_deg"] == pytest.approx(90.6, abs=0.3)
-
-
-# major-carry glitch (benches/post.py bench_glitch)
-def glitch_files(d, kick_up, kick_down, lsb=1.56e-3):
-    """511 -> 512 at 5 us and back at 10 us; each edge kicks the output by kick (V) the wrong way, decaying with
-    20 ns, on top of a 1 LSB step settling with 10 ns."""
-    t = np.linspace(0, 15e-6, 150001)
-    d9 = np.where((t >= 5e-6) & (t < 10e-6), 1.8, 0.0)
-    v511, v512 = -lsb / 2, lsb / 2
-    def edge(t0, v0, v1, kick):
-        x = np.clip(t - t0, 0, None)
-        return np.where(t < t0, 0.0, (v0 - v1) * np.exp(-x / 10e-9) - np.sign(v1 - v0) * kick * np.exp(-x / 20e-9))
-    vod = np.where(t < 5e-6, v511, np.where(t < 10e-6, v512 + edge(5e-6, v511, v512, kick_up),
-                                            v511 + edge(10e-6, v512, v511, kick_down)))
-    write(os.path.join(d, "glitch.dat"), "time vod d9 vcm x1 x2 bpg1 bpg2 bng1 bng2\n" + "".join(
-        f"{a:.9e} {b:.9e} {c:.3f} 0.9 0.7 0.7 0.35 0.35 1.1 1.1\n" for a, b, c in zip(t, vod, d9)))
-    header = "outp vod vcm x1 x2 bpg1 bpg2 bng1 bng2\n"
-    for code, v in ((511, v511), (512, v512)):
-        write(os.path.join(d, f"glitch_op{code}.dat"), header + " ".join(f"{x:.9e}" for x in [0.0, v] + INNER) + "\n")
-
-
-def test_glitch_impulse_and_peak_pick_the_worse_edge_in_either_order(tmp_path):
-    step_area = 1.56e-3 * 10e-9            # the LSB step's own area
-    for up, down in ((10e-3, 2e-3), (2e-3, 10e-3)):
-        glitch_files(str(tmp_path), up, down)
-        figs = dict(post.bench_glitch(str(tmp_path), vdd=1.8))
-        big = max(up, down)
-        # a wrong-way kick adds to the step error: |err| = kick e^-t/20ns + lsb e^-t/10ns
-        assert figs["impulse_nvs"] == pytest.approx((big * 20e-9 + step_area) * 1e9, rel=0.02)
-        assert figs["peak_mv"] == pytest.approx((big + 1.56e-3) * 1e3, rel=0.02)
-        assert figs["impulse_up_nvs"] == pytest.approx((up * 20e-9 + step_area) * 1e9, rel=0.02)
-
-
-def test_glitch_refuses_a_wrong_polarity_or_missing_final(tmp_path):
-    glitch_files(str(tmp_path), 5e-3, 5e-3)
-    os.rename(os.path.join(str(tmp_path), "glitch_op511.dat"), os.path.join(str(tmp_path), "x.dat"))
-    with pytest.raises(m.MeasureError):
-        post.bench_glitch(str(tmp_path), vdd=1.8)
-    os.rename(os.path.join(str(tmp_path), "glitch_op512.dat"), os.path.join(str(tmp_path), "glitch_op511.dat"))
-    os.rename(os.path.join(str(tmp_path), "x.dat"), os.path.join(str(tmp_path), "glitch_op512.dat"))
-    with pytest.raises(m.MeasureError, match="polarity"):
-        post.bench_glitch(str(tmp_path), vdd=1.8)

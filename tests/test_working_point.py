@@ -203,11 +203,22 @@ def test_the_midscale_point_is_held_to_the_offset_and_cm_rows(vod, vcm, ok):
 
 def test_the_midscale_check_fails_without_its_rows(tmp_path):
     config = tmp_path / "x.toml"
-    config.write_text('[[spec]]\nname = "output_offset"\nmin = -10\nmax = 10\n')
-    with pytest.raises(m.MeasureError, match="no row output_cm_error"):
+    offset = '[[spec]]\nname = "output_offset"\nmin = -10\nmax = 10\nunit = "mV"\n'
+    cm = '[[spec]]\nname = "output_cm_error"\nmin = -25\nmax = 25\nunit = "mV"\n'
+    config.write_text(offset + cm)
+    post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
+    config.write_text(offset)
+    with pytest.raises(m.MeasureError, match="0 rows named output_cm_error"):
         post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
-    config.write_text('[[spec]]\nname = "output_offset"\nmin = -10\n')
-    with pytest.raises(m.MeasureError, match="no row output_offset"):
+    config.write_text(offset + offset + cm)
+    with pytest.raises(m.MeasureError, match="2 rows named output_offset"):
+        post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
+    for bad in ('min = -10\n', 'min = "-10"\nmax = 10\n', 'min = 10\nmax = -10\n'):
+        config.write_text(f'[[spec]]\nname = "output_offset"\n{bad}unit = "mV"\n' + cm)
+        with pytest.raises(m.MeasureError, match="no numeric min below its max"):
+            post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
+    config.write_text(offset.replace('"mV"', '"V"') + cm)
+    with pytest.raises(m.MeasureError, match="not mV"):
         post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
     with pytest.raises(m.MeasureError, match="cannot read"):
         post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(tmp_path / "none.toml"))

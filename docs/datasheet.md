@@ -144,12 +144,14 @@ switch's own transient at midscale. The routed block has no DRC or antenna viola
 
 ## Glitch, offset and output common mode
 
-The major-carry glitch is measured at 511 -> 512 and back in the high range with 5 us holds: the area of
-|OUTP - OUTN - final| over the hold, the worse edge, is 0.12 nV s at tt and at most 0.27 nV s over the corners, with a
-peak of 10.1 mV at tt and at most 16.5 mV (ss_cold), the larger on the falling edge. The MIM delay trims on the
-ladders' two top legs set these figures: without them the ladders' own carry spike gave 0.85 to 1.66 nV s and 59 to
-83 mV. At 255 -> 256 the ladders' spike is trimmed as well (under 2 mV at the ladder pair); at 127 -> 128 and below
-it is not (13 mV at the ladder pair at tt, against 72 mV for the untrimmed 511 -> 512).
+The glitch is measured at the carries 127 <-> 128, 255 <-> 256 and 511 <-> 512 in the high range, each edge followed
+by a 5 us hold: the area of |OUTP - OUTN - final| over the hold, against the DC point of the final code. The worst
+edge is 128 -> 127, with 0.29 nV s and 14.9 mV at tt and at most 0.41 nV s (ss_hot) and 18.4 mV (ss_cold) over the
+corners. The MIM delay trims on the ladders' two top legs set the major carry (0.12 nV s and 10.1 mV at tt, at most
+0.27 nV s and 16.5 mV), which gave 0.85 to 1.66 nV s and 59 to 83 mV without them. The carry 127 <-> 128 has no trim.
+At ff_cold the transient settles 67 uV (0.04 LSB) from the DC point of code 255 that ngspice's transient operating
+point finds, and that offset over the 5 us hold gives 0.33 of the 0.38 nV s read at 256 -> 255. These figures come
+from `signoff sim signoff/pomelo.toml glitch` at the four corners, 2026-12-21 (amplifier cells extracted).
 
 Over 20 fixed-seed mismatch samples at tt, the output offset at code 512 in the high range (ideal 0 V) is -4.0 to
 +5.1 mV with a standard deviation of 2.6 mV (3.3 LSB), and the output common mode sits -19.3 to +3.3 mV from VCM with
@@ -169,10 +171,12 @@ cells extracted; the caption of each names the command.
 The full-scale step slews at about 18 V/us differential for roughly 90 ns and then settles linearly; it enters the
 0.05 % band at 141.3 ns rising and 144.5 ns falling.
 
-![Major-carry glitch](plots/glitch.png)
+![Carry glitches](plots/glitch.png)
 
-At 511 -> 512 the output dips 4.7 mV below its final value and recovers within about 40 ns (0.10 nV s); at 512 -> 511
-the dip is 10.1 mV (0.12 nV s). The delay trims on the ladders' two top legs set these figures.
+Each panel shows one carry at tt, from the edge at the digital inputs. At 511 -> 512 the output dips 4.7 mV below its
+final value and recovers within about 40 ns (0.10 nV s); at 512 -> 511 the dip is 10.1 mV (0.12 nV s), set by the
+delay trims on the ladders' two top legs. The untrimmed carry 127 <-> 128 gives the largest excursions, 12.4 mV up
+and 14.9 mV down (0.25 and 0.29 nV s), and 255 <-> 256 the smallest (1.7 and 5.1 mV).
 
 ![INL and DNL](plots/inl_dnl.png)
 
@@ -220,5 +224,5 @@ feedback network, the bias and the sequencer's placement beside the core are not
 - The sequencer's timing is signed off at ss 1.60 V 100 C and ff 1.95 V -40 C, the nearest Liberty views; the gate
   netlist on transistors runs at tt only, from the kit's cell netlists (which give no junction areas), with no
   extracted wiring inside the block and no wire load between its outputs and the ladders' inputs.
-- The glitch at carries other than 511 -> 512 was run only on the two ladders with ideal code edges (255 -> 256 and
-  127 -> 128), not through the whole DAC; the charge injection of the ladders' switches was not separated from it.
+- The glitch is run at the carries 127 <-> 128, 255 <-> 256 and 511 <-> 512; the carries below 127 <-> 128 are not
+  run through the whole DAC, and the charge injection of the ladders' switches is not separated from the glitch.

@@ -270,3 +270,26 @@
 - Fix: holds of 0.3 us (two edges of latency and the full-scale settling fit in them), the low range reduced to its
   endpoints, a longest step of 5 ns between edges, and `minutes = 60` on the bench. The run takes 33 CPU-minutes, over
   the 15 CPU-minute aim.
+
+## benches: a stable latch passes the kicked transient
+- Block: benches (loop, cmloop, and every bench that reads a figure at code 512).
+- Symptom: with booster_n wired straight, `cmloop` read 81.3 deg at ss_cold and 62.8 deg at ff_cold after the
+  kicked transient had been added to it: the kicks returned within microvolts, while vod sat at 1.673 V (1.706 V at
+  ff_cold). At tt and ss_hot the same fault was refused. `signoff sim ... cmloop --corner ss_cold,ff_cold` on a copy
+  with the fault, 2026-12-21.
+- Cause: at -40 C ngspice's transient operating point lands straight in the latched state, which is stable, so a
+  kick cannot show that it is not the working point. In `loop` at ff_cold the AC run's operating point and the
+  transient's own were even different states (1.703 V against 8 uV).
+- Fix: the kicked transient must start at the operating point that the analysis wrote, and at code 512 that point's
+  vod and output common mode must lie within the `output_offset` and `output_cm_error` rows' limits. Every run of
+  `loop` and `cmloop` with the fault is now refused at the four corners.
+
+## startup: a forced case that was never forced
+- Block: benches (startup).
+- Symptom: `bp_low` in the high range read valid at 0 us at tt: its first sample had BPG1/2 at 0.394 V, their working
+  level, instead of 0 V. The same at ff_cold. `signoff sim signoff/pomelo.toml startup --corner tt`, 2026-12-21.
+- Cause: the forced state was set by .ic. Where ngspice cannot find that operating point it falls back to its
+  transient operating point, which drops the .ic but keeps every source and switch.
+- Fix: each forced net is held at its rail through a bench switch (0.01 ohm; 1 ohm left OUTP at 1.787 V with 13 mA
+  through it) that opens at 0.6 ns, and the bench fails a forced case whose first sample is more than 10 mV from its
+  rail.
