@@ -20,6 +20,8 @@ set wr_vecnames
 alterparam code=512
 reset
 op
+set kickfile = op_512
+.include $ROOT/benches/common/kick_write.sp
 foreach d xota.xmt xota.xm11 xota.xm12 xota.xmns1 xota.xmns2 xota.xmnt1 xota.xmnt2 xota.xmnc1 xota.xmnc2 xota.xm21 xota.xm22 xbp.xm1 xbp.xm2 xbp.xmt xbp.xmk1 xbp.xmk2 xbn.xms1 xbn.xms2 xbn.xmc1 xbn.xmc2 xcm.xme1 xcm.xme2 xcm.xmet1 xcm.xmet2
   let vds = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vds])
   let vdsat = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
@@ -38,6 +40,8 @@ set kickfile = kick_512
 alterparam code=0
 reset
 op
+set kickfile = op_0
+.include $ROOT/benches/common/kick_write.sp
 foreach d xota.xmt xota.xm11 xota.xm12 xota.xmns1 xota.xmns2 xota.xmnt1 xota.xmnt2 xota.xmnc1 xota.xmnc2 xota.xm21 xota.xm22 xbp.xm1 xbp.xm2 xbp.xmt xbp.xmk1 xbp.xmk2 xbn.xms1 xbn.xms2 xbn.xmc1 xbn.xmc2 xcm.xme1 xcm.xme2 xcm.xmet1 xcm.xmet2
   let vds = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vds])
   let vdsat = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
@@ -56,6 +60,8 @@ set kickfile = kick_0
 alterparam code=1023
 reset
 op
+set kickfile = op_1023
+.include $ROOT/benches/common/kick_write.sp
 foreach d xota.xmt xota.xm11 xota.xm12 xota.xmns1 xota.xmns2 xota.xmnt1 xota.xmnt2 xota.xmnc1 xota.xmnc2 xota.xm21 xota.xm22 xbp.xm1 xbp.xm2 xbp.xmt xbp.xmk1 xbp.xmk2 xbn.xms1 xbn.xms2 xbn.xmc1 xbn.xmc2 xcm.xme1 xcm.xme2 xcm.xmet1 xcm.xmet2
   let vds = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vds])
   let vdsat = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vdsat])

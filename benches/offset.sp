@@ -22,6 +22,8 @@ let vod = v(outp)-v(outn)
 let vcm_err = (v(outp)+v(outn))/2 - v(vcm)
 let vlad = v(xdac.lp)-v(xdac.ln)
 wrdata offset_op.dat vod vcm_err vlad
+set kickfile = op
+.include $ROOT/benches/common/kick_write.sp
 tran 1n 0.7u
 set kickfile = kick
 .include $ROOT/benches/common/kick_write.sp

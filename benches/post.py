@@ -181,7 +181,8 @@ def bench_openloop(d):
 
 
 def bench_offset(d):
-    working_point(d)
+    # the offset and CM error are this bench's own figures, so its point is held to the kicks alone
+    proved_point(d, midscale=False)
     p = m.read_point(os.path.join(d, "offset_op.dat"), ["vod", "vcm_err"])
     return {"offset_mv": p["vod"] * 1e3, "cm_err_mv": p["vcm_err"] * 1e3}
 
@@ -211,7 +212,7 @@ def read_labelled(path, labels):
 def bench_ratio(d):
     points = ("h0", "h1023", "l1023", "l0")
     for p in points:
-        working_point(d, f"kick_{p}")
+        proved_point(d, f"op_{p}", f"kick_{p}", midscale=False)
     v = read_labelled(os.path.join(d, "ratio_points.txt"), points)
     fs_hi = v["h1023"] - v["h0"]
     fs_lo = v["l1023"] - v["l0"]
@@ -223,7 +224,7 @@ def bench_ratio(d):
 def bench_headroom(d):
     """margin_mv: the least VDS - Vdsat over every device and code of headroom.txt ("CODE DEVICE MARGIN_MV")."""
     for code in (512, 0, 1023):
-        working_point(d, f"kick_{code}")
+        proved_point(d, f"op_{code}", f"kick_{code}", midscale=code == 512)
     path = os.path.join(d, "headroom.txt")
     if not os.path.isfile(path):
         raise m.MeasureError(f"missing {path}")

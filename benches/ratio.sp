@@ -20,6 +20,8 @@ set wr_vecnames
 op
 let vod = v(outp)-v(outn)
 echo "h0 $&vod" >> ratio_points.txt
+set kickfile = op_h0
+.include $ROOT/benches/common/kick_write.sp
 tran 1n 0.7u
 set kickfile = kick_h0
 .include $ROOT/benches/common/kick_write.sp
@@ -28,6 +30,8 @@ reset
 op
 let vod = v(outp)-v(outn)
 echo "h1023 $&vod" >> ratio_points.txt
+set kickfile = op_h1023
+.include $ROOT/benches/common/kick_write.sp
 tran 1n 0.7u
 set kickfile = kick_h1023
 .include $ROOT/benches/common/kick_write.sp
@@ -36,6 +40,8 @@ reset
 op
 let vod = v(outp)-v(outn)
 echo "l1023 $&vod" >> ratio_points.txt
+set kickfile = op_l1023
+.include $ROOT/benches/common/kick_write.sp
 tran 1n 0.7u
 set kickfile = kick_l1023
 .include $ROOT/benches/common/kick_write.sp
@@ -44,6 +50,8 @@ reset
 op
 let vod = v(outp)-v(outn)
 echo "l0 $&vod" >> ratio_points.txt
+set kickfile = op_l0
+.include $ROOT/benches/common/kick_write.sp
 tran 1n 0.7u
 set kickfile = kick_l0
 .include $ROOT/benches/common/kick_write.sp

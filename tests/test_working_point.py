@@ -222,3 +222,75 @@ def test_the_midscale_check_fails_without_its_rows(tmp_path):
         post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(config))
     with pytest.raises(m.MeasureError, match="cannot read"):
         post.check_midscale({"vod": 0.0, "vcm": 0.9}, str(tmp_path / "none.toml"))
+
+
+def ratio_run(d, values, latched=None):
+    write(os.path.join(d, "ratio_points.txt"), "".join(f"{k} {v:.9e}\n" for k, v in values.items()))
+    for p in ("h0", "h1023", "l1023", "l0"):
+        write_kick(d, LATCHED if p == latched else returning(), f"kick_{p}", f"op_{p}")
+
+
+def test_the_ratio_reader_takes_each_span_on_proved_points(tmp_path):
+    d = str(tmp_path)
+    ratio_run(d, {"h0": -0.799, "h1023": 0.801, "l1023": 0.4, "l0": -0.4})
+    figs = post.bench_ratio(d)
+    assert figs["fs_hi_v"] == pytest.approx(1.6) and figs["fs_lo_v"] == pytest.approx(0.8)
+    assert figs["fs_ratio"] == pytest.approx(2.0)
+    ratio_run(d, {"h0": -0.8, "h1023": 0.8, "l1023": 0.402, "l0": -0.4})
+    assert post.bench_ratio(d)["fs_ratio"] == pytest.approx(1.6 / 0.802)
+    for p in ("h0", "l0"):
+        ratio_run(d, {"h0": -0.8, "h1023": 0.8, "l1023": 0.4, "l0": -0.4}, latched=p)
+        with pytest.raises(m.MeasureError, match="not the working point"):
+            post.bench_ratio(d)
+    ratio_run(d, {"h0": 0.8, "h1023": -0.8, "l1023": 0.4, "l0": -0.4})
+    with pytest.raises(m.MeasureError, match="not positive"):
+        post.bench_ratio(d)
+    ratio_run(d, {"h0": -0.8, "h1023": 0.8, "l1023": 0.4})
+    with pytest.raises(m.MeasureError, match="no value for l0"):
+        post.bench_ratio(d)
+
+
+def headroom_run(d, rows, latched=None):
+    write(os.path.join(d, "headroom.txt"), "".join(f"{c} {n} {v}\n" for c, n, v in rows))
+    for code in (512, 0, 1023):
+        write_kick(d, LATCHED if code == latched else returning(), f"kick_{code}", f"op_{code}")
+
+
+ROWS = [(512, "xota.xmt", 120.0), (512, "xbn.xml1", 75.5), (0, "xota.xmt", 118.0), (0, "xbn.xml1", 61.2),
+        (1023, "xota.xmt", 119.0), (1023, "xbn.xml1", 88.0)]
+
+
+def test_the_headroom_reader_takes_the_least_margin_on_proved_points(tmp_path):
+    d = str(tmp_path)
+    headroom_run(d, ROWS)
+    assert post.bench_headroom(d) == {"margin_mv": 61.2}
+    headroom_run(d, ROWS[::-1])
+    assert post.bench_headroom(d) == {"margin_mv": 61.2}
+    for code in (512, 1023):
+        headroom_run(d, ROWS, latched=code)
+        with pytest.raises(m.MeasureError, match="not the working point"):
+            post.bench_headroom(d)
+    headroom_run(d, ROWS)
+    write_kick(d, [(t, LATCHED_STABLE) for t in (0.0, 700e-9)], "kick_512", "op_512")
+    with pytest.raises(m.MeasureError, match="vod 1673 mV at code 512"):
+        post.bench_headroom(d)
+    headroom_run(d, ROWS[:4])
+    with pytest.raises(m.MeasureError, match="a code missing"):
+        post.bench_headroom(d)
+    headroom_run(d, ROWS + [(0, "xota.xmt", 10.0)])
+    with pytest.raises(m.MeasureError, match="devices repeated"):
+        post.bench_headroom(d)
+    headroom_run(d, ROWS)
+    write(os.path.join(d, "headroom.txt"), "512 xota.xmt nan-ish\n")
+    with pytest.raises(m.MeasureError, match="unparsed"):
+        post.bench_headroom(d)
+
+
+def test_the_offset_reader_reads_its_point_once_proved(tmp_path):
+    d = str(tmp_path)
+    write_kick(d, returning())
+    write(os.path.join(d, "offset_op.dat"), "vod vcm_err vlad\n4.2e-3 -1.93e-2 1e-6\n")
+    assert post.bench_offset(d) == {"offset_mv": pytest.approx(4.2), "cm_err_mv": pytest.approx(-19.3)}
+    write_kick(d, LATCHED)
+    with pytest.raises(m.MeasureError, match="not the working point"):
+        post.bench_offset(d)
