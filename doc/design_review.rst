@@ -201,7 +201,8 @@ take; *low* misleads a reader or a bench without changing the circuit.
        ``output_cm_error`` limits of VCM. The last test is needed because a latch can be stable: at ss_cold and
        ff_cold ngspice's transient operating point lands straight in the latched state (vod 1.673 V with the fault)
        and the kicks return to it. ``openloop`` keeps its rule of measuring the gain where the circuit settles.
-       ``model`` also checks that its kicked transient starts at its AC run's point.
+       ``model``, ``ratio``, ``offset`` and ``headroom`` also check that each kicked transient starts at the point
+       their figures were read at, and ``headroom`` holds its code-512 point to the two rows as well.
      - Tests in ``tests/test_working_point.py`` (a latched kick record typed in from the fault run, a ringing tail,
        a kick from another point, the stable latch, the offset and CM bounds both ways, missing records). Fault
        run at tt (``signoff sim signoff/pomelo.toml loop cmloop --corner tt`` on a copy with
