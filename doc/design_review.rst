@@ -357,3 +357,10 @@ Runs
 - Glitch cause: a 0.5 us transient of the glitch deck at tt saving LP, LN, GP and GN (schematic ladders, amplifier
   cells extracted), 2026-12-20; full-scale kick read from the ``settle`` run at tt.
 - Mismatch sensitivities: a 1 mV ``delvto`` on each of the amplifier's 80 devices in turn at tt, 2026-12-20.
+- Proved points (S1): ``signoff sim signoff/pomelo.toml loop cmloop boost noise supply openloop`` at the four corners,
+  2026-12-21 (amplifier cells extracted); the same benches ``loop`` and ``cmloop`` on a copy with
+  tests/faults/booster_n_straight.patch applied, at tt and then at the four corners; ``ratio`` and ``offset`` at tt
+  with their 20 samples, and ``signoff sim signoff/schematic.toml headroom --corner tt --samples 0``.
+- Glitch at every carry (S9): ``signoff sim signoff/pomelo.toml glitch`` at the four corners, 2026-12-21.
+- Start-up (S3): ``signoff sim signoff/pomelo.toml startup`` at the four corners and ``startup_latch`` with its four
+  samples at tt, before and after the repair, 2026-12-21.
