@@ -146,7 +146,7 @@ def rerun_settled(d):
         r = subprocess.run(["ngspice", "-b", "settled.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
     if r.returncode != 0:
         raise m.MeasureError("ngspice failed on the deck at the settled state (settled.log)")
-    kick = m.read_table(os.path.join(d, "kick.dat"), KICK_NETS)
+    kick = m.read_table(data_path(d, "kick"), KICK_NETS)
     op = m.read_point(os.path.join(d, "settled_op.dat"), KICK_NETS)
     # a latch may still creep by a few mV at the transient's end; what matters is that the new point is that state
     # and not the equilibrium it ran from, which lies hundreds of mV away

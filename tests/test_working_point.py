@@ -294,3 +294,27 @@ def test_the_offset_reader_reads_its_point_once_proved(tmp_path):
     write_kick(d, LATCHED)
     with pytest.raises(m.MeasureError, match="not the working point"):
         post.bench_offset(d)
+
+
+def test_openloop_measures_again_where_a_latched_kick_settles(tmp_path, monkeypatch):
+    # the deck writes its kicked transient as "kick"; the second ngspice run (faked here) finds the latched state
+    d = str(tmp_path)
+    f = np.logspace(-2, 9, 111)
+    a = 2e7 / (1 + 1j * f)        # 146 dB at the unstable equilibrium, which must not be the figure
+    write(os.path.join(d, "openloop.dat"), "frequency re_a im_a\n"
+          + "".join(f"{x:.9e} {v.real:.9e} {v.imag:.9e}\n" for x, v in zip(f, a)))
+    write_kick(d, LATCHED)
+    write(os.path.join(d, "run.sp"), "* t\nx1 a b sub\nikbn 0 BNO1 dc 0 pulse(0 1u 50n)\n.control\nop\n.endc\n.end\n")
+    write(os.path.join(d, "settled.ic"), ".ic v(a) = 1\n")
+    end = LATCHED[-1][1]
+
+    def fake_ngspice(args, cwd, stdout, stderr):
+        assert args[-1] == "settled.sp" and ".nodeset v(a) = 1" in open(os.path.join(cwd, "settled.sp")).read()
+        write(os.path.join(cwd, "settled_op.dat"), " ".join(NETS) + "\n" + " ".join(f"{v:.9e}" for v in end) + "\n")
+        write(os.path.join(cwd, "openloop_settled.dat"), "frequency re_a im_a\n"
+              + "".join(f"{x:.9e} 1.78e-2 0\n" for x in f))
+        return type("done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(post.subprocess, "run", fake_ngspice)
+    figs = post.bench_openloop(d)
+    assert figs["gain_db"] == pytest.approx(20 * np.log10(1.78e-2), abs=0.01)

@@ -293,3 +293,12 @@
 - Fix: each forced net is held at its rail through a bench switch (0.01 ohm; 1 ohm left OUTP at 1.787 V with 13 mA
   through it) that opens at 0.6 ns, and the bench fails a forced case whose first sample is more than 10 mV from its
   rail.
+
+## openloop: the settled-state measurement read a file that no longer exists
+- Block: benches (openloop).
+- Symptom: in the clean-clone CI run of 2e379fe the planted fault `booster_n_straight` was not caught: `openloop`
+  gave no value at tt and ss_hot ("missing data file .../kick.dat"), where it had read about -35 dB.
+- Cause: the deck's kicked transient had moved to the shared probe include, which writes `kick`, while the
+  settled-state measurement still opened `kick.dat`. The unit tests fed it `kick.dat` and so passed.
+- Fix: the measurement finds the file as every other reader does (with or without `.dat`), and a test runs it on
+  the file name that the deck writes, with the second ngspice run replaced. The fault reads -34.7 to -36.8 dB again.
