@@ -211,9 +211,11 @@ take; *low* misleads a reader or a bench without changing the circuit.
        (``--out build/fault_all``, same day): every run of both benches refused, at ss_hot by the kicks (vod moved
        1.65 V), at ss_cold and ff_cold by the offset bound (vod 1673 and 1706 mV at code 512) or because the
        transient's own operating point was not the analysis's (the AC run's point latched, the transient's at vod
-       8 uV). [[fault]] ``booster_n_straight_cmloop`` holds ``cm_phase_margin`` to failing at every corner in CI.
-       Clean figures unchanged at the four corners (``signoff sim ... loop cmloop boost noise supply openloop``,
-       2026-12-21).
+       8 uV). A [[fault]] of the same patch on ``cm_phase_margin`` was tried in the clean-clone CI run of 2e379fe
+       and taken out: signoff counts a refused figure as a crash, which is no catch, and its fault check wants a
+       passing item turned into a failing one. The planted fault ``booster_n_straight`` keeps failing
+       ``ota_dc_gain`` with a value at every corner (-34.7 to -36.8 dB, same day). Clean figures unchanged at the
+       four corners (``signoff sim ... loop cmloop boost noise supply openloop``, 2026-12-21).
    * - S2
      - ``func_typ`` judged each range against its own endpoint line, so a range switch stuck high or low for the
        whole run read 3e-11 LSB.
