@@ -47,7 +47,7 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - With both outputs at a rail the string holds the input pair off, a stable latch.
      - high
      - CM trim range above the folding current; start-up restarts from forced states.
-     - Row ``startup`` (supply ramp and eight forced states, both ranges); row ``startup_mismatch``. Worst 1.015 us (ss_cold); 0.31 us over 4 samples, latch cases.
+     - Row ``startup`` (supply ramp and eight forced states, both ranges); row ``startup_mismatch``. Worst 1.056 us (ss_cold); 0.37 us over 4 samples, latch cases.
    * - R5
      - AC on a reference is pure common mode at code 512, so a loop bench built on pomelo_core measures rounding.
      - medium
@@ -103,7 +103,7 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - A case counts as started only when vod, the output CM and the inner nets X1/X2, BPG1/2 and BNG1/2 are back
        at the reference (bands as in S3); the reference is proved by a kicked transient; a forced level within 0.3 V
        of the net's working level is left out with a note.
-     - Row ``startup``; tests ``test_startup_*``. Worst 1.015 us (ss_cold).
+     - Row ``startup``; tests ``test_startup_*``. Worst 1.056 us (ss_cold).
    * - L3
      - Loop sweeps started at 1 kHz, where the main loop's phase is -89.9 deg, so p2 and the loop's sign hinged on
        one point.
@@ -127,8 +127,9 @@ take; *low* misleads a reader or a bench without changing the circuit.
        0.6 ns ahead of bits 0 to 8, which arrive through the series units' poly capacitance (72 mV at LP - LN). A
        MIM at the midpoints of the MSB and bit-8 legs (435 and 231 fF) equalises the first-moment delays; the
        ladder pair's spike is 4 to 21 mV over the corners.
-     - Bench ``glitch``; project rows ``glitch_impulse`` (limit 0.6 nV s) and ``glitch_peak`` (40 mV). 0.12 to
-       0.27 nV s, peak 7 to 17 mV over the corners (were 0.85 to 1.66 nV s and 59 to 83 mV).
+     - Bench ``glitch``; project rows ``glitch_impulse`` (limit 0.6 nV s) and ``glitch_peak`` (40 mV), which now
+       take every carry of S9. The major carry: 0.12 to 0.27 nV s, peak 7 to 17 mV over the corners (were 0.85 to
+       1.66 nV s and 59 to 83 mV).
    * - L6
      - A .nodeset in the IP netlist did not help at -40 C.
      - medium
@@ -153,7 +154,7 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - high
      - cmfb_main's mirrors, tails and fixed sinks and bias_casc's mirrors sized for matching (design failures).
      - Project rows ``output_cm_error``, ``output_offset``, ``fs_ratio_mismatch`` (20 samples),
-       ``function_mismatch`` (10), ``startup_mismatch`` (4), ``headroom_mismatch`` (20). Worst of the samples: output CM error -19.3 mV (sigma 6.5 mV), offset 5.07 mV (sigma 2.6 mV), fs_ratio 1.99894, function 0.295 LSB, start-up 0.34 us, headroom 57.7 mV.
+       ``function_mismatch`` (10), ``startup_mismatch`` (4), ``headroom_mismatch`` (20). Worst of the samples: output CM error -19.3 mV (sigma 6.5 mV), offset 5.07 mV (sigma 2.6 mV), fs_ratio 1.99894, function 0.295 LSB, start-up 0.37 us, headroom 57.7 mV.
    * - D1
      - ``headroom`` reads device operating points by name, which extraction renumbers.
      - high
@@ -327,7 +328,12 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - S15
      - CI takes 47 minutes on 8 cores, over the 30-minute aim; func_typ alone 33.
      - medium
-     - Open, with S13. The repairs here add CPU time (CI_COST).
+     - Open, with S13. The repairs of S1 to S9 added runs (the glitch bench's six operating points and 35 us
+       transient, the differential start-up cases, a kicked transient in each AC bench); the clean-clone CI run of
+       62f7ae5 took 33 minutes on 8 cores and 199 CPU-minutes all the same. The pomelo configuration's CPU-minutes
+       by bench in that run, from the file times of each run folder: ratio 37, func_typ 22, startup 20, func 15,
+       model 14, inl 13, glitch 11, startup_latch 11, boost 10, offset 7, loop 7, noise 6, settle 5, the rest under
+       4 each.
      - Open.
    * - S lesser
      - Lesser points of the same review.
@@ -346,9 +352,12 @@ take; *low* misleads a reader or a bench without changing the circuit.
 Runs
 ----
 
-- Corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of 16b596a with an empty HOME,
-  2026-12-21 (every configuration in signoff/; the four amplifier cells extracted, capacitance only), 47 minutes on 8
-  cores, 248 CPU-minutes.
+- Corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of 62f7ae5 with an empty HOME,
+  2026-12-21 (every configuration in signoff/; the four amplifier cells extracted, capacitance only): every
+  configuration ends in SIGNOFF PASS, 33 minutes on 8 cores, 199 CPU-minutes. The earlier run on 16b596a (47
+  minutes, 248 CPU-minutes) gave the same figures but for ``startup`` (1.015 us worst, was judged with the looser
+  bands of S3), ``startup_mismatch`` (0.34 us) and the glitch rows (the major carry alone then). A run on 2e379fe
+  failed the faults check (S1).
 - Crossings: ``make crossings`` on 9a4a61b (with the ladders' delay trims), 2026-12-21, schematic; table in
   docs/crossings_table.md.
 - Major-carry trims: a design-time deck of the two ladders and fb_network with both outputs held at 0.9 V, ideal code

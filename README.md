@@ -41,12 +41,13 @@ ends in SIGNOFF PASS. The four amplifier cells (ota_main, booster_p, booster_n, 
 extracted netlists (Magic, capacitance only) in every row; the ladders, the feedback network and the bias stay
 schematics with junction areas and estimated wire loads, and signoff labels such a mixed run "schematic" in the
 table's `from` column ("configured" for the sequencer's RTL and flow rows). The figures come from `.ci/run` (`make
-test`) on a clean clone of 16b596a with an empty HOME, 2026-12-21: 47 minutes on 8 cores, 248 CPU-minutes. The table
-is written by `tools/results_table.py` from that run's `build/signoff/config_pomelo/spec/values.csv`. Each cell is
-the worst value at that corner over both ranges and, for rows with mismatch samples, over the fixed-seed samples at
-tt (20 for `inl`, `output_cm_error`, `output_offset` and `fs_ratio_mismatch`, 10 for `function_mismatch`, 4 for
-`startup_mismatch`). `glitch_*`, `output_*`, `*_mismatch` and `inl_corners` are the project's own rows; `sfdr` and
-`noise_stretch` are stretch rows and gate nothing. The datasheet (`docs/datasheet.md`) gives the same run's figures
+test`) on a clean clone of 62f7ae5 with an empty HOME, 2026-12-21: 33 minutes on 8 cores, 199 CPU-minutes. The table
+is written by `tools/results_table.py` from that run's `build/signoff/config_pomelo/spec/values.csv`, with each row's
+state from signoff's own report. Each cell is the worst value at that corner over both ranges and, for rows with
+mismatch samples, over the fixed-seed samples at tt (20 for `inl`, `output_cm_error`, `output_offset` and
+`fs_ratio_mismatch`, 10 for `function_mismatch`, 4 for `startup_mismatch`). `glitch_*`, `output_*`, `*_mismatch`,
+`function_typ_fs_*` and `inl_corners` are the project's own rows; `sfdr` and `noise_stretch` are stretch rows and
+gate nothing. The datasheet (`docs/datasheet.md`) gives the same run's figures
 as minimum, typical and maximum.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | from | state |
@@ -73,7 +74,7 @@ as minimum, typical and maximum.
 | booster_p_below_p2 | >= 1 | 3.94563 | 4.39275 | 4.08497 | 3.42282 | schematic | met |
 | booster_n_above_crossover | >= 1 | 2.53869 | 2.55186 | 2.74833 | 2.59688 | schematic | met |
 | booster_n_below_p2 | >= 1 | 5.08208 | 5.98199 | 5.20298 | 4.16392 | schematic | met |
-| startup | <= 10 us | 0.9758 | 0.9748 | 1.014 | 0.9766 | schematic | met |
+| startup | <= 10 us | 0.9758 | 0.9748 | 1.056 | 0.9766 | schematic | met |
 | model_settling | <= 15 % | 10.2 | - | - | - | schematic | met |
 | logic_bench_failures | <= 0 | 0 | - | - | - | configured | met |
 | logic_bench_checks | >= 100 | 1593 | - | - | - | configured | met |
@@ -84,13 +85,15 @@ as minimum, typical and maximum.
 | setup_slack_fast | >= 0 ns | 38.9809 | - | - | - | configured | met |
 | hold_slack_slow | >= 0 ns | 0.1159 | - | - | - | configured | met |
 | hold_slack_fast | >= 0 ns | 0.1057 | - | - | - | configured | met |
-| glitch_impulse | <= 0.6 nV s | 0.122025 | 0.273453 | 0.256051 | 0.240229 | schematic | met |
-| glitch_peak | <= 40 mV | 10.0593 | 13.6761 | 16.4925 | 7.09258 | schematic | met |
+| glitch_impulse | <= 0.6 nV s | 0.285375 | 0.411155 | 0.373354 | 0.380894 | schematic | met |
+| glitch_peak | <= 40 mV | 14.9056 | 15.8006 | 18.374 | 13.3616 | schematic | met |
 | output_cm_error | -25 to 25 mV | -19.3303 | - | - | - | schematic | met |
 | output_offset | -10 to 10 mV | 5.06515 | - | - | - | schematic | met |
 | fs_ratio_mismatch | 1.998 to 2.002 | 1.99894 | - | - | - | schematic | met |
-| startup_mismatch | <= 10 us | 0.3441 | - | - | - | schematic | met |
+| startup_mismatch | <= 10 us | 0.3729 | - | - | - | schematic | met |
 | function_mismatch | <= 1 LSB | 0.295012 | - | - | - | schematic | met |
+| function_typ_fs_high | 1.568 to 1.632 V | 1.5982 | - | - | - | schematic | met |
+| function_typ_fs_low | 0.784 to 0.816 V | 0.799107 | - | - | - | schematic | met |
 | inl_corners | <= 1 LSB | 0.182369 | 0.153141 | 0.174475 | 0.21021 | schematic | met |
 
 The project row `headroom` (least VDS − Vdsat over every stack device of the amplifier, configuration `schematic`)
@@ -99,13 +102,19 @@ mismatch samples at tt. Over the six crossings that the specification's ranges a
 row is met (`docs/crossings.md`, `docs/crossings_table.md`, schematic, `make crossings` on 9a4a61b, 2026-12-21).
 
 Where the margins are thinnest: the noise at ss_hot (73.5 of 80 nV/√Hz), the headroom at ss_hot (51.2 of 50 mV), the
-output common-mode error under mismatch (−19.3 mV worst of 20, sigma 6.5 mV; limit ±25 mV) and the model's agreement
-(10.2 % of 15 %). The 50 nV/√Hz stretch goal is missed at every corner. The major-carry glitch (511 ↔ 512) is 0.12 to
-0.27 nV·s with a peak of 7 to 17 mV, set by the MIM delay trims on the ladders' two top legs (0.85 to 1.66 nV·s and 59
-to 83 mV without them). The function run with the sequencer's routed gates on transistors (`function_typ`, tt)
-deviates 0.117 LSB from the endpoint lines; it costs 33 CPU-minutes, the longest single job of CI. At −40 °C every
-operating point is found by ngspice's transient operating point; each bench proves its point by a kicked transient
-and says so in a note (`signoff/pending`, `amp_convergence_cold`, three attempts in `docs/attempts/`).
+output common-mode error under mismatch (−19.3 mV worst of 20, sigma 6.5 mV; limit ±25 mV) and without mismatch at
+ss_cold (−20.7 mV in the low range, the `loop` bench's operating point), and the model's agreement (10.2 % of 15 %).
+The 50 nV/√Hz stretch goal is missed at every corner. The glitch rows take the worst of the carries 127 ↔ 128,
+255 ↔ 256 and 511 ↔ 512: 0.29 to 0.41 nV·s with a peak of 13 to 18 mV. The untrimmed 128 → 127 is the worst edge
+except at ff_cold, where 256 → 255 reads 0.38 nV·s, most of it a 67 µV offset between the settled transient and the
+DC point of code 255, integrated over the 5 µs hold. The major carry alone is 0.12 to 0.27 nV·s with a peak of 7 to
+17 mV, set by the MIM delay trims on the ladders' two top legs (0.85 to 1.66 nV·s and 59 to 83 mV without them). The
+function run with the sequencer's routed gates on transistors (`function_typ`, tt) deviates 0.117 LSB from the
+endpoint lines, and its two spans (1.5982 and 0.7991 V) show that the sequencer switched the range; it is the longest
+single job of CI (about 22 minutes). At −40 °C every operating point is found by ngspice's transient operating point
+(`signoff/pending`, `amp_convergence_cold`, three attempts in `docs/attempts/`). Every figure read at a DC point is
+read only once a kicked transient from that same point has returned to it, and at code 512 only when the point's
+offset and output common mode lie within their rows' limits, because a latch can be stable.
 
 `docs/plots/fs_step.png` (written by `make plots`, tt, amplifier cells extracted, 2026-12-21) shows the full-scale step
 in both directions: about 90 ns of slewing, then the linear tail; settling takes 144.5 ns. The datasheet shows the

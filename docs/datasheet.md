@@ -64,7 +64,7 @@ ss with resistors and capacitors high at 1.71 V and 125 C and at 1.71 V and -40 
 -40 C) and over the fixed-seed mismatch samples where the conditions say so. Typical is the tt value, the worse one
 where a row has two (both ranges or both step directions). The netlist column gives what was simulated: "extracted
 amplifier" means ota_main, booster_p, booster_n and cmfb_main extracted from their layouts (capacitance only) with
-the ladders, the network and the bias as schematics. Every figure comes from `.ci/run` on a clean clone of 16b596a
+the ladders, the network and the bias as schematics. Every figure comes from `.ci/run` on a clean clone of 62f7ae5
 with an empty HOME, 2026-12-21 (`signoff run` of signoff/pomelo.toml and signoff/schematic.toml); the table is written
 by `tools/datasheet_table.py` from that run's values.
 
@@ -77,8 +77,8 @@ by `tools/datasheet_table.py` from that run's values.
 | booster_p loop phase margin | code 512 | 67.2657 | 69.575 | 71.8082 | deg | >= 45 deg | extracted amplifier |
 | booster_n loop phase margin | code 512 | 78.4801 | 80.3767 | 81.9042 | deg | >= 45 deg | extracted amplifier |
 | Full-scale settling to 0.05 % | 0 -> 1023 -> 0, high range, 2 pF per output | 130.981 | 144.478 | 152.288 | ns | <= 250 ns | extracted amplifier |
-| Major-carry glitch impulse | 511 <-> 512, high range | 0.122025 | 0.122025 | 0.273453 | nV s | <= 0.6 nV s | extracted amplifier |
-| Major-carry glitch peak | 511 <-> 512, high range | 7.09258 | 10.0593 | 16.4925 | mV | <= 40 mV | extracted amplifier |
+| Carry glitch impulse | 127 <-> 128, 255 <-> 256, 511 <-> 512, high range | 0.285375 | 0.285375 | 0.411155 | nV s | <= 0.6 nV s | extracted amplifier |
+| Carry glitch peak | 127 <-> 128, 255 <-> 256, 511 <-> 512, high range | 13.3616 | 14.9056 | 18.374 | mV | <= 40 mV | extracted amplifier |
 | Output noise density | 100 kHz, code 512, high range (.noise) | 58.5257 | 63.8378 | 73.4532 | nV/rtHz | <= 80 nV/rtHz | extracted amplifier |
 | Full scale, high range | OUTP - OUTN, code 1023 minus code 0 | 1.59809 | 1.59818 | 1.59818 | V | 1.568 to 1.632 V | extracted amplifier |
 | Full scale, low range | OUTP - OUTN, code 1023 minus code 0 | 0.799075 | 0.799108 | 0.799122 | V | 0.784 to 0.816 V | extracted amplifier |
@@ -89,11 +89,13 @@ by `tools/datasheet_table.py` from that run's values.
 | Settled deviation from the endpoint line | short code sequence, both ranges | 0.0566611 | 0.0679804 | 0.0817372 | LSB | <= 1 LSB | extracted amplifier |
 | Settled deviation from the endpoint line | 10 mismatch samples, tt | 0.0727383 | - | 0.295012 | LSB | <= 1 LSB | extracted amplifier |
 | Settled deviation, with the sequencer | long code sequence, range changes, tt | 0.117035 | 0.117035 | 0.117035 | LSB | <= 1 LSB | extracted amplifier |
+| Full scale, high range, with the sequencer | long code sequence, tt | 1.5982 | 1.5982 | 1.5982 | V | 1.568 to 1.632 V | extracted amplifier |
+| Full scale, low range, with the sequencer | long code sequence, tt | 0.799107 | 0.799107 | 0.799107 | V | 0.784 to 0.816 V | extracted amplifier |
 | Output offset | code 512, high range, 20 mismatch samples | -3.95841 | - | 5.06515 | mV | -10 to 10 mV | extracted amplifier |
 | Output common mode against VCM | code 512, 20 mismatch samples | -19.3303 | - | 3.2833 | mV | -25 to 25 mV | extracted amplifier |
 | Supply current (VDD) | tt, either range | 0.97612 | 0.976221 | 0.976221 | mA | <= 1.4 mA | extracted amplifier |
-| Start-up to valid output | supply ramp and forced states, both ranges | 0.9748 | 0.9758 | 1.014 | us | <= 10 us | extracted amplifier |
-| Restart from latch states | 4 mismatch samples, tt | 0.2828 | - | 0.3441 | us | <= 10 us | extracted amplifier |
+| Start-up to valid output | supply ramp and forced states, both ranges | 0.9748 | 0.9758 | 1.056 | us | <= 10 us | extracted amplifier |
+| Restart from latch states | 4 mismatch samples, tt | 0.2903 | - | 0.3729 | us | <= 10 us | extracted amplifier |
 | Least VDS - Vdsat of the amplifier | codes 0, 512, 1023 | 51.1583 | 71.8447 | 71.8447 | mV | >= 50 mV | schematic |
 | Least VDS - Vdsat of the amplifier | 20 mismatch samples, tt | 57.6652 | - | 74.7699 | mV | >= 50 mV | schematic |
 | Model against transistors, settling | tt, high range | 10.2 | 10.2 | 10.2 | % | <= 15 % | model and extracted amplifier |
@@ -150,15 +152,16 @@ edge is 128 -> 127, with 0.29 nV s and 14.9 mV at tt and at most 0.41 nV s (ss_h
 corners. The MIM delay trims on the ladders' two top legs set the major carry (0.12 nV s and 10.1 mV at tt, at most
 0.27 nV s and 16.5 mV), which gave 0.85 to 1.66 nV s and 59 to 83 mV without them. The carry 127 <-> 128 has no trim.
 At ff_cold the transient settles 67 uV (0.04 LSB) from the DC point of code 255 that ngspice's transient operating
-point finds, and that offset over the 5 us hold gives 0.33 of the 0.38 nV s read at 256 -> 255. These figures come
-from `signoff sim signoff/pomelo.toml glitch` at the four corners, 2026-12-21 (amplifier cells extracted).
+point finds, and that offset over the 5 us hold gives 0.33 of the 0.38 nV s read at 256 -> 255. The bench prints
+each carry's figures; those above are from the CI run named below, and the offset at ff_cold was read from the
+waveform of `signoff sim signoff/pomelo.toml glitch --corner ff_cold`, 2026-12-21 (amplifier cells extracted).
 
 Over 20 fixed-seed mismatch samples at tt, the output offset at code 512 in the high range (ideal 0 V) is -4.0 to
 +5.1 mV with a standard deviation of 2.6 mV (3.3 LSB), and the output common mode sits -19.3 to +3.3 mV from VCM with
 a mean of -6.9 mV and a standard deviation of 6.5 mV. The full-scale ratio of the two ranges stays within 1.99894 to
 2.00101.
 
-Figures from `.ci/run` on a clean clone of 16b596a, 2026-12-21 (amplifier cells extracted), as in the electrical
+Figures from `.ci/run` on a clean clone of 62f7ae5, 2026-12-21 (amplifier cells extracted), as in the electrical
 characteristics.
 
 ## Main curves
