@@ -55,7 +55,7 @@ plotlib:
 gmid: plotlib
 	$(PYTHON) tools/gmid.py
 
-sim: netlist plotlib
+sim: netlist layout plotlib
 	$(PYTHON) tools/sim.py
 
 # the datasheet's curves, each from a run at tt that its caption names
