@@ -250,9 +250,10 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - S4
      - ``make sim`` stops on a fresh clone: ``sim`` does not depend on ``layout``.
      - low
-     - Open: the target is to depend on what it simulates, and the README to say what the run costs. This belongs
-       with the power-up and CI work that follows.
-     - Open.
+     - ``sim`` depends on ``layout``; the README gives the run's cost.
+     - ``make sim`` on a fresh clone of 62f7ae5 plus this change, with an empty HOME, 2026-12-21: it drew the
+       layouts, ran ``settle`` and ``func`` at tt (144.5 ns, 0.068 LSB; 0.295 LSB worst of the 10 samples) and wrote
+       build/sim/step.png, in 4 minutes on 8 cores (15 CPU-minutes).
    * - S5
      - tools/results_table.py decided met or missed from min and max itself, and a pytest re-ran the logic fault
        that signoff's [[fault]] ``seq_toggle_range`` runs.
@@ -374,4 +375,4 @@ Runs
   with their 20 samples, and ``signoff sim signoff/schematic.toml headroom --corner tt --samples 0``.
 - Glitch at every carry (S9): ``signoff sim signoff/pomelo.toml glitch`` at the four corners, 2026-12-21.
 - Start-up (S3): ``signoff sim signoff/pomelo.toml startup`` at the four corners and ``startup_latch`` with its four
-  samples at tt, before and after the repair, 2026-12-21.
+  samples at tt, before and after the repair, 2026-12-21 (amplifier cells extracted).

@@ -152,7 +152,8 @@ On a fresh machine of this kind (the EDA tools, OpenROAD-flow-scripts and the SK
 PATH):
 
     make sim        # the main job: the whole DAC at typical (amplifier cells extracted), a full-scale step and
-                    # the function sequence; prints the figures and writes build/sim/step.png
+                    # the function sequence with its 10 mismatch samples; prints the figures and writes
+                    # build/sim/step.png (about 4 minutes on 8 cores, 15 CPU-minutes, after the netlists and layouts)
     make test       # what CI runs: the measurement-code tests, then `signoff run` on every configuration
 
 `.ci/run` installs what these use (Debian packages, pytest), then runs `make test` and prints `signoff/pending`.
