@@ -225,7 +225,10 @@ take; *low* misleads a reader or a bench without changing the circuit.
        project rows ``function_typ_fs_high`` and ``function_typ_fs_low`` hold them to the locked ``full_scale_high``
        and ``full_scale_low`` limits at tt. The reader refuses a run without both ranges.
      - Tests in ``tests/test_function_range.py``: records built from ``benches/func_typ.codes`` with the range
-       stuck high (low span 1.6 V) and stuck low (high span 0.8 V), each outside the locked limits.
+       stuck high (low span 1.6 V) and stuck low (high span 0.8 V), each outside the locked limits. A copy with
+       the DAC's RANGE_HI held at 0 V in ``func_typ`` (``signoff sim ... func_typ --corner tt``, 2026-12-21,
+       amplifier cells extracted): ``function_typ`` still met at 0.118 LSB, ``function_typ_fs_high`` missed at
+       0.799 V.
    * - S3
      - The start-up bench judged vod within 0.8 mV in both ranges (the low range's 0.05 % is 0.4 mV) and the output
        common mode within 50 mV (the row says 10 mV), accepted a reference that is a stable latch, and forced no
@@ -293,7 +296,9 @@ take; *low* misleads a reader or a bench without changing the circuit.
        0.373 at ss_cold (each 128 -> 127) and 0.381 at ff_cold (256 -> 255); worst peak 14.9, 15.8, 18.4 and
        13.4 mV (128 -> 127). 511 <-> 512 reads as before (0.122 nV s and 10.1 mV at tt). At ff_cold the transient
        settles 67 uV (0.04 LSB) from the DC point of code 255, found by ngspice's transient operating point, and that
-       offset over the 5 us hold is 0.33 of the 0.381 nV s; the measurement keeps the DC point as the final.
+       offset over the 5 us hold is 0.33 of the 0.381 nV s; the measurement keeps the DC point as the final. A copy
+       with the MSB trim CD9 cut to 2 x 2 um (``--corner tt``, same day): 1.74 nV s and 97.4 mV at 512 -> 511, both
+       rows missed, the other carries unchanged.
    * - S10
      - The ladders' MIM delay trims do not track the poly's capacitance over the kit's cap corners, and they cost
        about 22 ns of settling.
