@@ -6,20 +6,20 @@ set size(M1)   {28 0.5 4}
 set size(M2)   {28 0.5 4}
 set size(MS1)  {4 1 1}
 set size(MS2)  {4 1 1}
-set size(MC1)  {2 0.5 1}
-set size(MC2)  {2 0.5 1}
+set size(MC1)  {4 0.5 1}
+set size(MC2)  {4 0.5 1}
 set size(MPC1) {8 0.5 2}
 set size(MPC2) {8 0.5 2}
-set size(ML1)  {8 1 2}
-set size(ML2)  {8 1 2}
+set size(ML1)  {16 1 4}
+set size(ML2)  {16 1 4}
 set size(MT3)  {2 1 1}
 set size(MT4)  {2 1 1}
 set size(ME1)  {4 1 1}
 set size(ME2)  {4 1 1}
 set size(ME3)  {4 1 1}
 set size(ME4)  {4 1 1}
-set size(MD1)  {8 1 2}
-set size(MD2)  {8 1 2}
+set size(MD1)  {16 1 4}
+set size(MD2)  {16 1 4}
 set size(CO1)  {12 12}
 set size(CO2)  {12 12}
 

@@ -1,22 +1,20 @@
 # device sizes from the schematic: total W and L in um, fingers
-set size(me)  {80 1 8}
-set size(met) {3 2 1}
+set size(me)  {160 1 16}
+set size(met) {4.25 3 1}
 set size(mpa) {8 1 1}
 set size(mpb) {8 1 1}
 set size(mpm) {24 1 3}
-set size(mnd) {4.5 1.5 1}
-set size(mnf) {3.8 2 1}
+set size(mnd) {9 1.5 3}
+set size(md)  {1 1 1}
 
 # resistors and MIMs: W, L (um)
 set size(rs)  {1 370}
-set size(rd)  {1 41}
 set size(rct) {2 2}
-set size(cs)  {10 10}
-set size(cd)  {17 17}
+set size(cs)  {20 10}
+set size(cd)  {17 28}
 
 # series strips per resistor: an odd count brings RS1 and RS2 from the outputs at the bottom to SNS at the top
 set rs_strips 9
-set rd_strips 1
 
 # pitches and gaps (um)
 set pitch_res  1.5
@@ -71,15 +69,15 @@ proc stack {from to x y} {
     }
 }
 
-# tap strip up to metal1
-proc tapline {kind x1 y1 x2 y2} {
+# tap strip up to metal1; a row that ends on the ring keeps its contacts further back from the ring's own
+proc tapline {kind x1 y1 x2 y2 {inset 0.3}} {
     if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
     set horiz [expr {abs($y2 - $y1) < abs($x2 - $x1)}]
     foreach {layer half} [list $diff 0.25 li 0.25 m1 0.2] {
         if {$horiz} {hwire $layer $y1 $x1 $x2 [expr {2 * $half}]} else {vwire $layer $x1 $y1 $y2 [expr {2 * $half}]}
     }
     foreach layer [list $cont mcon] {
-        if {$horiz} {hwire $layer $y1 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17} else {vwire $layer $x1 [expr {$y1 + 0.3}] [expr {$y2 - 0.3}] 0.17}
+        if {$horiz} {hwire $layer $y1 [expr {$x1 + $inset}] [expr {$x2 - $inset}] 0.17} else {vwire $layer $x1 [expr {$y1 + $inset}] [expr {$y2 - $inset}] 0.17}
     }
 }
 
@@ -297,12 +295,12 @@ proc pieces {pairs dummy} {
 }
 
 # device cells
-foreach dev {me met mpa mpb mpm mnd mnf} {lassign $size($dev) w($dev) l($dev) nf($dev)}
+foreach dev {me met mpa mpb mpm mnd md} {lassign $size($dev) w($dev) l($dev) nf($dev)}
 # error pair in two-finger pieces, the rest in single fingers
 set pieces_of(me) [expr {$nf(me) % 2 == 0 ? $nf(me) / 2 : $nf(me)}]
-foreach dev {met mpa mpb mpm mnd mnf} {set pieces_of($dev) $nf($dev)}
+foreach dev {met mpa mpb mpm mnd md} {set pieces_of($dev) $nf($dev)}
 if {$nf(mpa) != $nf(mpb)} {error "MPA and MPB must have the same finger count to be interleaved"}
-foreach dev {me met mpa mpb mpm mnd mnf} {
+foreach dev {me met mpa mpb mpm mnd md} {
     set type [expr {$dev in {mpa mpb mpm} ? "pfet" : "nfet"}]
     set fingers [expr {$nf($dev) / $pieces_of($dev)}]
     mosdef $dev $type [expr {double($w($dev)) / $nf($dev)}] $l($dev) $fingers
@@ -311,7 +309,7 @@ mosdef me_dummy nfet [expr {double($w(me)) / $nf(me)}] $l(me) 1
 mosdef mpm_dummy pfet [expr {double($w(mpm)) / $nf(mpm)}] $l(mpm) 1
 mosdef mnd_dummy nfet [expr {double($w(mnd)) / $nf(mnd)}] $l(mnd) 1
 
-array set piece_def {me1 me me2 me met1 met met2 met mpa mpa mpb mpb mpm1 mpm mpm2 mpm mnd1 mnd mnd2 mnd mnf1 mnf mnf2 mnf}
+array set piece_def {me1 me me2 me met1 met met2 met mpa mpa mpb mpb mpm1 mpm mpm2 mpm mnd1 mnd mnd2 mnd}
 # drain, gate, source
 array set conn {
     me1 {DA SNS SE1}     me2 {DB VCM SE2}
@@ -319,42 +317,42 @@ array set conn {
     mpa {DA DA VDD}      mpb {DB DB VDD}
     mpm1 {CMC1 DB VDD}   mpm2 {CMC2 DB VDD}
     mnd1 {CMC1 CMC1 VSS} mnd2 {CMC2 CMC2 VSS}
-    mnf1 {CMC1 VBN VSS}  mnf2 {CMC2 VBN VSS}
+    md {SE1 VDD SE2}
     dummy_me_dummy {VSS VSS VSS} dummy_mnd_dummy {VSS VSS VSS} dummy_mpm_dummy {VDD VDD VDD}
 }
 
 set prow [pieces [list mpa mpb $pieces_of(mpa) mpm1 mpm2 $pieces_of(mpm)] mpm_dummy]
+# MD, the pair's degeneration, on the axis between its halves
 set erow [pieces [list me1 me2 $pieces_of(me)] me_dummy]
-set srow [pieces [list met1 met2 $pieces_of(met) mnf1 mnf2 $pieces_of(mnf) mnd1 mnd2 $pieces_of(mnd)] mnd_dummy]
+set erow [linsert $erow [expr {[llength $erow] / 2}] [list md left md]]
+set srow [pieces [list met1 met2 $pieces_of(met) mnd1 mnd2 $pieces_of(mnd)] mnd_dummy]
 
 lassign $size(rs) w(rs) l(rs)
-lassign $size(rd) w(rd) l(rd)
 lassign $size(rct) w(rct) l(rct)
 resdef rs $w(rs) [expr {double($l(rs)) / $rs_strips}]
-resdef rd $w(rd) [expr {double($l(rd)) / $rd_strips}]
 resdef rct $w(rct) $l(rct)
 mimdef cs {*}$size(cs)
 mimdef cd {*}$size(cd)
 
-# RS1 (A) and RS2 (B) interleaved about a common centroid, RD (R) on the axis. RS1 runs left to right and
-# RS2 right to left, so that all their jumpers nest in metal1.
-set strips {A A B B A A B B B R B A A B B A A A B}
+# RS1 (A) and RS2 (B) interleaved about a common centroid, an empty slot (-) on the axis. RS1 runs left to
+# right and RS2 right to left, so that all their jumpers nest in metal1.
+set strips {A A B B A A B B B - B A A B B A A A B}
 set nstrip [llength $strips]
-if {[llength [lsearch -all $strips A]] != $rs_strips || [llength [lsearch -all $strips R]] != $rd_strips} {
-    error "the strip order does not hold rs_strips and rd_strips"
+if {[llength [lsearch -all $strips A]] != $rs_strips || [llength [lsearch -all $strips B]] != $rs_strips} {
+    error "the strip order does not hold rs_strips"
 }
 proc stripx {i} {
     global nstrip pitch_res
     return [expr {($i - ($nstrip - 1) / 2.0) * $pitch_res}]
 }
-foreach kind {A B R} {set order($kind) {}}
+foreach kind {A B} {set order($kind) {}}
 set i 0
 foreach kind $strips {lappend order($kind) $i; incr i}
 set order(B) [lreverse $order(B)]
 
 # series jumpers at each end
 set jumpers(top) {}; set jumpers(bottom) {}
-foreach kind {A B R} first {top top bottom} {
+foreach kind {A B} first {top top} {
     set end $first
     foreach a [lrange $order($kind) 0 end-1] b [lrange $order($kind) 1 end] {
         lappend jumpers($end) [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
@@ -363,8 +361,7 @@ foreach kind {A B R} first {top top bottom} {
 }
 set exits [list \
     OUTP bottom [lindex $order(A) 0] OUTN bottom [lindex $order(B) 0] \
-    SNS top [lindex $order(A) end] SNS top [lindex $order(B) end] \
-    SE1 top [lindex $order(R) 0] SE2 [expr {$rd_strips % 2 == 0 ? "top" : "bottom"}] [lindex $order(R) end]]
+    SNS top [lindex $order(A) end] SNS top [lindex $order(B) end]]
 
 # jumper level: one above the highest nested inside it, and above the pads it passes
 proc levels {list} {
@@ -382,8 +379,7 @@ proc levels {list} {
 }
 
 proc stripdef {i} {
-    global strips
-    return [expr {[lindex $strips $i] eq "R" ? "rd" : "rs"}]
+    return rs
 }
 
 # metal3 columns, mirrored about the axis; SNS rises from the CS plates clear of CD
@@ -416,7 +412,7 @@ proc halfwidth {pieces {extra 0}} {
 }
 
 set rct_gap [expr {2 * $geo(rct,end) + 2.0}]
-set res_end [expr {max($geo(rs,end), $geo(rd,end))}]
+set res_end $geo(rs,end)
 set xdummy [expr {[stripx 0] - $pitch_res}]
 set ring_x(n) [expr {[halfwidth $prow] + 1.2}]
 set ring_x(p) [tcl::mathfunc::max [expr {-$xdummy + 1.6}] [expr {[halfwidth $erow] + 1.5}] \
@@ -436,7 +432,8 @@ tapring n -$ring_x(n) $ynb $ring_x(n) $ytop
 rect nwell [expr {-$ring_x(n) - 0.5}] [expr {$ynb - 0.5}] [expr {$ring_x(n) + 0.5}] [expr {$ytop + 0.5}]
 
 # error pair, ABBA
-set eg [tracks {VSS VCM SNS} [expr {$ynb - 1.6}] -$track]
+set eg [tracks {VDD VSS VCM SNS} [expr {$ynb - 1.6}] -$track]
+foreach x [list -$ring_x(n) $ring_x(n)] {vwire m1 $x $ynb [dict get $eg VDD] 0.4}
 set yrow [expr {[lindex [dict values $eg] end] - 0.6 - [highest $erow gy2]}]
 set placed [row $erow $yrow]
 set es [tracks {DA DB SE1 SE2 VSS} [expr {$yrow - 0.8}] -$track]
@@ -444,7 +441,7 @@ set taps [wirerow $placed $eg $es]
 channel $taps g $eg
 channel $taps sd $es
 set ytap1 [expr {[lindex [dict values $es] end] - 1.0}]
-tapline p -$ring_x(p) $ytap1 $ring_x(p) $ytap1
+tapline p -$ring_x(p) $ytap1 $ring_x(p) $ytap1 0.6
 
 # tails, fixed sinks and CMC diodes, with RCT across the centre
 set sg [tracks {VSS VBN CMC1 CMC2} [expr {$ytap1 - 1.0}] -$track]
@@ -463,13 +460,15 @@ foreach net {CMC1 CMC2} sign {-1 1} {
 channel $taps g $sg
 channel $taps sd $ss
 set ytap2 [expr {[lindex [dict values $ss] end] - 1.0}]
-tapline p -$ring_x(p) $ytap2 $ring_x(p) $ytap2
+tapline p -$ring_x(p) $ytap2 $ring_x(p) $ytap2 0.6
 
 # resistor strips, their jumpers and exits
 set yexit_top [expr {$ytap2 - 1.2}]
 set yac [expr {$yexit_top - $res_end - 2.2}]
 set yexit_bottom [expr {$yac - $res_end - 2.2}]
-for {set i 0} {$i < $nstrip} {incr i} {place [stripdef $i] [stripx $i] $yac}
+for {set i 0} {$i < $nstrip} {incr i} {
+    if {[lindex $strips $i] ne "-"} {place [stripdef $i] [stripx $i] $yac}
+}
 foreach end {top bottom} sign {1 -1} {
     foreach {j level} [levels $jumpers($end)] {
         lassign $j a b
@@ -490,18 +489,8 @@ foreach {net end i} $exits {
     set ypad [expr {$yac + $sign * $geo([stripdef $i],pady)}]
     set yout [expr {$end eq "top" ? $yexit_top : $yexit_bottom}]
     via v1 $x $ypad
-    if {$net eq "SE2" && $end eq "bottom"} {
-        set x [expr {$x + $pitch_res / 2.0}]
-        hwire m2 $ypad [stripx $i] $x
-        set ypad $yout
-        set yout $yexit_top
-    }
     vwire m2 $x $ypad $yout
-    if {$net in {SE1 SE2}} {
-        hwire m2 $yout $x $column($net)
-        via v2 $column($net) $yout
-        lappend reach($net) $yout
-    } elseif {$net eq "SNS"} {
+    if {$net eq "SNS"} {
         via v2 $x $yout
     } else {
         set xout($net) $x
@@ -530,6 +519,7 @@ vwire m4 $column(SE1) [expr {$ycd + $ty2 - 0.5}] $yv3 0.5
 via v3 $column(SE1) $yv3
 lappend reach(SE1) $yv3
 vwire m3 $column(SE2) [expr {$cd_top - 0.2}] $yexit_top 0.5
+lappend reach(SE2) $yexit_top
 
 lassign $geo(cs,m3) x1 y1 x2 y2
 set cs_top [expr {$cd_bottom - 1.3}]

@@ -13,11 +13,7 @@ C {opin.sym} -600 -600 0 0 {name=p6 lab=VBP}
 C {opin.sym} -600 -560 0 0 {name=p7 lab=VBPC}
 C {opin.sym} -600 -520 0 0 {name=p8 lab=VREFBP}
 C {opin.sym} -600 -480 0 0 {name=p9 lab=VREFBN}
-T {bias_casc: cascode bias network of the pomelo-dac amplifier} -600 -1000 0 0 0.4 0.4 {}
-T {IBIAS = 10 uA into the IBIAS pin. From VDD: 40 uA into each diode branch (VBP, VBN) and four 10 uA branches, 120 uA.} -600 -950 0 0 0.2 0.2 {}
-T {Outputs: unit-density diodes VBN and VBP; wide-swing VBNC and VBPC; the boosters' CM references VREFBN and VREFBP from weak replica diodes.} -600 -925 0 0 0.2 0.2 {}
-T {Feed-forward only (every loop is a diode), so the operating point is unique; no start-up circuit (the bench feeds IBIAS).} -600 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -25,8 +21,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {M0: reference diode, the 10 uA from IBIAS. Unit NMOS of the bias convention: L=1 for mirror accuracy, W=2 (5 uA/um, gm/Id 9.4)} 70 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {M0: reference diode for the 10 uA from IBIAS; NMOS mirror unit 4/2, L=2 for area: its VGS error moves every copy's current} 70 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +30,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 680 0 0 1 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 720 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VSS}
-T {MN1: gm/Id 9.5 at tt; copies 4 x 10 uA into the VBP diode (8/1, nf 4): four unit fingers average the mismatch} 770 40 0 0 0.15 0.15 {}
+T {MN1: four mirror units (16/2, nf 4), 40 uA into the VBP diode; fingers average the mismatch} 770 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP0 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,7 +58,7 @@ C {lab_pin.sym} -20 320 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 20 350 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 320 0 0 {name=l20 lab=VSS}
 T {MN0: gm/Id 9.5 at tt; VBN diode, 4 unit NMOS fingers (8/1, nf 4) at 40 uA; the unit density is kept, the area is for matching} 70 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 320 0 0 {name=MP2 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 320 0 0 {name=MP2 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,8 +66,8 @@ C {lab_pin.sym} 720 290 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 320 0 1 {name=l22 lab=VBP}
 C {lab_pin.sym} 720 350 0 0 {name=l23 lab=VBNC}
 C {lab_pin.sym} 720 320 0 0 {name=l24 lab=VDD}
-T {MP2: gm/Id 9.8 at tt (code 512); feeds 10 uA to the VBNC stack; unit PMOS} 770 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MNC1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MP2: two unit PMOS fingers (16/1, nf 2), 20 uA into the VBNC stack: twice the area of one unit, L=1 as the VBP diode} 770 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MNC1 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,8 +75,8 @@ C {lab_pin.sym} 1420 290 0 0 {name=l25 lab=VBNC}
 C {lab_pin.sym} 1380 320 0 1 {name=l26 lab=VBNC}
 C {lab_pin.sym} 1420 350 0 0 {name=l27 lab=NC}
 C {lab_pin.sym} 1420 320 0 0 {name=l28 lab=VSS}
-T {MNC1: replica of an NMOS cascode on VBNC (L=0.5, W=2 per 10 uA, gm/Id 12.6), diode connected: VBNC = VGS(casc) + V(NC)} 1470 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 320 0 0 {name=MNC0 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MNC1: replica of an NMOS cascode on VBNC (L=0.5, W=2 per 10 uA, 4/0.5 nf 2 at 20 uA), diode connected: VBNC = VGS(casc) + V(NC)} 1470 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 320 0 0 {name=MNC0 L=2 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,8 +84,8 @@ C {lab_pin.sym} 2120 290 0 0 {name=l29 lab=NC}
 C {lab_pin.sym} 2080 320 0 1 {name=l30 lab=VBNC}
 C {lab_pin.sym} 2120 350 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 320 0 0 {name=l32 lab=VSS}
-T {MNC0: gm/Id 2.8 at tt (code 512); triode device under the replica, W/L=1/2 sized so V(NC) = 0.25 V at tt: a VBN sink under a VBNC cascode keeps VDS 0.25 V; tracks Vth and mobility} 2170 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MN2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MNC0: triode device under the replica, two 1/2 fingers at 20 uA so V(NC) = 0.25 V at tt: a VBN sink under a VBNC cascode keeps VDS 0.25 V; tracks Vth and mobility} 2170 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MN2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +93,7 @@ C {lab_pin.sym} 20 610 0 0 {name=l33 lab=VBPC}
 C {lab_pin.sym} -20 640 0 1 {name=l34 lab=IBIAS}
 C {lab_pin.sym} 20 670 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 640 0 0 {name=l36 lab=VSS}
-T {MN2: gm/Id 9.4 at tt (code 512); sinks 10 uA from the VBPC stack; unit NMOS} 70 680 0 0 0.15 0.15 {}
+T {MN2: one mirror unit (4/2), sinks 10 uA from the VBPC stack} 70 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=MPC1 L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,7 +112,7 @@ C {lab_pin.sym} 1380 640 0 1 {name=l42 lab=VBPC}
 C {lab_pin.sym} 1420 670 0 0 {name=l43 lab=PC}
 C {lab_pin.sym} 1420 640 0 0 {name=l44 lab=VDD}
 T {MPC0: gm/Id 4.2 at tt (code 512); triode device above the replica, W/L=4.4/2 sized so VDD - V(PC) = 0.25 V at tt: VSD of a VBP source under a VBPC cascode} 1470 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=MP3 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=MP3 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,8 +120,8 @@ C {lab_pin.sym} 2120 610 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 2080 640 0 1 {name=l46 lab=VBP}
 C {lab_pin.sym} 2120 670 0 0 {name=l47 lab=VREFBN}
 C {lab_pin.sym} 2120 640 0 0 {name=l48 lab=VDD}
-T {MP3: gm/Id 9.8 at tt (code 512); feeds 10 uA to the VREFBN replica; unit PMOS} 2170 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNR L=1.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MP3: two unit PMOS fingers (16/1, nf 2), 20 uA into the VREFBN replica: its current error moves VREFBN through the weak diode} 2170 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MNR L=2.5 W=1.68 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,8 +129,8 @@ C {lab_pin.sym} 20 930 0 0 {name=l49 lab=VREFBN}
 C {lab_pin.sym} -20 960 0 1 {name=l50 lab=VREFBN}
 C {lab_pin.sym} 20 990 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 960 0 0 {name=l52 lab=VSS}
-T {MNR: gm/Id 3.4 at tt; weak diode 0.42/1.25 at 10 uA: VREFBN = Vt + about 3 Vov, so the main NMOS cascodes' sources sit near 2 Vov and follow the sinks' Vdsat over process and temperature} 70 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MNR: weak diode, two 0.84/2.5 fingers at 20 uA (4 times the first cut's area for matching): VREFBN = Vt + about 3 Vov, so the main NMOS cascodes' sources sit near 2 Vov and follow the sinks' Vdsat over process and temperature} 70 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 960 0 0 {name=MN3 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,8 +138,8 @@ C {lab_pin.sym} 1420 930 0 0 {name=l56 lab=VREFBP}
 C {lab_pin.sym} 1380 960 0 1 {name=l57 lab=IBIAS}
 C {lab_pin.sym} 1420 990 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 1420 960 0 0 {name=l59 lab=VSS}
-T {MN3: gm/Id 9.4 at tt (code 512); sinks 10 uA from the VREFBP replica; unit NMOS} 1470 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=MPR L=0.5 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MN3: one mirror unit (4/2), sinks 10 uA from the VREFBP replica} 1470 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 960 0 0 {name=MPR L=1 W=1.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,7 +147,7 @@ C {lab_pin.sym} 2120 930 0 0 {name=l60 lab=VDD}
 C {lab_pin.sym} 2080 960 0 1 {name=l61 lab=VREFBP}
 C {lab_pin.sym} 2120 990 0 0 {name=l62 lab=VREFBP}
 C {lab_pin.sym} 2120 960 0 0 {name=l63 lab=VDD}
-T {MPR: gm/Id 3.8 at tt; weak diode 0.55/0.5 at 10 uA: VREFBP = VDD - Vt - about 3 Vov, the PMOS side of the same scheme} 2170 1000 0 0 0.15 0.15 {}
+T {MPR: weak diode 1.4/1 at 10 uA (5 times the first cut's area for matching): VREFBP = VDD - Vt - about 3 Vov, the PMOS side of the same scheme} 2170 1000 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1280 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1250 0 0 {name=l67 lab=VBN}
 C {lab_pin.sym} 700 1310 0 0 {name=l68 lab=VSS}

@@ -68,7 +68,7 @@ C {lab_pin.sym} -20 320 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 20 350 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 320 0 0 {name=l20 lab=VSS}
 T {MS2: gm/Id 9.3 at tt (code 512); as MS1} 70 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MC1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,8 +76,8 @@ C {lab_pin.sym} 720 290 0 0 {name=l21 lab=OUTN}
 C {lab_pin.sym} 680 320 0 1 {name=l22 lab=VBNC}
 C {lab_pin.sym} 720 350 0 0 {name=l23 lab=F1}
 C {lab_pin.sym} 720 320 0 0 {name=l24 lab=VSS}
-T {MC1: NMOS cascode on VBNC, 10 uA at the convention density (L=0.5, W=2 per 10 uA), gm/Id 12.8} 770 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MC2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {MC1: gm/Id 16 at tt; NMOS cascode on VBNC, 10 uA at half the convention density (4/0.5): lower VGS leaves the folding sink MS its margin under mismatch at ff_cold} 770 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MC2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1420 290 0 0 {name=l25 lab=OUTP}
 C {lab_pin.sym} 1380 320 0 1 {name=l26 lab=VBNC}
 C {lab_pin.sym} 1420 350 0 0 {name=l27 lab=F2}
 C {lab_pin.sym} 1420 320 0 0 {name=l28 lab=VSS}
-T {MC2: gm/Id 12.8 at tt (code 512); as MC1} 1470 360 0 0 0.15 0.15 {}
+T {MC2: as MC1} 1470 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=MPC1 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,7 +104,7 @@ C {lab_pin.sym} -20 640 0 1 {name=l34 lab=VBPC}
 C {lab_pin.sym} 20 670 0 0 {name=l35 lab=OUTP}
 C {lab_pin.sym} 20 640 0 0 {name=l36 lab=VDD}
 T {MPC2: gm/Id 12.5 at tt (code 512); as MPC1} 70 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=ML1 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 640 0 0 {name=ML1 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,8 +112,8 @@ C {lab_pin.sym} 720 610 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 680 640 0 1 {name=l38 lab=CMI}
 C {lab_pin.sym} 720 670 0 0 {name=l39 lab=G1}
 C {lab_pin.sym} 720 640 0 0 {name=l40 lab=VDD}
-T {ML1: gm/Id 9.7 at tt (code 512); PMOS load from the CMFB, 10 uA, L=1, W=8 at the VBP density so that VBPC leaves it 0.25 V} 770 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=ML2 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {ML1: gm/Id 12.3 at tt; PMOS load from the CMFB, 10 uA, L=1, W=16 (half the VBP density): lower Vdsat in the 0.25 V that VBPC leaves it, for ss_cold under mismatch} 770 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=ML2 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1420 610 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1380 640 0 1 {name=l42 lab=CMI}
 C {lab_pin.sym} 1420 670 0 0 {name=l43 lab=G2}
 C {lab_pin.sym} 1420 640 0 0 {name=l44 lab=VDD}
-T {ML2: gm/Id 9.7 at tt (code 512); as ML1} 1470 680 0 0 0.15 0.15 {}
+T {ML2: as ML1} 1470 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MT3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,7 +176,7 @@ C {lab_pin.sym} -20 1280 0 1 {name=l66 lab=VCMREF}
 C {lab_pin.sym} 20 1310 0 0 {name=l67 lab=T4}
 C {lab_pin.sym} 20 1280 0 0 {name=l68 lab=VSS}
 T {ME4: gm/Id 16.0 at tt (code 512); as ME2} 70 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1280 0 0 {name=MD1 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 1280 0 0 {name=MD1 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -184,8 +184,8 @@ C {lab_pin.sym} 720 1250 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 680 1280 0 1 {name=l70 lab=CMO}
 C {lab_pin.sym} 720 1310 0 0 {name=l71 lab=CMO}
 C {lab_pin.sym} 720 1280 0 0 {name=l72 lab=VDD}
-T {MD1: gm/Id 9.8 at tt (code 512); CMFB PMOS diode, 10 uA, same as ML (1:1). Output CM up -> less diode current -> less load current} 770 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1280 0 0 {name=MD2 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {MD1: gm/Id 12.4 at tt; CMFB PMOS diode, 10 uA, same size as ML (1:1 mirror); output CM up gives less diode current and so less load current} 770 1320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1280 0 0 {name=MD2 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1420 1250 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1380 1280 0 1 {name=l74 lab=DUM}
 C {lab_pin.sym} 1420 1310 0 0 {name=l75 lab=DUM}
 C {lab_pin.sym} 1420 1280 0 0 {name=l76 lab=VDD}
-T {MD2: gm/Id 10.2 at tt (code 512); balancing diode for the sensing side} 1470 1320 0 0 0.15 0.15 {}
+T {MD2: gm/Id 12.9 at tt; balancing diode for the sensing side, as MD1} 1470 1320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1280 0 0 {name=CO1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 0 {name=l77 lab=OUTN}
 C {lab_pin.sym} 2100 1310 0 0 {name=l78 lab=VSS}

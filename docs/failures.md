@@ -302,3 +302,49 @@
   settled-state measurement still opened `kick.dat`. The unit tests fed it `kick.dat` and so passed.
 - Fix: the measurement finds the file as every other reader does (with or without `.dat`), and a test runs it on
   the file name that the deck writes, with the second ngspice run replaced. The fault reads -34.7 to -36.8 dB again.
+
+## bias_casc: longer PMOS copies of an L = 1 diode
+- Block: bias_casc.
+- Symptom: with MP2 and MP3 enlarged to 16/2 for matching, the headroom bench at ss_hot (schematic, no mismatch)
+  fell from 79 mV to 45 mV, booster_n's folding sink MS1 the least; MP2 and MP3 delivered 8.3 uA where 9.8 uA was
+  meant. `signoff sim signoff/schematic.toml headroom --corner ss_hot`, 2026-12-21.
+- Cause: VBP comes from an L = 1 PMOS diode, and the kit's PMOS threshold depends on L, so an L = 2 copy at the same
+  W/L passes about 15 % less at ss_hot. Less current into the VBNC and VREFBN replicas lowered both references.
+- Fix: the PMOS copies keep L = 1 and gain area as two unit fingers (16/1, nf 2) at twice the current, with the
+  replicas they feed doubled beside them (MNC1, MNC0 and MNR as two fingers each). Only the NMOS mirror units, all
+  copies of one another, moved to L = 2.
+
+## booster_p: a longer output sink for gain at ss_cold
+- Block: booster_p.
+- Symptom: MK1/MK2 and the CMFB diodes at L = 2 (32/2 and 16/2) raised the booster's loop gain at 1 kHz at ss_cold
+  by only 0.8 dB (39.7 to 40.5 dB), while its CM loop's phase margin at ff_cold fell from 58.0 to 35.6 deg, under the
+  45 deg row. `signoff sim signoff/pomelo.toml boost --corner ss_cold,ff_cold --schematic --samples 0` on a copy,
+  2026-12-21.
+- Cause: at ss_cold the sink runs about 80 mV above its Vdsat, where its output resistance is set by the knee and
+  hardly by L, while four times the gate area on CMI slows the CM loop.
+- Fix: not taken. The sink gets room instead from VREFBP, which the larger replica diode MPR (1.4/1) sets about
+  12 mV higher at ss_cold.
+
+## cmfb_main: tails that drift from the stage-1 sinks
+- Block: cmfb_main.
+- Symptom: with the subtracting sinks MNF taken out and the CMC diodes carrying 3 I(ME2), the output CM error at
+  code 512 read -15.1 mV at tt and -24.6 mV at ss_cold with the tails at L = 1 (1.9/1), and +1.5 mV at tt against
+  -8.6 mV at ss_cold and +4.1 mV at ss_hot with the tails at L = 2 (3.2/2). The offset bench's deck at its operating
+  point, cmfb_main as schematic, the other amplifier cells extracted, 2026-12-21.
+- Cause: the error is the difference between the standing trim current, 12 copies of the tail, and what stage 1
+  needs, divided by the loop's transconductance of about 0.8 mS, so 1 % of the tail current moves it about 1.4 mV.
+  An L = 1 tail at 0.22 V of VDS lost 6 % of its current at ss_cold. An L = 2 tail, against the L = 1 VBN diode,
+  fell 2.4 % at -40 C and rose 2.6 % at 125 C, while the stage-1 need rose 3.7 % at ss_cold.
+- Fix: the tails at L = 3 (4.25/3), whose ratio to the VBN diode rises a little at ss_cold and holds at ss_hot and
+  ff_cold, with twice the gate area of the L = 2 tail. On the extracted cell the error is 0.2 to 4.3 mV at the four
+  corners (offset, `--samples 0`).
+
+## cmfb_main: a shorter poly degeneration
+- Block: cmfb_main.
+- Symptom: with MNF taken out and RD shortened to 1 x 14.6 (about 5 kOhm) to keep the loop's transconductance,
+  the CM phase margin fell from 71.3 to 65.8 deg at tt and stayed at 52.8 deg at ss with the RC corner low at 125 C
+  (cmloop, schematic, 2026-12-21).
+- Cause: the zero of RD with CD rose as RD fell, and RD still followed the poly corner while the pair's gm and the
+  mirror poles followed the transistors.
+- Fix: MD, a 1/1 NMOS in triode with its gate on VDD, in place of RD, and CD enlarged to 17 x 28 um. The margin is
+  61 deg or more at every crossing (schematic) and 57.5 deg at ff_cold on the extracted cell.

@@ -13,16 +13,18 @@ because its inputs sit at 0.30 V while its outputs sit at 0.30 V + VGS (1.07-1.1
 - Input: PMOS pair M1/M2 (W=28, L=0.5, nf=4; 10.1 uA each, gm/Id 16.4 in the DAC at tt). L=0.5 keeps the gate
   capacitance on BNS small; the width (doubled from the first cut's 14) lowers VSG, which keeps the tail in
   saturation at ss_cold. Tail MT is 20 uA from VBP.
-- Folding: NMOS sinks MS1/MS2 (W=4, L=1, 20 uA) on VBN, and NMOS cascodes MC1/MC2 (W=2, L=0.5, 10 uA) on VBNC.
-- Output load: PMOS sources ML1/ML2 (W=8, L=1, 10 uA) driven by the CMFB, under PMOS cascodes MPC1/MPC2 (W=8,
-  L=0.5) on VBPC. ML runs at the VBP density, so VBPC leaves it 0.25 V. Both sides are cascoded, so the gain
-  is about 64 dB.
+- Folding: NMOS sinks MS1/MS2 (W=4, L=1, 20 uA) on VBN, and NMOS cascodes MC1/MC2 (W=4, L=0.5, 10 uA) on VBNC.
+  The cascodes run at half the convention density, so their lower VGS leaves the sinks above them room under
+  mismatch at ff_cold.
+- Output load: PMOS sources ML1/ML2 (W=16, L=1, 10 uA) driven by the CMFB, under PMOS cascodes MPC1/MPC2 (W=8,
+  L=0.5) on VBPC. VBPC leaves the load about 0.25 V, and ML runs at half the VBP density so that its Vdsat keeps
+  its margin in that 0.25 V at ss_cold under mismatch. Both sides are cascoded, so the gain is about 64 dB.
 - Loop bandwidth: a MIM of 12x12 um (about 0.3 pF) on each output, with gm(M1), sets the UGF near 47 MHz in the
   DAC at tt. The first cut had 6x6 um; in the DAC its common-mode loop had only 40 deg at ff_cold (see below and
   the design failures).
 - CT-CMFB: two NMOS pairs ME1..ME4 (W=4, L=1, about 4.6 uA each, gm/Id 16) with 10 uA tails (MT3/MT4, VBN).
-  The reference-side drains feed the PMOS diode MD1 (W=8, L=1), which mirrors 1:1 into ML. The sensing side
-  feeds the balancing diode MD2. Sign: output CM up -> less MD1 current -> less load current -> output CM
+  The reference-side drains feed the PMOS diode MD1 (W=16, L=1), which mirrors 1:1 into ML. The sensing
+  side feeds the balancing diode MD2 (the same size). Sign: output CM up -> less MD1 current -> less load current -> output CM
   down.
 - Supply: about 56 uA from VDD at tt (19 uA tail, 2 x 9.3 uA loads, 2 x 9.3 uA CMFB).
 - The cell is drawn, so its wiring comes from extraction (about 40 fF on each output).
