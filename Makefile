@@ -7,7 +7,7 @@ DRAWN := ota_main booster_p booster_n cmfb_main
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout flow crossings benches plotlib gmid sim plots test unit signoff clean
+.PHONY: all netlist layout flow crossings benches guesses plotlib gmid sim plots test unit signoff clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -49,6 +49,10 @@ build/netlist/pomelo_seq_gates.spice: build/flow/sources.sha256 flow/gates_spice
 benches:
 	$(PYTHON) benches/gen_codes.py
 
+# starting guesses of the DC solution at each locked corner, from the schematic cells
+guesses: netlist
+	$(PYTHON) tools/guess.py
+
 plotlib:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib numpy
 
@@ -70,6 +74,7 @@ signoff: netlist layout flow
 
 test: netlist layout flow
 	$(PYTHON) benches/gen_codes.py --check
+	$(PYTHON) tools/guess.py --check
 	$(PYTHON) -m pytest -q tests
 	@# pomelo, the longest, runs beside the others, which run one after another; each keeps its log, printed in
 	@# turn when all are done

@@ -30,9 +30,12 @@ incm 0 BNCMO dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xamp
 op
 set kickfile = op_hi
 .include $ROOT/benches/common/kick_write_loop.sp
+set satfile = sat_op_hi
+.include $ROOT/benches/common/sat_write.sp
 * -- main loop, high range: voltage run (ac1) and current run (ac2)
 alter @vprp[acmag]=0.5
 alter @vprn[acmag]=0.5
@@ -56,6 +59,8 @@ reset
 op
 set kickfile = op_lo
 .include $ROOT/benches/common/kick_write_loop.sp
+set satfile = sat_op_lo
+.include $ROOT/benches/common/sat_write.sp
 alter @vprp[acmag]=0.5
 alter @vprn[acmag]=0.5
 alter @vprn[acphase]=180

@@ -15,9 +15,12 @@ icpn 0 AOUTN dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xamp
 op
 set kickfile = op
 .include $ROOT/benches/common/kick_write_loop.sp
+set satfile = sat_op
+.include $ROOT/benches/common/sat_write.sp
 ac dec 50 0.01 2g
 let va1 = (v(outp)+v(outn))/2
 let vn1 = (v(aoutp)+v(aoutn))/2

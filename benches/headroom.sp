@@ -12,16 +12,20 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 .save v(outp) v(outn) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1) v(xdac.xamp.bpg2)
 + v(xdac.xamp.bng1) v(xdac.xamp.bng2)
++ v(xdac.xamp.xcore.vrefbp) v(xdac.xamp.xcore.vrefbn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xdac.xamp.xcore
 * tail, input pairs, every cascode, sink, trim and folding device, stage 2, booster and cmfb stacks
 alterparam code=512
 reset
 op
 set kickfile = op_512
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op_512
+.include $ROOT/benches/common/sat_write.sp
 foreach d xota.xmt xota.xm11 xota.xm12 xota.xmns1 xota.xmns2 xota.xmnt1 xota.xmnt2 xota.xmnc1 xota.xmnc2 xota.xm21 xota.xm22 xbp.xm1 xbp.xm2 xbp.xmt xbp.xmk1 xbp.xmk2 xbn.xms1 xbn.xms2 xbn.xmc1 xbn.xmc2 xcm.xme1 xcm.xme2 xcm.xmet1 xcm.xmet2
   let vds = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vds])
   let vdsat = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
@@ -42,6 +46,8 @@ reset
 op
 set kickfile = op_0
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op_0
+.include $ROOT/benches/common/sat_write.sp
 foreach d xota.xmt xota.xm11 xota.xm12 xota.xmns1 xota.xmns2 xota.xmnt1 xota.xmnt2 xota.xmnc1 xota.xmnc2 xota.xm21 xota.xm22 xbp.xm1 xbp.xm2 xbp.xmt xbp.xmk1 xbp.xmk2 xbn.xms1 xbn.xms2 xbn.xmc1 xbn.xmc2 xcm.xme1 xcm.xme2 xcm.xmet1 xcm.xmet2
   let vds = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vds])
   let vdsat = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
@@ -62,6 +68,8 @@ reset
 op
 set kickfile = op_1023
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op_1023
+.include $ROOT/benches/common/sat_write.sp
 foreach d xota.xmt xota.xm11 xota.xm12 xota.xmns1 xota.xmns2 xota.xmnt1 xota.xmnt2 xota.xmnc1 xota.xmnc2 xota.xm21 xota.xm22 xbp.xm1 xbp.xm2 xbp.xmt xbp.xmk1 xbp.xmk2 xbn.xms1 xbn.xms2 xbn.xmc1 xbn.xmc2 xcm.xme1 xcm.xme2 xcm.xmet1 xcm.xmet2
   let vds = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vds])
   let vdsat = abs(@m.xdac.xamp.xcore.{$d}.msky130_fd_pr__nfet_01v8[vdsat])

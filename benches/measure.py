@@ -313,3 +313,69 @@ def worst(values, key=abs):
     if not values:
         raise MeasureError("nothing to take the worst of")
     return max(values, key=key)
+
+
+# device operating points
+def read_device_points(path):
+    """What benches/common/sat_write.sp writes after an operating point: ({"amplifier": path, "vrefbp": V, ...},
+    [(name, vds, vdsat, id, l, w)] of ngspice's `show` listing, names cut as it cuts them (l and w None where the
+    listing has no geometry rows), and [(name, vds, vdsat, id)] of the devices written by full name). Every line must
+    be a listing row or a labelled line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing device listing {path}")
+    labels, listing, named = {}, [], []
+    block = {}
+
+    def close():
+        if not block:
+            return
+        keys = set(block)
+        if keys not in ({"device", "vds", "vdsat", "id"}, {"device", "vds", "vdsat", "id", "l", "w"}) \
+                or len({len(v) for v in block.values()}) != 1:
+            raise MeasureError(f"{path}: a block of the listing lacks a row or its rows differ in length")
+        try:
+            cols = [map(float, block[k]) for k in ("vds", "vdsat", "id")]
+            geometry = [map(float, block[k]) for k in ("l", "w")] if "l" in keys else [[None] * len(block["device"])] * 2
+            listing.extend(list(zip(block["device"], *cols, *geometry)))
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value in the listing") from None
+        block.clear()
+
+    with open(path) as fh:
+        for line in fh:
+            words = line.split()
+            if not words:
+                continue
+            key = words[0]
+            if key.startswith("BSIM4"):
+                close()
+            elif key in ("device", "vds", "vdsat", "id", "l", "w"):
+                if key in block:
+                    raise MeasureError(f"{path}: row {key} repeated within a block")
+                block[key] = words[1:]
+            elif key == "model":
+                continue
+            elif key == "amplifier" and len(words) == 2 and key not in labels:
+                labels[key] = words[1]
+            elif key in ("vrefbp", "vrefbn") and len(words) == 2 and key not in labels:
+                try:
+                    labels[key] = float(words[1])
+                except ValueError:
+                    raise MeasureError(f"{path}: unparsed value in {line.strip()!r}") from None
+            elif key == "named" and len(words) == 5:
+                try:
+                    named.append((words[1], *map(float, words[2:])))
+                except ValueError:
+                    raise MeasureError(f"{path}: unparsed value in {line.strip()!r}") from None
+            else:
+                raise MeasureError(f"{path}: unparsed line {line.strip()[:80]!r}")
+    close()
+    missing = [k for k in ("amplifier", "vrefbp", "vrefbn") if k not in labels]
+    if missing:
+        raise MeasureError(f"{path}: no {missing[0]} line")
+    if not listing:
+        raise MeasureError(f"{path}: no device in the listing")
+    values = [x for row in listing + named for x in row[1:] if x is not None] + [labels["vrefbp"], labels["vrefbn"]]
+    if not all(math.isfinite(x) for x in values):
+        raise MeasureError(f"{path}: non-finite value")
+    return labels, listing, named

@@ -18,9 +18,12 @@ cloadn OUTN 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xdac.xamp.xcore
 op
 set kickfile = op
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op
+.include $ROOT/benches/common/sat_write.sp
 alter @vrefp_src[acmag]=1
 noise v(outp,outn) vrefp_src dec 10 1k 10meg
 setplot noise1

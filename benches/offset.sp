@@ -12,10 +12,12 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 .save v(outp) v(outn) v(vcm) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
 + v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2) v(xdac.lp) v(xdac.ln)
++ v(xdac.xamp.xcore.vrefbp) v(xdac.xamp.xcore.vrefbn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xdac.xamp.xcore
 op
 * ideal: the two ladders' difference at code 512 is zero, so any vod is offset (amplifier and ladder mismatch)
 let vod = v(outp)-v(outn)
@@ -24,6 +26,8 @@ let vlad = v(xdac.lp)-v(xdac.ln)
 wrdata offset_op.dat vod vcm_err vlad
 set kickfile = op
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op
+.include $ROOT/benches/common/sat_write.sp
 tran 1n 0.7u
 set kickfile = kick
 .include $ROOT/benches/common/kick_write.sp

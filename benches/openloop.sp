@@ -14,9 +14,12 @@ vidn AINN GN dc 0 ac 0.5 180
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xamp
 op
 set kickfile = op
 .include $ROOT/benches/common/kick_write_loop.sp
+set satfile = sat_op
+.include $ROOT/benches/common/sat_write.sp
 ac dec 50 0.01 2g
 let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let re_a = real(a)

@@ -67,9 +67,120 @@ def check_midscale(point, config=CONFIG):
                              f"output_cm_error's {lo:g} to {hi:g} mV")
 
 
+# The kit's devices (tt, L = 0.5 and 1, gm/Id 9 to 23) reach an intrinsic gain gm/gds of about 10 at
+# VDS - Vdsat = 25 mV; at 0 mV it is 2 to 6, and 25 mV lower about 1. Below this margin a device no longer works as
+# the current source, cascode or gain device that the design makes of it.
+SAT_MARGIN = 25e-3
+# devices of each amp_core cell in its schematic; an extracted cell lists at least as many (one per finger)
+AMP_CELLS = {"xota": 17, "xbp": 17, "xbn": 19, "xcm": 11, "xbias": 15}
+# A dummy has drain and source on one net, so it carries no current and reads a VDS of zero, or a few uV where a
+# transient operating point (-40 C) leaves its internal drain and source nodes apart; a biased device of the
+# amplifier carries at least 1 uA. The drawn cells hold 12 dummies (ota_main 2, booster_p 2, booster_n 2, cmfb_main
+# 6), the schematics none.
+DUMMY_VDS = 1e-3
+DUMMY_ID = 1e-12
+DUMMIES_MAX = 12
+# The devices that work in triode by design, each with its own VDS window. bias_casc's MNC0 (MPC0) is the drop that
+# the VBN (VBP) sinks see under their cascodes, 0.20 to 0.31 V over the corners: below 0.15 V a sink leaves
+# saturation, above 0.40 V its cascode does. A branch without its current reads near 0 V.
+TRIODE = {"xbias.xmnc0": (0.15, 0.40), "xbias.xmpc0": (0.15, 0.40)}
+# Triode devices of the drawn cells, whose extracted names are renumbered, found by cell and drawn L and W (m): each
+# entry's (cell, L, W) must match exactly one device of the listing, whose |VDS| must lie in its window.
+# cmfb_main's MD (1/1, gate on VDD) degenerates the error pair and carries only the pair's imbalance: under 2 mV at
+# the corners, where a fully steered pair drops its 10 uA tail current across MD's 3 to 10 kOhm.
+TRIODE_DRAWN = {"xcm.md": ("xcm", 1e-6, 1e-6, (0.0, 25e-3))}
+SAME_SIZE = 1e-3     # relative, on L and W
+# Each booster's CMFB holds its output common mode within tens of mV of its reference (25 mV at ss_cold). Its sense
+# pairs (gm/Id 16) are fully steered at about 150 mV, beyond which the loop has lost control; a swapped pair puts the
+# outputs at a rail.
+BOOSTER_CM = 0.1
+BOOSTERS = (("bpg1", "bpg2", "vrefbp"), ("bng1", "bng2", "vrefbn"))
+SAME_VALUE = 2e-5    # relative: the listing and the named lines print six digits
+
+
+def amp_cell(name, amplifier):
+    """The amp_core cell (a key of AMP_CELLS) of a listed device, from its cut name."""
+    head = name[len(amplifier) + 1:].split(".")[0]
+    cells = [c for c in AMP_CELLS if c == head or (head and len(name) <= 21 and c.startswith(head))]
+    if len(cells) != 1:
+        raise m.MeasureError(f"device {name} is in no known cell of the amplifier")
+    return cells[0]
+
+
+def held_point(path, op):
+    """Refuse the operating point written to path by benches/common/sat_write.sp unless every device of the
+    amplifier that the design puts in saturation has |VDS| - |Vdsat| of at least SAT_MARGIN, every device of TRIODE
+    lies within its own bound, and each booster's output common mode (op's BPG/BNG) lies within BOOSTER_CM of its
+    reference. Returns the least margin (V) and the device that has it."""
+    labels, listing, named = m.read_device_points(path)
+    where = os.path.basename(path)
+    amp = labels["amplifier"]
+    devices = [r for r in listing if r[0].startswith(amp + ".")]
+    cells = [amp_cell(r[0], amp) for r in devices]
+    counts = {c: cells.count(c) for c in AMP_CELLS}
+    for cell, least in AMP_CELLS.items():
+        if counts[cell] < least:
+            raise m.MeasureError(f"{path}: {counts[cell]} devices of {cell} under {amp}, not at least {least}")
+    for key, bound in TRIODE.items():
+        rows = [r for r in named if r[0].startswith(f"{amp}.{key}.")]
+        if len(rows) != 1:
+            raise m.MeasureError(f"{path}: the triode device {amp}.{key} is not written by full name once")
+        full = rows[0]
+        same = [k for k, r in enumerate(devices) if cells[k] == key.split(".")[0]
+                and all(abs(a - b) <= SAME_VALUE * max(abs(a), abs(b)) + 1e-15 for a, b in zip(r[1:], full[1:]))]
+        if not same:
+            raise m.MeasureError(f"{path}: the triode device {full[0]} is not in the listing")
+        devices.pop(same[0])
+        cells.pop(same[0])
+        vds = abs(full[1])
+        if not bound[0] <= vds <= bound[1]:
+            raise m.MeasureError(f"not the working point ({where}): the triode device {full[0]} has VDS "
+                                 f"{vds * 1e3:.4g} mV, outside {bound[0] * 1e3:g} to {bound[1] * 1e3:g} mV")
+    for key, (cell, length, width, bound) in TRIODE_DRAWN.items():
+        if any(r[4] is None for r in devices):
+            raise m.MeasureError(f"{path}: the listing has no L and W rows, which the triode device {key} needs")
+        same = [k for k, r in enumerate(devices) if cells[k] == cell and abs(r[4] - length) <= SAME_SIZE * length
+                and abs(r[5] - width) <= SAME_SIZE * width]
+        if len(same) != 1:
+            raise m.MeasureError(f"{path}: {len(same)} devices of {cell} are {width * 1e6:g}/{length * 1e6:g}, where the "
+                                 f"triode device {key} is one")
+        full = devices.pop(same[0])
+        cells.pop(same[0])
+        vds = abs(full[1])
+        if not bound[0] <= vds <= bound[1]:
+            raise m.MeasureError(f"not the working point ({where}): the triode device {key} has VDS {vds * 1e3:.4g} mV, "
+                                 f"outside {bound[0] * 1e3:g} to {bound[1] * 1e3:g} mV")
+    dummies = [r for r in devices if abs(r[1]) < DUMMY_VDS and abs(r[3]) < DUMMY_ID]
+    if len(dummies) > DUMMIES_MAX:
+        raise m.MeasureError(f"not the working point ({where}): {len(dummies)} devices of the amplifier carry no "
+                             f"current, more than the {DUMMIES_MAX} dummies drawn")
+    margins = sorted((abs(r[1]) - abs(r[2]), r) for r in devices if r not in dummies)
+    if not margins:
+        raise m.MeasureError(f"{path}: no biased device of the amplifier")
+    least, worst = margins[0]
+    if least < SAT_MARGIN:
+        below = sum(1 for x, _ in margins if x < SAT_MARGIN)
+        raise m.MeasureError(f"not the working point ({where}): {below} devices of the amplifier are out of "
+                             f"saturation, the worst {worst[0]} with VDS {worst[1]:.4g} V and Vdsat {worst[2]:.4g} V "
+                             f"({least * 1e3:.4g} mV against {SAT_MARGIN * 1e3:g} mV)")
+    for p, n, ref in BOOSTERS:
+        err = (op[p] + op[n]) / 2 - labels[ref]
+        if not abs(err) <= BOOSTER_CM:
+            raise m.MeasureError(f"not the working point ({where}): the output common mode of {p[:2]}g1/{p[:2]}g2 "
+                                 f"is {err * 1e3:.4g} mV from {ref.upper()}, outside +-{BOOSTER_CM * 1e3:g} mV")
+    return least, worst[0]
+
+
+def sat_path(d, op_stem):
+    """The device listing written at the operating point op_stem (sat_ before its name, without .dat)."""
+    stem = op_stem[:-4] if op_stem.endswith(".dat") else op_stem
+    return data_path(d, f"sat_{stem}")
+
+
 def proved_point(d, op_stem="op", kick_stem="kick", midscale=True):
     """Refuse a figure read about the operating point written as op_stem unless the kicked transient kick_stem
-    starts at that same point and returns to it, and, at code 512, the point's outputs are where the circuit works."""
+    starts at that same point and returns to it, the point holds the amplifier's devices in saturation and its
+    boosters' outputs at their references (held_point), and, at code 512, its outputs are where the circuit works."""
     op = m.read_point(data_path(d, op_stem), KICK_NETS)
     t = m.read_table(data_path(d, kick_stem), KICK_NETS)
     for n in KICK_NETS:
@@ -77,6 +188,7 @@ def proved_point(d, op_stem="op", kick_stem="kick", midscale=True):
             raise m.MeasureError(f"the kicked transient does not start at the analysis's operating point ({n} "
                                  f"{t[n][0]:.4g} V against {op[n]:.4g} V)")
     dev = m.check_working_point(t, KICK_NETS, KICK_WINDOW)
+    held_point(sat_path(d, op_stem), op)
     if midscale:
         check_midscale(op)
     return dev
@@ -107,7 +219,9 @@ let bpg2 = v(bpg2)
 let bng1 = v(bng1)
 let bng2 = v(bng2)
 wrdata settled_op.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
-ac dec 50 0.01 2g
+set satamp = xamp
+set satfile = sat_settled_op
+{sat_write}ac dec 50 0.01 2g
 let a = (v(aoutp)-v(aoutn))/(v(ainp)-v(ainn))
 let re_a = real(a)
 let im_a = imag(a)
@@ -117,10 +231,23 @@ wrdata openloop_settled.dat re_a im_a
 """
 
 
+def sat_write_text():
+    """benches/common/sat_write.sp, for a deck that post.py writes itself."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "common", "sat_write.sp")
+    try:
+        with open(path) as fh:
+            return fh.read()
+    except OSError as err:
+        raise m.MeasureError(f"cannot read {path}: {err}") from None
+
+
 def settled_deck(run_text, ic_text, control):
     """The run's deck with its kicks removed, its control replaced, and a .nodeset at every node's value from the
     end of the kicked transient (wrnodev's .ic lines), so that the operating point is the state the circuit
     settled in."""
+    # the starting guess's block (benches/common/guess.sp) only reads the temperature for its nodesets, dropped here
+    run_text = re.sub(r"^\.control[ \t]*\nalterparam guess_temp\b.*?^\.endc\b[^\n]*\n", "", run_text,
+                      flags=re.M | re.S | re.I)
     parts = re.split(r"^\.control\b", run_text, flags=re.M | re.I)
     if len(parts) != 2:
         raise m.MeasureError("the run's deck does not hold exactly one .control block")
@@ -141,7 +268,7 @@ def rerun_settled(d):
         raise m.MeasureError(f"cannot rebuild the deck at the settled state: {err}") from None
     path = os.path.join(d, "settled.sp")
     with open(path, "w") as fh:
-        fh.write(settled_deck(run_text, ic_text, SETTLED_CONTROL))
+        fh.write(settled_deck(run_text, ic_text, SETTLED_CONTROL.replace("{sat_write}", sat_write_text())))
     with open(os.path.join(d, "settled.log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", "settled.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
     if r.returncode != 0:
@@ -153,6 +280,12 @@ def rerun_settled(d):
     for n in KICK_NETS:
         if abs(op[n] - kick[n][-1]) > SETTLED_TOL:
             raise m.MeasureError(f"the operating point at the settled state is not where the transient ended ({n})")
+    # The settled state is where the circuit sits, so its gain is the figure even when its devices are out of
+    # saturation: a latch reads a gain far below the row's limit, and a refusal here would hide that failing figure.
+    try:
+        held_point(sat_path(d, "settled_op"), op)
+    except m.MeasureError as err:
+        print(f"note: at the settled state, {err}")
     return m.read_table(os.path.join(d, "openloop_settled.dat"), ["re_a", "im_a"])
 
 
@@ -160,8 +293,8 @@ def bench_openloop(d):
     """gain_db (judged) is |A| at 1 Hz (the sweep starts two decades lower) and is always decided; gbw_mhz and p2_mhz (judged by no row here; the boost
     bench judges p2) are printed when the sweep decides them, and a note says so when it does not.
 
-    When the kicked transient shows that the DC solution is not the working point, the gain is measured again about
-    the state the circuit settled in, which is what the amplifier does on silicon."""
+    When the kicked transient or the device listing shows that the DC solution is not the working point, the gain is
+    measured again about the state the circuit settled in, which is what the amplifier does on silicon."""
     t = m.read_table(os.path.join(d, "openloop.dat"), ["re_a", "im_a"])
     try:
         proved_point(d, midscale=False)
@@ -327,10 +460,8 @@ SUPPLY_WINDOW = (2e-6, 3e-6)   # s: idle, well after the last kick
 
 def bench_supply(d):
     """idd_ma: the mean of the VDD source's current over the idle window, once the kicked transient around it has
-    returned to its start, which must be the working point at code 512."""
-    working_point(d)
-    t0 = m.read_table(data_path(d, "kick"), KICK_NETS)
-    check_midscale({n: t0[n][0] for n in KICK_NETS})
+    returned to the deck's operating point, which must be the working point at code 512."""
+    proved_point(d)
     t = m.read_table(os.path.join(d, "supply.dat"), ["idd"])
     if t["scale"][-1] < SUPPLY_WINDOW[1] * (1 - 1e-6):
         raise m.MeasureError(f"the run stops at {t['scale'][-1]:.3g} s, before the idle window ends")
@@ -371,6 +502,7 @@ def bench_settle(d, vdd=None):
     full = m.read_table(os.path.join(d, "settle.dat"), KICK_NETS)
     for name, t_end in (("settle_op1023.dat", t_fall - 5e-9), ("settle_op0.dat", time[-1])):
         op = m.read_point(os.path.join(d, name), KICK_NETS)
+        held_point(sat_path(d, name), op)
         for n in KICK_NETS:
             v_end = float(m.np.interp(t_end, time, full[n]))
             if abs(v_end - op[n]) > KICK_WINDOW[n]:
@@ -380,12 +512,19 @@ def bench_settle(d, vdd=None):
 
 
 GLITCH_CODES = "benches/glitch.codes"
+# A hold's final is the mean of vod over its last FINAL_SPAN. It must lie within FINAL_WINDOW of its code's DC point:
+# a transient operating point sits up to about 120 uV from where the circuit settles, while a hold that settles onto
+# another level by half the 0.8 mV settling band or more is not at that code's working point.
+FINAL_SPAN = 0.5e-6
+FINAL_WINDOW = 0.4e-3
 
 
 def glitch_edges(d, vdd, codes_path=GLITCH_CODES):
     """Each carry of the glitch run (a step of one code in benches/glitch.codes): its edge (the carry bit crossing
-    VDD/2), and the area and peak of |vod - final| over its hold against the DC value of its final code. Each
-    hold's end must find every probed net at that code's DC point."""
+    VDD/2), its final (the level its hold settles to), and the area and peak of |vod - final| over the whole hold.
+    The run's first hold must start at the first code's DC point and return to it after its kicks; each final must
+    agree with its code's DC point, which must be held (held_point), and each hold's end must find every probed net
+    at that point."""
     steps = read_codes(codes_path)
     t = m.read_table(os.path.join(d, "glitch.dat"), KICK_NETS)
     time = t["scale"]
@@ -400,29 +539,52 @@ def glitch_edges(d, vdd, codes_path=GLITCH_CODES):
     if time[-1] < starts[-1] * (1 - 1e-6):
         raise m.MeasureError(f"the run stops at {time[-1]:.4g} s, before its last hold ends at {starts[-1]:.4g} s")
     op = {}
+
+    def dc_point(code):
+        if code not in op:
+            name = f"glitch_op{code}.dat"
+            op[code] = m.read_point(os.path.join(d, name), KICK_NETS)
+            held_point(sat_path(d, name), op[code])
+        return op[code]
+
+    # the first hold, kicked, proves the point that the run starts from
+    first = dc_point(steps[0][0])
+    hold = time < starts[1] - 5e-9
+    if m.np.count_nonzero(hold) < 2:
+        raise m.MeasureError("the first hold holds no samples")
+    for n in KICK_NETS:
+        if abs(t[n][0] - first[n]) > KICK_WINDOW[n]:
+            raise m.MeasureError(f"the run does not start at the DC point of code {steps[0][0]} ({n} {t[n][0]:.4g} V "
+                                 f"against {first[n]:.4g} V)")
+    m.check_working_point({n: v[hold] for n, v in t.items()}, KICK_NETS, KICK_WINDOW)
     edges = []
     for k in carries:
         prev, code = steps[k - 1][0], steps[k][0]
-        for c in (prev, code):
-            if c not in op:
-                op[c] = m.read_point(os.path.join(d, f"glitch_op{c}.dat"), KICK_NETS)
+        dc_point(prev)
+        dc_point(code)
         if not (op[code]["vod"] - op[prev]["vod"]) * (code - prev) > 0:
             raise m.MeasureError(f"code {max(code, prev)} does not sit above code {min(code, prev)}: polarity is wrong")
         b = bit_of[k]
         rising = bool((code >> b) & 1)
         t0 = m.edge_time(time, bits[f"d{b}"], vdd / 2, rising=rising, after=starts[k] - 50e-9)
         t1 = starts[k + 1] if k + 1 < len(steps) else time[-1]
-        if not t0 < t1:
-            raise m.MeasureError(f"the carry {prev} -> {code} has no edge of d{b} within its hold")
-        area, peak = m.glitch(time, t["vod"], t0, t1, op[code]["vod"])
+        if not t0 < t1 - FINAL_SPAN:
+            raise m.MeasureError(f"the carry {prev} -> {code} has no edge of d{b} before its hold's last "
+                                 f"{FINAL_SPAN * 1e6:g} us")
         t_check = t1 - 5e-9 if k + 1 < len(steps) else t1
+        final = m.window_mean(time, t["vod"], t_check - FINAL_SPAN, t_check)
+        if not abs(final - op[code]["vod"]) <= FINAL_WINDOW:
+            raise m.MeasureError(f"not the working point: the hold of code {code} settles "
+                                 f"{(final - op[code]['vod']) * 1e3:.3g} mV from its DC point (window "
+                                 f"{FINAL_WINDOW * 1e3:g} mV)")
+        area, peak = m.glitch(time, t["vod"], t0, t1, final)
         for n in KICK_NETS:
             v_end = float(m.np.interp(t_check, time, t[n]))
             if abs(v_end - op[code][n]) > KICK_WINDOW[n]:
                 raise m.MeasureError(f"not the working point: {n} ends its hold {abs(v_end - op[code][n]) * 1e3:.3g} "
                                      f"mV from the DC point of code {code}")
-        edges.append({"from": prev, "to": code, "t0": t0, "final": op[code]["vod"], "impulse_nvs": area * 1e9,
-                      "peak_mv": peak * 1e3})
+        edges.append({"from": prev, "to": code, "t0": t0, "final": final, "dc": op[code]["vod"],
+                      "impulse_nvs": area * 1e9, "peak_mv": peak * 1e3})
     return edges, t
 
 

@@ -12,16 +12,20 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 .save v(outp) v(outn) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1) v(xdac.xamp.bpg2)
 + v(xdac.xamp.bng1) v(xdac.xamp.bng2)
++ v(xdac.xamp.xcore.vrefbp) v(xdac.xamp.xcore.vrefbn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xdac.xamp.xcore
 * each point: its output, then a kicked transient from it
 op
 let vod = v(outp)-v(outn)
 echo "h0 $&vod" >> ratio_points.txt
 set kickfile = op_h0
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op_h0
+.include $ROOT/benches/common/sat_write.sp
 tran 1n 0.7u
 set kickfile = kick_h0
 .include $ROOT/benches/common/kick_write.sp
@@ -32,6 +36,8 @@ let vod = v(outp)-v(outn)
 echo "h1023 $&vod" >> ratio_points.txt
 set kickfile = op_h1023
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op_h1023
+.include $ROOT/benches/common/sat_write.sp
 tran 1n 0.7u
 set kickfile = kick_h1023
 .include $ROOT/benches/common/kick_write.sp
@@ -42,6 +48,8 @@ let vod = v(outp)-v(outn)
 echo "l1023 $&vod" >> ratio_points.txt
 set kickfile = op_l1023
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op_l1023
+.include $ROOT/benches/common/sat_write.sp
 tran 1n 0.7u
 set kickfile = kick_l1023
 .include $ROOT/benches/common/kick_write.sp
@@ -52,6 +60,8 @@ let vod = v(outp)-v(outn)
 echo "l0 $&vod" >> ratio_points.txt
 set kickfile = op_l0
 .include $ROOT/benches/common/kick_write.sp
+set satfile = sat_op_l0
+.include $ROOT/benches/common/sat_write.sp
 tran 1n 0.7u
 set kickfile = kick_l0
 .include $ROOT/benches/common/kick_write.sp

@@ -12,6 +12,7 @@ vdir DIR 0 {vdd}
 * fin = 1 starts the sources at code 1023, for the DC point of that final (a transient operating point, which
 * ngspice falls back to at -40 C, takes the sources' values at t = 0, not their dc values)
 .param fin=0
+.param code={1023*fin} rhi=1
 vdi0 DI0 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 vdi1 DI1 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 vdi2 DI2 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
@@ -23,11 +24,12 @@ vdi7 DI7 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 vdi8 DI8 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 vdi9 DI9 0 pwl(0 {vdd*fin} 0.5u {vdd*fin} 0.5001u {vdd} 3u {vdd} 3.0001u 0)
 .save v(outp) v(outn) v(d9) v(vdd) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
-+ v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2)
++ v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2) v(xdac.xamp.xcore.vrefbp) v(xdac.xamp.xcore.vrefbn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set satamp = xdac.xamp.xcore
 op
 let vod_lo = v(outp)-v(outn)
 echo "vod_final_code0 = $&vod_lo"
@@ -40,6 +42,8 @@ let bpg2 = v(xdac.xamp.bpg2)
 let bng1 = v(xdac.xamp.bng1)
 let bng2 = v(xdac.xamp.bng2)
 wrdata settle_op0.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+set satfile = sat_settle_op0
+.include $ROOT/benches/common/sat_write.sp
 alterparam fin=1
 reset
 op
@@ -54,6 +58,8 @@ let bpg2 = v(xdac.xamp.bpg2)
 let bng1 = v(xdac.xamp.bng1)
 let bng2 = v(xdac.xamp.bng2)
 wrdata settle_op1023.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+set satfile = sat_settle_op1023
+.include $ROOT/benches/common/sat_write.sp
 echo "$&vod_hi $&op1.vod_lo" > settle_final.txt
 alterparam fin=0
 reset

@@ -61,7 +61,7 @@ ibias 0 IBIAS 10u
 {build}
 {kicks}
 {force}
-.save v(outp) v(outn) v(xamp.xota.x1) v(xamp.xota.x2) v(bpg1) v(bpg2) v(bng1) v(bng2)
+.save v(outp) v(outn) v(xamp.xota.x1) v(xamp.xota.x2) v(bpg1) v(bpg2) v(bng1) v(bng2) v(xamp.vrefbp) v(xamp.vrefbn)
 .control
 set num_threads=1
 set wr_singlescale
@@ -83,7 +83,9 @@ let bng2 = v(bng2)
 
 REF = """op
 """ + PROBES + """wrdata ref.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
-tran 1n 0.7u
+set satamp = xamp
+set satfile = sat_ref
+{sat_write}tran 1n 0.7u
 """ + PROBES + """wrdata kick.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2"""
 
 FORCE = """* forced nets: held through 0.01 ohm until the switches open at 0.6 ns
@@ -135,7 +137,7 @@ def write_deck(workdir, case, rng, env, buf):
     if forced:
         force = FORCE + "".join(f"sfrc{k} {n} {'VDD' if v == 'vdd' else 0} frc_on 0 frc_sw\n"
                                 for k, (n, v) in enumerate(forced.items()))
-    analysis = REF if case is None else TRAN.format(stop=T_STOP_US)
+    analysis = REF.replace("{sat_write}", post.sat_write_text()) if case is None else TRAN.format(stop=T_STOP_US)
     kicks = ""
     if case is None:
         with open(os.path.join(ROOT, "benches", "common", "kick_loop.sp")) as fh:
@@ -150,13 +152,13 @@ def write_deck(workdir, case, rng, env, buf):
 
 
 def reference(run_dir, config=post.CONFIG):
-    """{net: value} of the range's DC operating point, proved to be the working point by its kicked transient and
-    by outputs within the offset and output CM rows of config."""
-    row = m.read_point(os.path.join(run_dir, "ref.dat"), NETS)
-    kick = m.read_table(os.path.join(run_dir, "kick.dat"), NETS)
-    m.check_working_point(kick, NETS, {n: (1e-3 if n in ("vod", "vcm") else 10e-3) for n in NETS})
-    ref = {n: row[n] for n in NETS}
+    """{net: value} of the range's DC operating point, proved to be the working point as every DC point of the
+    benches is (post.proved_point): its kicked transient starts there and returns, the amplifier's devices are in
+    saturation with the boosters' outputs at their references, and its outputs lie within the offset and output
+    CM rows of config."""
     try:
+        post.proved_point(run_dir, "ref.dat", "kick.dat", midscale=False)
+        ref = m.read_point(os.path.join(run_dir, "ref.dat"), NETS)
         post.check_midscale(ref, config)
     except m.MeasureError as err:
         raise m.MeasureError(f"reference refused in {os.path.basename(run_dir)}: {err}") from None

@@ -59,10 +59,12 @@ xdac VDD 0 VREFP VREFN VCM IBIAS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 RANGE_HI OUTP OUT
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 .save v(outp) v(outn) v(vrefp) v(vrefn) v(xdac.gp) v(xdac.gn) v(xdac.xamp.xcore.xota.x1) v(xdac.xamp.xcore.xota.x2) v(xdac.xamp.bpg1)
-+ v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2)
++ v(xdac.xamp.bpg2) v(xdac.xamp.bng1) v(xdac.xamp.bng2) v(xdac.xamp.xcore.vrefbp) v(xdac.xamp.xcore.vrefbn)
 """ + CONTROL_HEAD + """op
 """ + PROBES_CORE + """wrdata loop_op.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
-ac dec 40 10k 1g
+set satamp = xdac.xamp.xcore
+set satfile = sat_loop_op
+{sat_write}ac dec 40 10k 1g
 let h = (v(outp)-v(outn))/(v(vrefp)-v(vrefn))
 let re_h = real(h)
 let im_h = imag(h)
@@ -76,6 +78,16 @@ tran 1n 0.45u
 .end
 """
 
+# the amplifier alone between 10 kOhm input and feedback resistors, 2 pF per output, driven from SP and SN
+AMP_ALONE = """rinp SP INP 10k
+rinn SN INN 10k
+rfbp OUTN INP 10k
+rfbn OUTP INN 10k
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+xamp VDD 0 IBIAS VCM INP INN OUTP OUTN amp
+"""
+
 SLEW_DECK = """* pomelo-dac model: whole-amplifier step, 10 kOhm input and feedback resistors, 2 pF per output
 .include {header}
 .include {netlist}
@@ -85,21 +97,22 @@ vcm_src VCM 0 0.9
 ibias 0 IBIAS 10u
 vsp SP 0 pwl(0 0.6 100n 0.6 100.1n 1.4 1.1u 1.4 1.1001u 0.6)
 vsn SN 0 pwl(0 1.4 100n 1.4 100.1n 0.6 1.1u 0.6 1.1001u 1.4)
-rinp SP INP 10k
-rinn SN INN 10k
-rfbp OUTN INP 10k
-rfbn OUTP INN 10k
-cloadp OUTP 0 2p
-cloadn OUTN 0 2p
-xamp VDD 0 IBIAS VCM INP INN OUTP OUTN amp
-.nodeset v(xamp.xcore.xota.x1)=0.7 v(xamp.xcore.xota.x2)=0.7 v(xamp.bpg1)=0.4 v(xamp.bpg2)=0.4
-.nodeset v(xamp.bng1)=1.1 v(xamp.bng2)=1.1
-.save v(outp) v(outn) v(sp)
+""" + AMP_ALONE + """.include {root}/benches/common/nodeset_amp.sp
+.save v(outp) v(outn) v(sp) v(xamp.xcore.xota.x1) v(xamp.xcore.xota.x2) v(xamp.bpg1) v(xamp.bpg2) v(xamp.bng1)
++ v(xamp.bng2) v(xamp.xcore.vrefbp) v(xamp.xcore.vrefbn)
 """ + CONTROL_HEAD + """op
 let vod = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
-wrdata slew_op.dat vod vcm
-tran 0.1n 2.1u 0 0.5n
+let x1 = v(xamp.xcore.xota.x1)
+let x2 = v(xamp.xcore.xota.x2)
+let bpg1 = v(xamp.bpg1)
+let bpg2 = v(xamp.bpg2)
+let bng1 = v(xamp.bng1)
+let bng2 = v(xamp.bng2)
+wrdata slew_op.dat vod vcm x1 x2 bpg1 bpg2 bng1 bng2
+set satamp = xamp.xcore
+set satfile = sat_slew_op
+{sat_write}tran 0.1n 2.1u 0 0.5n
 let vod = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 let vsp = v(sp)
@@ -164,9 +177,11 @@ def loop_parameters(folder):
 
 
 def slew_parameter(folder):
-    """Per-output slew (V/s): the mean of the two edges of vod, halved. The run must end where it began."""
+    """Per-output slew (V/s): the mean of the two edges of vod, halved. The run must end where it began, at an
+    operating point that holds the amplifier's devices in saturation."""
     t = m.read_table(os.path.join(folder, "slew.dat"), ["vod"])
-    op = m.read_point(os.path.join(folder, "slew_op.dat"), ["vod"])
+    op = m.read_point(os.path.join(folder, "slew_op.dat"), post.KICK_NETS)
+    post.held_point(post.sat_path(folder, "slew_op.dat"), op)
     if abs(t["vod"][-1] - op["vod"]) > SLEW_RETURN:
         raise m.MeasureError(f"the amplifier step ends {abs(t['vod'][-1] - op['vod']) * 1e3:.3g} mV from its "
                              "operating point")
@@ -269,10 +284,11 @@ def main():
     try:
         buf = startup.kit_buffer(d)
         inc = dict(header=e["header"], netlist=e["netlist"], root=ROOT)
+        sat = post.sat_write_text()
         jobs = [(folders["settle"], settle_deck(e, buf)),
-                (folders["loop_hi"], LOOP_DECK.format(rng=1, buf=buf, **inc)),
-                (folders["loop_lo"], LOOP_DECK.format(rng=0, buf=buf, **inc)),
-                (folders["slew"], SLEW_DECK.format(**inc)),
+                (folders["loop_hi"], LOOP_DECK.format(rng=1, buf=buf, sat_write=sat, **inc)),
+                (folders["loop_lo"], LOOP_DECK.format(rng=0, buf=buf, sat_write=sat, **inc)),
+                (folders["slew"], SLEW_DECK.format(sat_write=sat, **inc)),
                 (folders["ladders"], inl_bench.DECK.format(header=e["header"], netlist=e["netlist"], vdd=e["vdd"],
                                                            bits=inl_bench.bit_sources(),
                                                            runs=inl_bench.runs(e["vdd"])))]

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure as m  # noqa: E402
 import post  # noqa: E402
+from test_saturation import write_sat  # noqa: E402
 
 F = np.logspace(3, 10, 701)
 
@@ -265,6 +266,7 @@ def settle_files(d, tau_r, tau_f, v_hi=0.799, v_lo=-0.8, x1_end=0.7):
     header = "outp vod vcm x1 x2 bpg1 bpg2 bng1 bng2\n"
     for name, v in (("settle_op1023.dat", v_hi), ("settle_op0.dat", v_lo)):
         write(os.path.join(d, name), header + " ".join(f"{x:.9e}" for x in [0.0, v] + INNER) + "\n")
+        write_sat(os.path.join(d, "sat_" + name[:-4]))
 
 
 def test_post_settle_refuses_a_final_that_an_inner_net_leaves(tmp_path):
@@ -341,6 +343,7 @@ def kick_file(d, moved, net="bng1", kick="kick.dat", op="op"):
     write(os.path.join(d, kick),
           "time " + " ".join(names) + "\n" + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in rows))
     write(os.path.join(d, op), " ".join(names) + "\n" + " ".join(f"{x:.9e}" for x in start) + "\n")
+    write_sat(os.path.join(d, "sat_" + op.removesuffix(".dat")))
 
 
 def test_working_point_window_and_its_worst_net(tmp_path):

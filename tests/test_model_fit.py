@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fit  # noqa: E402
 import measure as m  # noqa: E402
 import model_bench as mb  # noqa: E402
+from test_saturation import write_sat  # noqa: E402
 
 LOOP_HI = {"gain": 1.0, "fc_hz": 18e6, "tau_lead_s": 3e-9, "tau_lag_s": 9e-9, "tau_out_s": 1.5e-9}
 
@@ -61,11 +62,18 @@ def test_slew_parameter_halves_the_differential_rate(tmp_path):
     vv = np.concatenate([v, back])
     with open(tmp_path / "slew.dat", "w") as fh:
         fh.write("time vod\n" + "".join(f"{a:.6e} {b:.9e}\n" for a, b in zip(tt, vv)))
-    (tmp_path / "slew_op.dat").write_text("vod vcm\n-8.0e-01 0.9\n")
+    nets = "vod vcm x1 x2 bpg1 bpg2 bng1 bng2\n"
+    (tmp_path / "slew_op.dat").write_text(nets + "-8.0e-01 0.9 0.7 0.7 0.39 0.39 1.09 1.09\n")
+    write_sat(str(tmp_path / "sat_slew_op"), amp="m.xamp.xcore")
     mean, rise, fall = mb.slew_parameter(str(tmp_path))
     assert rise == pytest.approx(10e6, rel=5e-3) and mean == pytest.approx(10e6, rel=5e-3)
-    (tmp_path / "slew_op.dat").write_text("vod vcm\n-7.9e-01 0.9\n")
+    (tmp_path / "slew_op.dat").write_text(nets + "-7.9e-01 0.9 0.7 0.7 0.39 0.39 1.09 1.09\n")
     with pytest.raises(m.MeasureError):
+        mb.slew_parameter(str(tmp_path))
+    # its operating point must hold the amplifier's devices in saturation
+    (tmp_path / "slew_op.dat").write_text(nets + "-8.0e-01 0.9 0.7 0.7 0.39 0.39 1.09 1.09\n")
+    write_sat(str(tmp_path / "sat_slew_op"), amp="m.xamp.xcore", vrefbn=1.25)
+    with pytest.raises(m.MeasureError, match="from VREFBN"):
         mb.slew_parameter(str(tmp_path))
 
 

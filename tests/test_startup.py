@@ -6,8 +6,10 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 import startup  # noqa: E402
+from test_saturation import TRIODE_CASE, cells, write_sat  # noqa: E402
 
 REF = {"vod": 0.0004, "vcm": 0.9, "x1": 0.7, "x2": 0.7, "bpg1": 0.35, "bpg2": 0.35, "bng1": 1.1, "bng2": 1.1}
 
@@ -17,12 +19,16 @@ def write(path, text):
         fh.write(text)
 
 
-def reference_files(d, moved=0.0, **ref):
+def reference_files(d, moved=0.0, start=None, sat=None, **ref):
+    """The reference's operating point, its device listing and its kicked transient, which starts at `start` (the
+    point itself unless given) and ends with x2 moved."""
     ref = dict(REF, **ref)
     write(os.path.join(d, "ref.dat"),
           " ".join(startup.NETS) + "\n" + " ".join(f"{ref[n]:.9e}" for n in startup.NETS) + "\n")
-    rows = [[0.0] + [ref[n] for n in startup.NETS],
-            [1e-6] + [ref[n] + (moved if n == "x2" else 0.0) for n in startup.NETS]]
+    write_sat(os.path.join(d, "sat_ref"), **(sat or {"amp": "m.xamp", "vrefbp": 0.36, "vrefbn": 1.09}))
+    first = dict(ref, **(start or {}))
+    rows = [[0.0] + [first[n] for n in startup.NETS],
+            [1e-6] + [first[n] + (moved if n == "x2" else 0.0) for n in startup.NETS]]
     write(os.path.join(d, "kick.dat"), "time " + " ".join(startup.NETS) + "\n"
           + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in rows))
 
@@ -71,6 +77,32 @@ def test_startup_reference_must_be_the_working_point(tmp_path):
         startup.reference(str(tmp_path))
     write(os.path.join(str(tmp_path), "ref.dat"), "vod vcm\n0.1 0.9\n")
     with pytest.raises(m.MeasureError):
+        startup.reference(str(tmp_path))
+
+
+def test_the_reference_kick_starts_at_the_reference(tmp_path):
+    # a kicked transient from another state (here 0.2 V higher on BNG1) proves nothing about the reference
+    reference_files(str(tmp_path), start={"bng1": REF["bng1"] + 0.2})
+    with pytest.raises(m.MeasureError, match="reference refused in .*does not start at the analysis's operating "
+                                             "point \\(bng1"):
+        startup.reference(str(tmp_path))
+
+
+def test_a_latched_reference_is_refused(tmp_path):
+    # booster_n's CMFB pair swapped at ff_cold: BNG1/BNG2 at 1.7725 V, a stable latch that the kicks do not leave;
+    # its outputs alone lie within the offset and output CM rows
+    latched = {"bng1": 1.7725, "bng2": 1.7725}
+    reference_files(str(tmp_path), sat={"amp": "m.xamp", "vrefbp": 0.36, "vrefbn": 1.01925}, **latched)
+    with pytest.raises(m.MeasureError, match="reference refused in .*bng1/bng2 is 753.2 mV from VREFBN"):
+        startup.reference(str(tmp_path))
+    reference_files(str(tmp_path), sat={"amp": "m.xamp", "devices": cells(TRIODE_CASE), "vrefbp": 0.36,
+                                        "vrefbn": 1.7725})
+    with pytest.raises(m.MeasureError, match="reference refused in .*7 devices of the amplifier are out of "
+                                             "saturation"):
+        startup.reference(str(tmp_path))
+    reference_files(str(tmp_path))
+    os.remove(os.path.join(str(tmp_path), "sat_ref"))
+    with pytest.raises(m.MeasureError, match="reference refused in .*missing device listing"):
         startup.reference(str(tmp_path))
 
 
@@ -189,6 +221,10 @@ def test_the_split_deck_holds_one_rail_each_and_the_reference_sets_vcm(tmp_path)
     assert "sfrc0 OUTP 0 frc_on 0 frc_sw\n" in text and "sfrc1 OUTN VDD frc_on 0 frc_sw\n" in text
     text = open(startup.write_deck(str(tmp_path), None, 1, env, "buf.spice")).read()
     assert "vcm_src VCM 0 0.9\n" in text and "frc" not in text
+    # the reference writes its device listing at its own operating point, before its kicked transient
+    listing = text.index("show m : vds vdsat id l w > $satfile")
+    assert text.index("\nop\n") < text.index("set satfile = sat_ref\n") < listing < text.index("tran 1n 0.7u")
+    assert "set satamp = xamp\n" in text and "v(xamp.vrefbp) v(xamp.vrefbn)" in text
 
 
 # forced start

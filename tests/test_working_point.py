@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 import post  # noqa: E402
 from test_measure import F, known_loop  # noqa: E402
+from test_saturation import write_sat  # noqa: E402
 
 NETS = post.KICK_NETS
 START = [2.46e-6, 0.8934, 0.6964, 0.6964, 0.3943, 0.3943, 1.0871, 1.0871]
@@ -34,11 +35,14 @@ def write(path, text):
         fh.write(text)
 
 
-def write_kick(d, rows, stem="kick", op_stem="op", op=None):
+def write_kick(d, rows, stem="kick", op_stem="op", op=None, **sat):
+    """A kicked transient, the operating point it should start from, and that point's device listing (healthy
+    unless sat says otherwise)."""
     write(os.path.join(d, stem), "time " + " ".join(NETS) + "\n"
           + "".join(" ".join(f"{x:.9e}" for x in [t] + v) + "\n" for t, v in rows))
     write(os.path.join(d, op_stem), "vdd " + " ".join(NETS) + "\n"
           + " ".join(f"{x:.9e}" for x in [1.8] + (op or rows[0][1])) + "\n")
+    write_sat(os.path.join(d, f"sat_{op_stem}"), **sat)
 
 
 def returning(tail_bump=0.0, net="vod", t_bump=650e-9):
@@ -142,9 +146,7 @@ def test_the_booster_reader_needs_both_ranges_proved(tmp_path):
 def supply_run(d, idd, stop=3e-6, kick_rows=None):
     t = np.linspace(0, stop, 301)
     write(os.path.join(d, "supply.dat"), "time idd\n" + "".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, idd(t))))
-    rows = kick_rows or [(x * stop / 0.7e-6, v) for x, v in returning()]
-    write(os.path.join(d, "kick"), "time " + " ".join(NETS) + "\n"
-          + "".join(" ".join(f"{x:.9e}" for x in [t] + v) + "\n" for t, v in rows))
+    write_kick(d, kick_rows or [(x * stop / 0.7e-6, v) for x, v in returning()])
 
 
 def test_the_supply_reader_averages_the_idle_window(tmp_path):
@@ -170,6 +172,15 @@ def test_the_supply_reader_refuses_a_latched_point_a_short_run_and_a_missing_rec
     os.remove(os.path.join(d, "supply.dat"))
     with pytest.raises(m.MeasureError, match="missing"):
         post.bench_supply(d)
+    # its kicked transient must start at the deck's operating point, which must be held
+    supply_run(d, lambda t: np.full_like(t, 0.9e-3))
+    write_kick(d, returning(), op=[START[0] + 5e-3] + START[1:])
+    with pytest.raises(m.MeasureError, match="does not start at the analysis's operating point \\(vod"):
+        post.bench_supply(d)
+    supply_run(d, lambda t: np.full_like(t, 0.9e-3))
+    write_kick(d, returning(), vrefbn=0.95)
+    with pytest.raises(m.MeasureError, match="bng1/bng2 is 137.1 mV from VREFBN"):
+        post.bench_supply(d)
 
 
 # the cmloop bench's operating point with booster_n wired straight at ss_cold (ngspice's transient operating point):
@@ -181,7 +192,9 @@ def test_a_stable_latch_is_not_the_working_point(tmp_path):
     d = str(tmp_path)
     rows = [(t, [x + (0.3e-3 if 50e-9 < t < 400e-9 else 0.0) for x in LATCHED_STABLE])
             for t in (0.0, 100e-9, 300e-9, 650e-9, 700e-9)]
-    write_kick(d, rows)
+    # even with a listing in saturation and the boosters' references where their outputs sit, the midscale bounds
+    # refuse it
+    write_kick(d, rows, vrefbp=0.209, vrefbn=0.885)
     assert m.check_working_point(m.read_table(os.path.join(d, "kick"), NETS), NETS, post.KICK_WINDOW) < 1e-3
     write(os.path.join(d, "cmloop.dat"), "frequency re_va1 im_va1 re_vn1 im_vn1 re_ia2 im_ia2\n"
           + "".join(f"{f:.6e} 1 0 -10 0 0.1 0\n" for f in F))
@@ -271,7 +284,7 @@ def test_the_headroom_reader_takes_the_least_margin_on_proved_points(tmp_path):
         with pytest.raises(m.MeasureError, match="not the working point"):
             post.bench_headroom(d)
     headroom_run(d, ROWS)
-    write_kick(d, [(t, LATCHED_STABLE) for t in (0.0, 700e-9)], "kick_512", "op_512")
+    write_kick(d, [(t, LATCHED_STABLE) for t in (0.0, 700e-9)], "kick_512", "op_512", vrefbp=0.209, vrefbn=0.885)
     with pytest.raises(m.MeasureError, match="vod 1673 mV at code 512"):
         post.bench_headroom(d)
     headroom_run(d, ROWS[:4])
@@ -309,8 +322,11 @@ def test_openloop_measures_again_where_a_latched_kick_settles(tmp_path, monkeypa
     end = LATCHED[-1][1]
 
     def fake_ngspice(args, cwd, stdout, stderr):
-        assert args[-1] == "settled.sp" and ".nodeset v(a) = 1" in open(os.path.join(cwd, "settled.sp")).read()
+        deck = open(os.path.join(cwd, "settled.sp")).read()
+        assert args[-1] == "settled.sp" and ".nodeset v(a) = 1" in deck
+        assert "set satfile = sat_settled_op\n" in deck and "show m : vds vdsat id l w > $satfile" in deck
         write(os.path.join(cwd, "settled_op.dat"), " ".join(NETS) + "\n" + " ".join(f"{v:.9e}" for v in end) + "\n")
+        write_sat(os.path.join(cwd, "sat_settled_op"), vrefbp=0.38, vrefbn=0.94)
         write(os.path.join(cwd, "openloop_settled.dat"), "frequency re_a im_a\n"
               + "".join(f"{x:.9e} 1.78e-2 0\n" for x in f))
         return type("done", (), {"returncode": 0})()
@@ -318,3 +334,51 @@ def test_openloop_measures_again_where_a_latched_kick_settles(tmp_path, monkeypa
     monkeypatch.setattr(post.subprocess, "run", fake_ngspice)
     figs = post.bench_openloop(d)
     assert figs["gain_db"] == pytest.approx(20 * np.log10(1.78e-2), abs=0.01)
+
+
+def test_every_dc_reader_refuses_a_point_out_of_saturation(tmp_path):
+    # the listing of booster_n's swapped CMFB pair at ff_cold behind a kicked transient that returns (a stable latch)
+    from test_saturation import TRIODE_CASE, cells
+    d = str(tmp_path)
+    loop_run(d, returning())
+    assert post.bench_loop(d)["pm_deg"] > 0
+    write_sat(os.path.join(d, "sat_op"), cells(TRIODE_CASE))
+    with pytest.raises(m.MeasureError, match="7 devices of the amplifier are out of saturation"):
+        post.bench_loop(d)
+    ratio_run(d, {"h0": -0.8, "h1023": 0.8, "l1023": 0.4, "l0": -0.4})
+    write_sat(os.path.join(d, "sat_op_l1023"), cells(TRIODE_CASE))
+    with pytest.raises(m.MeasureError, match="out of saturation"):
+        post.bench_ratio(d)
+    write_kick(d, returning())
+    write(os.path.join(d, "offset_op.dat"), "vod vcm_err vlad\n4.2e-3 -1.93e-2 1e-6\n")
+    os.remove(os.path.join(d, "sat_op"))
+    with pytest.raises(m.MeasureError, match="missing device listing"):
+        post.bench_offset(d)
+
+
+def test_openloop_reads_the_gain_where_a_stable_latch_sits(tmp_path, monkeypatch, capsys):
+    # a DC point that its kicks do not leave but whose devices are out of saturation: the gain is read again about
+    # the state the kicked transient ends in (the same latch), and that failing figure is printed, with a note
+    from test_saturation import TRIODE_CASE, cells
+    d = str(tmp_path)
+    f = np.logspace(-2, 9, 111)
+    write(os.path.join(d, "openloop.dat"), "frequency re_a im_a\n"
+          + "".join(f"{x:.9e} 1e7 0\n" for x in f))
+    write_kick(d, [(t, LATCHED[-1][1]) for t in (0.0, 700e-9)], devices=cells(TRIODE_CASE), vrefbp=0.38,
+               vrefbn=0.94)
+    write(os.path.join(d, "run.sp"), "* t\nx1 a b sub\n.control\nop\n.endc\n.end\n")
+    write(os.path.join(d, "settled.ic"), ".ic v(a) = 1\n")
+
+    def fake_ngspice(args, cwd, stdout, stderr):
+        write(os.path.join(cwd, "settled_op.dat"), " ".join(NETS) + "\n"
+              + " ".join(f"{v:.9e}" for v in LATCHED[-1][1]) + "\n")
+        write_sat(os.path.join(cwd, "sat_settled_op"), cells(TRIODE_CASE), vrefbp=0.38, vrefbn=0.94)
+        write(os.path.join(cwd, "openloop_settled.dat"), "frequency re_a im_a\n"
+              + "".join(f"{x:.9e} 1.78e-2 0\n" for x in f))
+        return type("done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(post.subprocess, "run", fake_ngspice)
+    assert post.bench_openloop(d)["gain_db"] == pytest.approx(20 * np.log10(1.78e-2), abs=0.01)
+    out = capsys.readouterr().out
+    assert "not the working point (sat_op): 7 devices" in out
+    assert "at the settled state, not the working point (sat_settled_op): 7 devices" in out
