@@ -3,7 +3,8 @@ pomelo-dac design review record
 
 One row per finding of the reviews of the design: of the plan (P0, R1 to R8), the second review of the plan (cases
 1 to 3), the review of the first landing (L1 to L9), the review of the plan for the drawn core (D1 to D5) and the
-review of the signed-off 10-bit DAC (S1 to S15, and its lesser points at the end of the table). Each
+review of the signed-off 10-bit DAC (S1 to S15, and its lesser points) and the review of the proven-points landing
+(V1 to V5; its V6 and V7, on the datasheet, are open). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test, bench or run that covers it.
 Figures are from the schematic unless marked extracted (ota_main, booster_p, booster_n and cmfb_main drawn in Magic,
 capacitance extracted); the run that gave them is named in the last section.
@@ -270,15 +271,34 @@ take; *low* misleads a reader or a bench without changing the circuit.
      - Under fixed-seed mismatch at ss_cold the output CM error reaches -35.3 mV and a seed finds no operating
        point; the headroom misses 50 mV at ss_hot (16.5 mV), ss_cold (38.8 mV) and ff_cold (41.2 mV).
      - high
-     - Open: mismatch rows for the output CM and offset at ss_cold and for headroom at every corner, a re-centred
-       CM loop and room for booster_n's loads, in the margin work that follows.
-     - Open.
+     - The headroom's spread came from bias_casc: a 1 mV gate shift on each of its devices in turn (ss_hot,
+       design-time deck) moved booster_n's cascode margin by 4.0 mV for M0, 3.1 mV for MP3 and 2.6 to 2.7 mV for MN1
+       and MP0, and M0 was a 2/1 unit. The NMOS mirror units became 4/2 (all copies of one another), MP2 and MP3 two
+       unit fingers at 20 uA with the replicas they feed doubled, and the replica diodes MNR (two 0.84/2.5 fingers)
+       and MPR (1.4/1) got four and five times their area, sized so that VREFBN falls 31 mV at ss_hot. booster_n's
+       cascodes MC1/MC2 (4/0.5) and loads ML1/ML2 with their CMFB diodes (16/1) run at half density. In cmfb_main
+       (with S7) the trims' CMC diodes carry 3 I(ME2) with nothing subtracted, which re-centred the CM error at every
+       corner (+2.6, +0.4, +0.2, +4.3 mV without mismatch), and the error pair is 160/1 so that its tails keep their
+       margin at ss_cold. A first try with the PMOS copies at L = 2 failed (design failures).
+     - Rows ``output_cm_error`` and ``output_offset`` now sample 20 fixed seeds at tt and at ss_cold, and
+       ``headroom_mismatch`` 20 at each of the four corners. Before the final CI run: CM error -7.2 to 7.7 mV at tt
+       and -8.5 to 6.2 mV at ss_cold, offset -4.1 to 5.2 mV (``signoff sim signoff/pomelo.toml offset --corner tt``
+       and ``--corner ss_cold``, amplifier cells extracted, 2026-12-21); headroom under mismatch at least 65.6,
+       51.8, 48.9 and 54.9 mV at tt, ss_hot, ss_cold and ff_cold with the 80/1 pair, 62.2 mV at ss_cold with the
+       160/1 pair (``signoff sim signoff/schematic.toml headroom``, same day). Every seed at both sampled corners
+       found its point by Newton: no log of those runs shows the transient operating point. The clean-clone CI figures are in the last section.
    * - S7
      - The CM loop's degeneration follows the poly while its pole follows the transistors (51.7 deg at ss, res low,
        125 C), and MNF removes its current ahead of MND, so the CM gain has a dead zone.
      - medium
-     - Open, with S6.
-     - Open.
+     - cmfb_main's poly RD became MD, a 1/1 NMOS in triode with its gate on VDD (about 5.3 kOhm at tt, 3.2 to
+       9.5 kOhm over the corners), so the loop's transconductance follows the transistors as its poles do; MNF1/MNF2
+       are gone, so I(MND) = 3 I(ME2) over the whole range; the tails are 4.25/3, the length that tracks the
+       stage-1 sinks over temperature. MD is the one triode device of a drawn cell in V1's list (found by its size).
+     - ``make crossings`` on b8de489 (2026-12-21, schematic, docs/crossings_table.md): ``cm_phase_margin`` 63.0 deg
+       at the worst crossing (ss, RC low, -40 C), 64.9 and 65.3 deg at the two 125 C crossings that read 53.5 and
+       51.7 deg before; at least 55 deg at all six. Row ``cm_phase_margin`` at the four corners; start-up cases
+       ``out_low`` and ``x_high`` for the range.
    * - S8
      - Noise is 73.5 of 80 nV/rtHz at ss_hot; the CM trims MNT give 23 nV/rtHz of it.
      - medium
@@ -322,9 +342,12 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - S13
      - Power-up is tried only from a VDD ramp with the references, VCM and IBIAS present from t = 0.
      - medium
-     - Open: IBIAS after VDD, a slower ramp, recorded sweeps both ways at the cold corners, starting guesses per
-       corner. This belongs with the power-up work that follows.
-     - Open (``amp_convergence_cold`` in signoff/pending).
+     - Starting guesses per corner are built (``make guesses``, tools/guess.py; V1's section of the margin work): a
+       guess that follows the corner and the code, from a supply-ramp transient and Newton at each locked corner.
+       Open: IBIAS after VDD, a slower ramp and the recorded sweeps both ways at the cold corners, in the power-up
+       work that follows.
+     - Starting guesses: no run log of the clean-clone CI run (last section) shows ngspice's transient operating
+       point; docs/attempts/amp_convergence_cold.md. Power-up orders: open (``power_up_orders`` in signoff/pending).
    * - S14
      - The integrator's view lacks area, supply current over corners, DNL, PSRR, INL against reference resistance,
        input timing, model parameter files, and an error on an X code.
@@ -354,6 +377,60 @@ take; *low* misleads a reader or a bench without changing the circuit.
        0.28 um2) and booster_p's output at 0.22 V at ss_cold, which the margin work (S6) re-sizes.
      - docs/model.md (agreement); ``tests/test_model_fit.py``
        (``test_settle_error_opposite_edges_do_not_cancel``).
+   * - V1
+     - A proved point holds only vod and vcm: with booster_n's CMFB pair swapped, BNG sits at 1.77 V at ff_cold, the
+       N cascodes in triode, and ``loop``, ``cmloop`` and ``offset`` print passing figures.
+     - high
+     - After each operating point that a figure is read at, the deck lists every MOSFET (benches/common/
+       sat_write.sp: ``show m : vds vdsat id l w``, extracted devices included, names cut to 21 characters and so
+       taken by cell). The point is refused unless every amplifier device has abs(VDS) - abs(Vdsat) of at least
+       25 mV (the kit's gm/gds is about 10 there, 2 to 6 at 0 mV), each device of the triode list lies within its
+       own VDS window (bias_casc's MNC0 and MPC0 by name, 0.15 to 0.40 V; cmfb_main's MD by its size, 0 to 25 mV),
+       at most the 12 drawn dummies carry no current, and each booster's output CM lies within 100 mV of its
+       VREFBP or VREFBN (its sense pairs are fully steered at about 150 mV). Added to the kicked transient and the
+       midscale bounds. Every DC reader uses it: the AC benches, noise, supply (now with its own operating point),
+       offset, ratio, headroom, settle's finals, the model's block runs, the start-up reference and the glitch
+       finals.
+     - tests/test_saturation.py (the two slips' listings typed in, healthy, dummies, the triode windows, a missing
+       or garbled listing, the booster CM window, either order of the worst). Slip runs on copies with
+       tests/faults/booster_n_cmfb_swapped.patch and tests/faults/cmfb_main_sense_swapped.patch (``signoff sim
+       ... --schematic --samples 0``, 2026-12-21): with booster_n's pair swapped, ``loop``, ``cmloop``, ``offset``
+       and ``startup`` refused at tt by the kicks (bng1 moved 571 mV) and ``glitch`` by saturation (9 devices, worst
+       -349 mV); at ff_cold all five refused by saturation (worst -329.9 mV), where the old check passed loop at
+       71.25/70.76 deg, cmloop at 62.44 deg, offset at 0.016/0.73 mV and glitch at 0.202 nV s. With cmfb_main's
+       sense pair swapped, ``loop``, ``cmloop`` and ``startup`` refused at tt by the kicks (vcm moved 866 mV),
+       ``offset`` and ``glitch`` by saturation; at ff_cold all five refused. Not [[fault]] entries: signoff counts
+       a refused figure as no catch.
+   * - V2
+     - The start-up reference is taken inside a latch: with the same slip at ff_cold BNG sits at 1.77 V, and
+       ``bp_high_r0`` counts as valid inside the latch.
+     - high
+     - The reference goes through the same check as every other point (V1), and its kicked transient must start at
+       its own operating point.
+     - tests/test_startup.py; the slip runs of V1 (``startup`` refused at tt and ff_cold).
+   * - V3
+     - Glitch finals unproved: a record with vod latched at 1.68 V and every code's DC point at that latch reads
+       0 nV s on every carry.
+     - high
+     - Each code's DC point is held as in V1, and the first hold (code 127) carries the kicks and must return to
+       its point.
+     - tests/test_glitch.py; the slip runs of V1 (``glitch`` refused at tt and ff_cold).
+   * - V4
+     - ``offset`` reads on a dead amplifier: with cmfb_main's sense pair swapped (tt, sample 2) both outputs sit at
+       6.9 mV and ``offset_mv`` 0.054 passes.
+     - high
+     - Covered by V1's check.
+     - The slip runs of V1: offset samples 2 and 3 at tt refused by saturation.
+   * - V5
+     - The glitch impulse counts the settled offset: the area of abs(vod - DC final) over a 5 us hold makes a
+       120 uV gap 0.6 nV s (0.33 of 0.381 nV s at ff_cold).
+     - medium
+     - Each carry's final is the mean of vod over its hold's last 0.5 us; it must lie within 0.4 mV of the code's
+       held DC point (half the 0.8 mV settling band, against the transient operating point's 120 uV), and the area
+       is taken against it over the whole hold. The glitch rows' texts name the three carries.
+     - tests/test_glitch.py. ``signoff sim signoff/pomelo.toml glitch --corner C`` (amplifier cells extracted,
+       design of 6f0a4b2, 2026-12-21): 0.2853, 0.4110, 0.3733 and 0.1991 nV s at tt, ss_hot, ss_cold and ff_cold,
+       where 256 -> 255 at ff_cold fell from 0.38 to 0.047 nV s.
 
 Runs
 ----

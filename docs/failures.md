@@ -348,3 +348,20 @@
   mirror poles followed the transistors.
 - Fix: MD, a 1/1 NMOS in triode with its gate on VDD, in place of RD, and CD enlarged to 17 x 28 um. The margin is
   61 deg or more at every crossing (schematic) and 57.5 deg at ff_cold on the extracted cell.
+
+## guesses: DC points from a deck run outside signoff
+- Block: benches (starting guesses).
+- Symptom: the first guesses, written from a plain ngspice run at ss_cold, lay 5 to 28 mV from the points that the
+  benches found (X1 4.6 mV, BNG 28 mV). A design-time headroom deck read booster_n's cascode margin as 28 mV where
+  the bench read 52 mV at ss_hot. 2026-12-21.
+- Cause: signoff starts ngspice in HSPICE compatibility mode (`ngbehavior=hsa`), which changes how the kit's
+  instance expressions are read; a plain run does not.
+- Fix: the generator starts ngspice with the same settings, and design-time decks carry a `.spiceinit` with them.
+
+## guesses: Newton from the amplifier's own nets alone
+- Block: benches (starting guesses).
+- Symptom: with every amp_core net set at its solution, Newton still failed at ff_cold and at tt code 0 in the low
+  range, and ngspice fell back to its transient operating point. 2026-12-21.
+- Cause: cmfb_main's inner nodes DA and DB started at 0 V, where the error pair's loads are off.
+- Fix: the guess sets DA and DB too (their extracted names follow the schematic's, so a layout change must keep
+  them), and Newton converges at once.

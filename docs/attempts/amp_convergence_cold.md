@@ -35,9 +35,25 @@ a cost of about 2 CPU-minutes for each operating point.
   0.672 V) bring it to 53 to 78 iterations. The benches' guess comes from tt (BPG 0.4 V, X 0.7 V), while at ss_cold
   BPG sits at 0.22 V and X at 0.75 V.
 
+## Outcome: a starting guess that follows the corner and the code
+- What: `tools/guess.py` (`make guesses`) runs the whole DAC from a supply ramp at each locked corner and in each
+  range through codes 0, 256, 512, 768 and 1023, then lets Newton solve from the end of each hold, and the
+  amplifier-alone deck of the model once per corner. It writes the levels of 32 nets (every amp_core net, X1 and
+  X2, cmfb_main's DA and DB, LP, LN and the network's taps) and 73 logic levels of the ladders' drivers into
+  `benches/common/guess.sp` and the nodeset includes. A deck takes the locked corner nearest in temperature and
+  supply (an `alterparam` of `$temp` in a control block of its own, then `reset`) and a line in code between the
+  five codes.
+- Why: attempt 3 showed that a guess at the solution converges at once, and that the basin moves with corner and
+  code.
+- Result: with the old six-net guess Newton still failed at ff_cold and at tt code 0 in the low range; with
+  cmfb_main's DA and DB set as well it converges at once. Every bench at the four corners (`signoff sim
+  signoff/pomelo.toml BENCH --corner C --samples 0`, amplifier cells extracted, 2026-12-21) and four mismatch
+  samples of offset and headroom at ss_cold find their points by Newton; ratio at ff_cold takes 17 s of CPU
+  against 157 s with the old guess. The generator must run ngspice in the same compatibility mode as signoff
+  (`ngbehavior=hsa`): without it the DC points lie 5 to 28 mV away (design failures).
+
 ## Where it stands
-The failure is the narrow basin of the DC solution around the stage-1 and booster outputs, whose levels move by up
-to 0.2 V with corner and by tens of mV with the code; the stepping methods leave that basin. The circuit's own
-start-up is not affected (bench `startup`, every corner). A guess that follows the corner and the code (for example
-the solution of a short transient from the supply ramp, written with `wrnodev`) was not built; the item stays
-pending with the figure above.
+No operating point of the locked corners falls back to the transient operating point (see the review record for
+the run that shows it). The crossings take the nearest locked corner's guess; `make crossings` on b8de489
+(2026-12-21) found every point by Newton as well. A design change makes the guess stale, which `tools/guess.py
+--check` (in `make test`) reports until `make guesses` is run again.

@@ -45,8 +45,8 @@ schematic and the other amplifier cells extracted, currents and gm read from ngs
 | device | W/L (um), nf | current | gm/Id | reason |
 |---|---|---|---|---|
 | RS1, RS2 | res_high_po 1 x 370 | - | - | about 121 kOhm (>= 100 kOhm) per output; CM only, so 1 um wide |
-| CS1, CS2 | cap_mim_m3_1 10 x 10 | - | - | 0.21 pF: sense node flat past f_cm |
-| ME1, ME2 | 80/1, 8 | 9.3 uA | 23 | weak inversion; wide for a low VGS, so the tails keep their margin at ss_cold |
+| CS1, CS2 | cap_mim_m3_1 20 x 10 | - | - | 0.42 pF: sense node flat past f_cm against the pair's gates |
+| ME1, ME2 | 160/1, 16 | 9.3 uA | - | weak inversion; wide for a low VGS, so the tails keep their margin at ss_cold under mismatch |
 | MD | 1/1 | - | - | triode, gate on VDD: about 5.3 kOhm at tt, 3.2 to 9.5 kOhm over the four corners |
 | CD | cap_mim_m3_1 17 x 28 | - | - | about 1 pF across MD: zero near 30 MHz |
 | MET1, MET2 | 4.25/3 | 9.5 uA | 8.1 | split tails from VBN; L = 3 tracks the stage-1 sinks over temperature, area for matching |
@@ -74,6 +74,15 @@ both corners. Over the six crossings (`signoff/crossings/crossings.toml`, schema
 | CM crossover (MHz) | 8.9 | 6.0 | 9.3 | 12.0 | `cmloop --samples 0` |
 | tails MET1/MET2, least VDS - Vdsat (mV) | 74.9 | 61.9 | 57.1 | 89.0 | `headroom` (schematic) |
 
+## Error pair width
+
+With ME1/ME2 at 80/1 the tails MET1/MET2 were the least margin of the amplifier at ss_cold under mismatch: 48.9 mV
+in one of 20 fixed-seed samples, 56.3 mV without mismatch (`signoff sim signoff/schematic.toml headroom`, schematic,
+2026-12-21). The tails' VDS is VCM less the pair's VGS, and their Vdsat is set by VBN, so only a lower VGS gives them
+room. At 160/1 the least margin at ss_cold is 62.2 mV over the same samples. The pair's gate capacitance then
+divides the sense node's feed-forward path, which cost 8 deg of CM phase margin at ff_cold (52.2 deg, schematic)
+until CS1/CS2 doubled with it (62.2 deg). A shorter pair (80/0.5) gave no room: 47.6 mV.
+
 ## Matching
 
 Current errors after the error pair are referred to its input through Gm_e, and errors of the trim current through
@@ -86,14 +95,13 @@ they were not taken.
 ## Not checked
 
 - Mismatch of RS1/RS2 alone, and the CM error's spread under mismatch at ss_hot and ff_cold.
-- The tails' margin under mismatch at ss_cold, 57.1 mV without it.
 
 ## Layout
 
 The cell is drawn in Magic from the kit's device generators, inside one substrate tap ring. From top to bottom it
 holds the PMOS row in its own n-well ring, the error pair, the row of tails and CMC diodes, and the resistor array
 with the three MIMs over it. Tap rows separate the NMOS rows from each other and from the array. The error pair is
-drawn in two-finger pieces, common-centroid (ABBA twice), with a dummy at each end and MD on the axis between the
+drawn in two-finger pieces, common-centroid (ABBA four times), with a dummy at each end and MD on the axis between the
 halves. MD's gate takes VDD from the n-well ring through a track above the pair. MPM1 and MPM2 are interleaved and
 mirrored about the axis around MPA and MPB. MET stands as a mirrored pair, MND1 and MND2 interleaved and mirrored,
 with RCT across the axis, and every row ends in dummies. RS1 and RS2 are nine 41.1 um strips each, interleaved
