@@ -357,13 +357,12 @@ take; *low* misleads a reader or a bench without changing the circuit.
    * - S15
      - CI takes 47 minutes on 8 cores, over the 30-minute aim; func_typ alone 33.
      - medium
-     - Open, with S13. The repairs of S1 to S9 added runs (the glitch bench's six operating points and 35 us
-       transient, the differential start-up cases, a kicked transient in each AC bench); the clean-clone CI run of
-       62f7ae5 took 33 minutes on 8 cores and 199 CPU-minutes all the same. The pomelo configuration's CPU-minutes
-       by bench in that run, from the file times of each run folder: ratio 37, func_typ 22, startup 20, func 15,
-       model 14, inl 13, glitch 11, startup_latch 11, boost 10, offset 7, loop 7, noise 6, settle 5, the rest under
-       4 each.
-     - Open.
+     - The starting guesses (S13) end the transient operating points that cost about 2 CPU-minutes each at -40 C;
+       with the mismatch samples added for S6 the clean-clone CI run of d50a63b took 18.5 minutes on 8 cores and
+       97 CPU-minutes (user and system time of ``/usr/bin/time`` around ``.ci/run``), against 33 minutes and 199
+       CPU-minutes for 62f7ae5. Open: func_typ in parallel parts, the CPU-minutes by bench, in the CI work that
+       follows.
+     - The clean-clone CI run of d50a63b (last section).
    * - S lesser
      - Lesser points of the same review.
      - low
@@ -399,8 +398,11 @@ take; *low* misleads a reader or a bench without changing the circuit.
        -349 mV); at ff_cold all five refused by saturation (worst -329.9 mV), where the old check passed loop at
        71.25/70.76 deg, cmloop at 62.44 deg, offset at 0.016/0.73 mV and glitch at 0.202 nV s. With cmfb_main's
        sense pair swapped, ``loop``, ``cmloop`` and ``startup`` refused at tt by the kicks (vcm moved 866 mV),
-       ``offset`` and ``glitch`` by saturation; at ff_cold all five refused. Not [[fault]] entries: signoff counts
-       a refused figure as no catch.
+       ``offset`` and ``glitch`` by saturation; at ff_cold all five refused. Those runs were on the design of
+       6f0a4b2 with its old guess. On the design of d50a63b (the same patches and command, 2026-12-21) every run
+       of the five benches at tt and ff_cold is refused by its kicks (booster_n's pair: bng1 moved 594 and 754 mV;
+       cmfb_main's pair: vcm moved 874 and 958 mV), since Newton from the new guess lands on the slipped circuit's
+       unstable equilibrium. Not [[fault]] entries: signoff counts a refused figure as no catch.
    * - V2
      - The start-up reference is taken inside a latch: with the same slip at ff_cold BNG sits at 1.77 V, and
        ``bp_high_r0`` counts as valid inside the latch.
@@ -435,14 +437,20 @@ take; *low* misleads a reader or a bench without changing the circuit.
 Runs
 ----
 
-- Corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of 62f7ae5 with an empty HOME,
+- Margin work (S6, S7, S13, V1 to V5): ``.ci/run`` on a clean clone of d50a63b with an empty HOME, 2026-12-21:
+  every configuration in signoff/ ends in SIGNOFF PASS (the four amplifier cells extracted), 18.5 minutes on 8
+  cores, 97 CPU-minutes; none of its 423 run logs shows ngspice's transient operating point. Crossings: ``make
+  crossings`` on b8de489, 2026-12-21. Design-time runs: ``signoff sim signoff/schematic.toml headroom`` at each
+  corner with 20 samples, ``signoff sim signoff/pomelo.toml offset`` at tt and ss_cold, ``boost`` at ss_cold and
+  ff_cold, and a 1 mV gate shift on each bias_casc device in turn (ss_hot), 2026-12-21.
+- Earlier corner and mismatch figures: ``make test`` through ``.ci/run`` on a clean clone of 62f7ae5 with an empty HOME,
   2026-12-21 (every configuration in signoff/; the four amplifier cells extracted, capacitance only): every
   configuration ends in SIGNOFF PASS, 33 minutes on 8 cores, 199 CPU-minutes. The earlier run on 16b596a (47
   minutes, 248 CPU-minutes) gave the same figures but for ``startup`` (1.015 us worst, was judged with the looser
   bands of S3), ``startup_mismatch`` (0.34 us) and the glitch rows (the major carry alone then). A run on 2e379fe
   failed the faults check (S1).
-- Crossings: ``make crossings`` on 9a4a61b (with the ladders' delay trims), 2026-12-21, schematic; table in
-  docs/crossings_table.md.
+- Earlier crossings: ``make crossings`` on 9a4a61b (with the ladders' delay trims), 2026-12-21, schematic; the table
+  in docs/crossings_table.md is now that of b8de489.
 - Major-carry trims: a design-time deck of the two ladders and fb_network with both outputs held at 0.9 V, ideal code
   edges, at the four corners, 2026-12-21 (schematic); the DAC's glitch from ``signoff sim signoff/pomelo.toml glitch
   --corner C`` at each corner, 2026-12-21 (amplifier cells extracted).

@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 320 0 1 {name=l25 sig_type=std_logic lab=BNS1}
 C {lab_pin.sym} -20 350 0 0 {name=l26 sig_type=std_logic lab=CMC1}
 C {lab_pin.sym} 20 380 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {MNTx: gm/Id 10.0 at tt, 110 uA; CM trim, 36/1.5 nf 12 (3/1.5 fingers) = 8 x the 4.5/1.5 CMC diode; wide for a low Vdsat} 60 390 0 0 0.16 0.16 {}
+T {MNTx: gm/Id 10.0 at tt, 110 uA; CM trim, 36/1.5 nf 12 (3/1.5 fingers) = 4 x the 9/1.5 CMC diode, finger for finger; wide for a low Vdsat} 60 390 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=M21 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,7 +186,7 @@ C {lab_pin.sym} 2820 670 0 1 {name=l62 sig_type=std_logic lab=BNS2}
 C {lab_pin.sym} 2780 700 0 0 {name=l63 sig_type=std_logic lab=CMC2}
 C {lab_pin.sym} 2820 730 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 700 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {MNTx: gm/Id 10.0 at tt, 110 uA; CM trim, 36/1.5 nf 12 (3/1.5 fingers) = 8 x the 4.5/1.5 CMC diode; wide for a low Vdsat} 2860 740 0 0 0.16 0.16 {}
+T {MNTx: gm/Id 10.0 at tt, 110 uA; CM trim, 36/1.5 nf 12 (3/1.5 fingers) = 4 x the 9/1.5 CMC diode, finger for finger; wide for a low Vdsat} 2860 740 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 700 0 0 {name=M22 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -41,41 +41,43 @@ ends in SIGNOFF PASS. The four amplifier cells (ota_main, booster_p, booster_n, 
 extracted netlists (Magic, capacitance only) in every row; the ladders, the feedback network and the bias stay
 schematics with junction areas and estimated wire loads, and signoff labels such a mixed run "schematic" in the
 table's `from` column ("configured" for the sequencer's RTL and flow rows). The figures come from `.ci/run` (`make
-test`) on a clean clone of 62f7ae5 with an empty HOME, 2026-12-21: 33 minutes on 8 cores, 199 CPU-minutes. The table
+test`) on a clean clone of d50a63b with an empty HOME, 2026-12-21: 18.5 minutes on 8 cores, 97 CPU-minutes (user and
+system time of `/usr/bin/time` around it). The table
 is written by `tools/results_table.py` from that run's `build/signoff/config_pomelo/spec/values.csv`, with each row's
 state from signoff's own report. Each cell is the worst value at that corner over both ranges and, for rows with
-mismatch samples, over the fixed-seed samples at tt (20 for `inl`, `output_cm_error`, `output_offset` and
-`fs_ratio_mismatch`, 10 for `function_mismatch`, 4 for `startup_mismatch`). `glitch_*`, `output_*`, `*_mismatch`,
+mismatch samples, over the fixed-seed samples (20 for `inl`, `output_cm_error`, `output_offset` and
+`fs_ratio_mismatch`, 10 for `function_mismatch`, 4 for `startup_mismatch`, all at tt, and `output_cm_error` and
+`output_offset` at ss_cold as well). `glitch_*`, `output_*`, `*_mismatch`,
 `function_typ_fs_*` and `inl_corners` are the project's own rows; `sfdr` and `noise_stretch` are stretch rows and
 gate nothing. The datasheet (`docs/datasheet.md`) gives the same run's figures
 as minimum, typical and maximum.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | from | state |
 |---|---|---|---|---|---|---|---|
-| ota_dc_gain | >= 90 dB | 143.718 | 138.931 | 141.62 | 145.527 | schematic | met |
-| phase_margin | >= 60 deg | 74.1908 | 75.8965 | 78.5422 | 71.7643 | schematic | met |
-| settling | <= 250 ns | 144.478 | 152.288 | 144.967 | 131.359 | schematic | met |
-| noise | <= 80 nV/rtHz | 63.8378 | 73.4532 | 61.7132 | 58.5257 | schematic | met |
+| ota_dc_gain | >= 90 dB | 144.505 | 140.253 | 141.745 | 146.759 | schematic | met |
+| phase_margin | >= 60 deg | 73.8102 | 75.4661 | 77.8161 | 71.4781 | schematic | met |
+| settling | <= 250 ns | 147.74 | 152.723 | 143.342 | 132.224 | schematic | met |
+| noise | <= 80 nV/rtHz | 63.6579 | 73.0951 | 61.2989 | 58.5702 | schematic | met |
 | inl | <= 1 LSB | 0.503852 | - | - | - | schematic | met |
-| fs_ratio | 1.998 to 2.002 | 1.99995 | 1.99989 | 1.99983 | 1.99989 | schematic | met |
-| supply_current | <= 1.4 mA | 0.976221 | - | - | - | schematic | met |
+| fs_ratio | 1.998 to 2.002 | 1.99995 | 1.99989 | 1.99992 | 1.99997 | schematic | met |
+| supply_current | <= 1.4 mA | 1.00949 | - | - | - | schematic | met |
 | sfdr | >= 66 dBc | 76.7 | 76.7 | 76.73 | 76.72 | schematic | stretch: met |
-| noise_stretch | <= 50 nV/rtHz | 63.8378 | 73.4532 | 61.7132 | 58.5257 | schematic | stretch: missed |
-| function_typ | <= 1 LSB | 0.117035 | - | - | - | schematic | met |
-| function | <= 1 LSB | 0.0679804 | 0.0566611 | 0.0619761 | 0.0817372 | schematic | met |
+| noise_stretch | <= 50 nV/rtHz | 63.6579 | 73.0951 | 61.2989 | 58.5702 | schematic | stretch: missed |
+| function_typ | <= 1 LSB | 0.1171 | - | - | - | schematic | met |
+| function | <= 1 LSB | 0.0679802 | 0.0566618 | 0.0619762 | 0.081736 | schematic | met |
 | full_scale_high | 1.568 to 1.632 V | 1.59818 | 1.59816 | 1.59809 | 1.59818 | schematic | met |
-| full_scale_low | 0.784 to 0.816 V | 0.799108 | 0.799122 | 0.799075 | 0.799102 | schematic | met |
-| cm_phase_margin | >= 45 deg | 68.9871 | 74.0774 | 84.6618 | 61.3522 | schematic | met |
-| booster_p_phase_margin | >= 45 deg | 69.575 | 71.8082 | 70.357 | 67.2657 | schematic | met |
-| booster_n_phase_margin | >= 45 deg | 80.3767 | 81.9042 | 80.5799 | 78.4801 | schematic | met |
-| booster_p_cm_phase_margin | >= 45 deg | 63.8071 | 66.9958 | 64.8742 | 59.3817 | schematic | met |
-| booster_n_cm_phase_margin | >= 45 deg | 65.773 | 69.8035 | 69.8772 | 62.6752 | schematic | met |
-| booster_p_above_crossover | >= 1 | 3.2699 | 3.47508 | 3.50052 | 3.15915 | schematic | met |
-| booster_p_below_p2 | >= 1 | 3.94563 | 4.39275 | 4.08497 | 3.42282 | schematic | met |
-| booster_n_above_crossover | >= 1 | 2.53869 | 2.55186 | 2.74833 | 2.59688 | schematic | met |
-| booster_n_below_p2 | >= 1 | 5.08208 | 5.98199 | 5.20298 | 4.16392 | schematic | met |
-| startup | <= 10 us | 0.9758 | 0.9748 | 1.056 | 0.9766 | schematic | met |
-| model_settling | <= 15 % | 10.2 | - | - | - | schematic | met |
+| full_scale_low | 0.784 to 0.816 V | 0.799109 | 0.799121 | 0.799075 | 0.799103 | schematic | met |
+| cm_phase_margin | >= 45 deg | 68.0572 | 76.3753 | 76.3035 | 59.7768 | schematic | met |
+| booster_p_phase_margin | >= 45 deg | 69.5903 | 71.8195 | 70.2669 | 67.3117 | schematic | met |
+| booster_n_phase_margin | >= 45 deg | 80.5393 | 81.9695 | 80.6664 | 78.7356 | schematic | met |
+| booster_p_cm_phase_margin | >= 45 deg | 64.404 | 67.5813 | 65.8863 | 59.8345 | schematic | met |
+| booster_n_cm_phase_margin | >= 45 deg | 62.0042 | 65.4962 | 65.5524 | 58.7569 | schematic | met |
+| booster_p_above_crossover | >= 1 | 3.28369 | 3.49396 | 3.48575 | 3.18136 | schematic | met |
+| booster_p_below_p2 | >= 1 | 3.82719 | 4.26038 | 3.95273 | 3.37833 | schematic | met |
+| booster_n_above_crossover | >= 1 | 2.6015 | 2.62659 | 2.81549 | 2.70351 | schematic | met |
+| booster_n_below_p2 | >= 1 | 4.83079 | 5.66728 | 4.89372 | 3.97545 | schematic | met |
+| startup | <= 10 us | 1.132 | 1.149 | 1.225 | 1.07 | schematic | met |
+| model_settling | <= 15 % | 12.86 | - | - | - | schematic | met |
 | logic_bench_failures | <= 0 | 0 | - | - | - | configured | met |
 | logic_bench_checks | >= 100 | 1593 | - | - | - | configured | met |
 | logic_reset | <= 0 | 0 | - | - | - | configured | met |
@@ -85,36 +87,39 @@ as minimum, typical and maximum.
 | setup_slack_fast | >= 0 ns | 38.9809 | - | - | - | configured | met |
 | hold_slack_slow | >= 0 ns | 0.1159 | - | - | - | configured | met |
 | hold_slack_fast | >= 0 ns | 0.1057 | - | - | - | configured | met |
-| glitch_impulse | <= 0.6 nV s | 0.285375 | 0.411155 | 0.373354 | 0.380894 | schematic | met |
-| glitch_peak | <= 40 mV | 14.9056 | 15.8006 | 18.374 | 13.3616 | schematic | met |
-| output_cm_error | -25 to 25 mV | -19.3303 | - | - | - | schematic | met |
-| output_offset | -10 to 10 mV | 5.06515 | - | - | - | schematic | met |
-| fs_ratio_mismatch | 1.998 to 2.002 | 1.99894 | - | - | - | schematic | met |
-| startup_mismatch | <= 10 us | 0.3729 | - | - | - | schematic | met |
-| function_mismatch | <= 1 LSB | 0.295012 | - | - | - | schematic | met |
-| function_typ_fs_high | 1.568 to 1.632 V | 1.5982 | - | - | - | schematic | met |
+| glitch_impulse | <= 0.6 nV s | 0.286108 | 0.411923 | 0.374722 | 0.19975 | schematic | met |
+| glitch_peak | <= 40 mV | 15.0338 | 15.8718 | 18.6162 | 13.5798 | schematic | met |
+| output_cm_error | -25 to 25 mV | 8.42284 | - | -7.73147 | - | schematic | met |
+| output_offset | -10 to 10 mV | 4.79852 | - | 4.81332 | - | schematic | met |
+| fs_ratio_mismatch | 1.998 to 2.002 | 1.99887 | - | - | - | schematic | met |
+| startup_mismatch | <= 10 us | 0.7992 | - | - | - | schematic | met |
+| function_mismatch | <= 1 LSB | 0.29493 | - | - | - | schematic | met |
+| function_typ_fs_high | 1.568 to 1.632 V | 1.59819 | - | - | - | schematic | met |
 | function_typ_fs_low | 0.784 to 0.816 V | 0.799107 | - | - | - | schematic | met |
 | inl_corners | <= 1 LSB | 0.182369 | 0.153141 | 0.174475 | 0.21021 | schematic | met |
 
 The project row `headroom` (least VDS − Vdsat over every stack device of the amplifier, configuration `schematic`)
-is 71.8 mV at tt, 51.2 mV at ss_hot, 56.7 mV at ss_cold and 58.7 mV at ff_cold, and at least 57.7 mV over 20
-mismatch samples at tt. Over the six crossings that the specification's ranges allow beyond these corners every
-row is met (`docs/crossings.md`, `docs/crossings_table.md`, schematic, `make crossings` on 9a4a61b, 2026-12-21).
+is 82.2 mV at tt, 83.5 mV at ss_hot, 74.6 mV at ss_cold and 64.9 mV at ff_cold, and `headroom_mismatch` is at least
+71.8, 63.5, 62.2 and 54.9 mV over 20 fixed-seed samples at each of those corners (same run). Over the 20 samples
+the output common mode sits −6.6 to +8.4 mV from VCM at tt and −7.7 to +6.9 mV at ss_cold (sigma 4.1 and 4.0 mV),
+and the offset is −4.2 to +4.8 mV and −4.4 to +4.8 mV (sigma 2.6 and 2.7 mV). Over the six crossings that the
+specification's ranges allow beyond these corners every row is met (`docs/crossings.md`, `docs/crossings_table.md`,
+schematic, `make crossings` on b8de489, 2026-12-21), the CM loop's phase margin at least 63.0°.
 
-Where the margins are thinnest: the noise at ss_hot (73.5 of 80 nV/√Hz), the headroom at ss_hot (51.2 of 50 mV), the
-output common-mode error under mismatch (−19.3 mV worst of 20, sigma 6.5 mV; limit ±25 mV) and without mismatch at
-ss_cold (−20.7 mV in the low range, the `loop` bench's operating point), and the model's agreement (10.2 % of 15 %).
-The 50 nV/√Hz stretch goal is missed at every corner. The glitch rows take the worst of the carries 127 ↔ 128,
-255 ↔ 256 and 511 ↔ 512: 0.29 to 0.41 nV·s with a peak of 13 to 18 mV. The untrimmed 128 → 127 is the worst edge
-except at ff_cold, where 256 → 255 reads 0.38 nV·s, most of it a 67 µV offset between the settled transient and the
-DC point of code 255, integrated over the 5 µs hold. The major carry alone is 0.12 to 0.27 nV·s with a peak of 7 to
-17 mV, set by the MIM delay trims on the ladders' two top legs (0.85 to 1.66 nV·s and 59 to 83 mV without them). The
-function run with the sequencer's routed gates on transistors (`function_typ`, tt) deviates 0.117 LSB from the
-endpoint lines, and its two spans (1.5982 and 0.7991 V) show that the sequencer switched the range; it is the longest
-single job of CI (about 22 minutes). At −40 °C every operating point is found by ngspice's transient operating point
-(`signoff/pending`, `amp_convergence_cold`, three attempts in `docs/attempts/`). Every figure read at a DC point is
-read only once a kicked transient from that same point has returned to it, and at code 512 only when the point's
-offset and output common mode lie within their rows' limits, because a latch can be stable.
+Where the margins are thinnest: the noise at ss_hot (73.1 of 80 nV/√Hz), the headroom under mismatch at ff_cold
+(54.9 of 50 mV, ota_main's stage-1 sinks MNS), and the model's agreement (12.9 % of 15 %). The 50 nV/√Hz stretch
+goal is missed at every corner. The glitch rows take the worst of the carries 127 ↔ 128, 255 ↔ 256 and 511 ↔ 512:
+0.20 to 0.41 nV·s with a peak of 14 to 19 mV, the untrimmed 128 → 127 the worst edge. Each carry's final is the
+level its hold settles to (the mean of its last 0.5 µs), which must lie within 0.4 mV of the code's DC point. The
+major carry is set by the MIM delay trims on the ladders' two top legs (0.85 to 1.66 nV·s and 59 to 83 mV without
+them). The function run with the sequencer's routed gates on transistors (`function_typ`, tt) deviates 0.117 LSB
+from the endpoint lines, and its two spans (1.5982 and 0.7991 V) show that the sequencer switched the range; it is
+the longest single job of CI. Every operating point is found by Newton from a starting guess that follows the corner
+and the code (`make guesses`); no run log of the CI run shows ngspice's transient operating point. Every figure read
+at a DC point is read only once a kicked transient from that same point has returned to it, every device of the
+amplifier is in saturation there by at least 25 mV (its triode devices within their own windows), each booster's
+output common mode lies within 100 mV of its reference, and at code 512 the point's offset and output common mode
+lie within their rows' limits, because a latch can be stable.
 
 `docs/plots/fs_step.png` (written by `make plots`, tt, amplifier cells extracted, 2026-12-21) shows the full-scale step
 in both directions: about 90 ns of slewing, then the linear tail; settling takes 144.5 ns. The datasheet shows the
@@ -129,10 +134,10 @@ gives 1.81 LSB of INL at tt (`inl` bench with 10 Ω, no mismatch) against 0.18 L
 
 | cell | size (µm) | area (µm²) | extracted wiring (fF) | its row, worst of the four corners (extracted) | picture |
 |---|---|---|---|---|---|
-| ota_main | 187.0 × 67.8 | 12676 | 1481 | `ota_dc_gain` 138.9 dB (ss_hot) | `docs/plots/ota_main_layout.png` |
-| booster_p | 31.4 × 67.5 | 2117 | 276 | `booster_p_phase_margin` 68.6° (ff_cold) | `docs/plots/booster_p_layout.png` |
-| booster_n | 37.3 × 67.4 | 2510 | 356 | `booster_n_phase_margin` 78.8° (ff_cold) | `docs/plots/booster_n_layout.png` |
-| cmfb_main | 35.6 × 101.5 | 3617 | 291 | `cm_phase_margin` 61.8° (ff_cold) | `docs/plots/cmfb_main_layout.png` |
+| ota_main | 187.0 × 67.8 | 12676 | 1481 | `ota_dc_gain` 140.2 dB (ss_hot) | `docs/plots/ota_main_layout.png` |
+| booster_p | 31.4 × 67.5 | 2117 | 276 | `booster_p_phase_margin` 68.7° (ff_cold) | `docs/plots/booster_p_layout.png` |
+| booster_n | 45.5 × 69.4 | 3154 | 407 | `booster_n_phase_margin` 78.9° (ff_cold) | `docs/plots/booster_n_layout.png` |
+| cmfb_main | 64.1 × 101.9 | 6533 | 410 | `cm_phase_margin` 60.0° (ff_cold) | `docs/plots/cmfb_main_layout.png` |
 
 Each is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in LVS (`signoff run
 signoff/CELL.toml`, same run as the table).
@@ -141,8 +146,8 @@ signoff/CELL.toml`, same run as the table).
 
 | fault | slip | caught by (same run) |
 |---|---|---|
-| `booster_n_straight` | booster_n wired straight instead of crossed | `ota_dc_gain` −34.7 to −36.8 dB at every corner |
-| `ladder_msb_leg_length` | the MSB leg's upper unit at L = 112.91 µm instead of 121.91 µm | `inl_corners` (the model's INL from the ladder table) 9.5 LSB at every corner |
+| `booster_n_straight` | booster_n wired straight instead of crossed | `ota_dc_gain` −88.2 to −31.8 dB at every corner |
+| `ladder_msb_leg_length` | the MSB leg's upper unit at L = 112.91 µm instead of 121.91 µm | `inl_corners` (the model's INL from the ladder table) 9.52 to 9.56 LSB at every corner |
 | `layout_booster_p_spine_short` | a metal3 spine one pitch off in booster_p's script | LVS of `booster_p.toml` |
 | `seq_toggle_range` | the sequencer toggles range_hi instead of setting it to the request | `logic_bench_failures`: 8 |
 
@@ -153,7 +158,7 @@ PATH):
 
     make sim        # the main job: the whole DAC at typical (amplifier cells extracted), a full-scale step and
                     # the function sequence with its 10 mismatch samples; prints the figures and writes
-                    # build/sim/step.png (about 4 minutes on 8 cores, 15 CPU-minutes, after the netlists and layouts)
+                    # build/sim/step.png (2.3 minutes on 8 cores, 9 CPU-minutes, after the netlists and layouts)
     make test       # what CI runs: the measurement-code tests, then `signoff run` on every configuration
 
 `.ci/run` installs what these use (Debian packages, pytest), then runs `make test` and prints `signoff/pending`.
@@ -161,7 +166,9 @@ Other targets: `make netlist` (xschem → `build/netlist/`), `make layout` (the 
 `build/layout/`), `make flow` (the sequencer through the kit's stock OpenROAD flow → `build/flow/`, and its gate
 netlist for ngspice → `build/netlist/pomelo_seq_gates.spice`), `make plots` (the datasheet's curves →
 `docs/plots/`), `make crossings` (the crossings, outside CI → `docs/crossings_table.md`), `make benches`
-(regenerates the code-sequence decks), `make gmid`, `make clean`.
+(regenerates the code-sequence decks), `make guesses` (the starting guesses of the DC solution at each corner →
+`benches/common/guess.sp` and the nodeset includes, to be run after any change to a schematic; `make test` fails
+while they are stale), `make gmid`, `make clean`.
 
 ## Sign-off
 

@@ -14,13 +14,16 @@ the project's own settling target of 175 ns). The table, `docs/crossings_table.m
 | ff_rc_high_hot | ff | 1.71 V | 125 C | high |
 | ff_rc_high_cold | ff | 1.89 V | -40 C | high |
 
-Run: `make crossings` (`signoff run signoff/crossings/crossings.toml`) on commit 9a4a61b, with the ladders' MSB and
-bit-8 delay trims, 2026-12-21, 7 minutes for the rows. Every row is met at every crossing. The thinnest are the
-headroom at ss, 1.71 V, 125 C with res low (50.9 mV, booster_n's PMOS cascode), the common-mode loop's margin at ff,
-1.71 V, 125 C with res low and at ss, 1.71 V, 125 C with res low (53.5 and 51.7 deg), the loop's phase margin at the hot,
-low-supply crossings (68.0 deg), and the settling at ff, 1.71 V, 125 C with res and cap high (147.1 ns against the
-175 ns target; the trims add about 6 ns there).
+Run: `make crossings` (`signoff run signoff/crossings/crossings.toml`) on commit b8de489, 2026-12-21, under a minute
+on 8 cores: every point is found by Newton from the nearest locked corner's starting guess. Every row is met at
+every crossing. The thinnest are the loop's phase margin at the hot, low-supply crossings (67.5 and 68.0 deg), the
+common-mode loop's margin at ss, 1.71 V, -40 C with res low (63.0 deg; 64.9 and 65.3 deg at the two 125 C crossings
+with res low, which read 53.5 and 51.7 deg before cmfb_main's degeneration became a MOSFET), the settling at ff,
+1.71 V, 125 C with res and cap high (146.0 ns against the 175 ns target) and the headroom at ff, 1.89 V, -40 C with
+res high (64.9 mV).
 
+The run on 9a4a61b (with the ladders' delay trims, 2026-12-21) gave every row met, with 50.9 mV of headroom at ss,
+1.71 V, 125 C with res low (booster_n's PMOS cascode) and 53.5 and 51.7 deg of CM margin at the 125 C crossings.
 The run before the trims (commit 9cce076, 2026-12-20) gave no value for `cmloop` at ss_rc_low_cold: the deck stopped
 with "Transient op failed, timestep too small" after a singular matrix at booster_p's common-mode output, and passed
 when run again alone (60.2 deg). This run gave 61.5 deg there; the cause of the earlier failure was not found.

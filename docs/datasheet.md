@@ -64,41 +64,41 @@ ss with resistors and capacitors high at 1.71 V and 125 C and at 1.71 V and -40 
 -40 C) and over the fixed-seed mismatch samples where the conditions say so. Typical is the tt value, the worse one
 where a row has two (both ranges or both step directions). The netlist column gives what was simulated: "extracted
 amplifier" means ota_main, booster_p, booster_n and cmfb_main extracted from their layouts (capacitance only) with
-the ladders, the network and the bias as schematics. Every figure comes from `.ci/run` on a clean clone of 62f7ae5
+the ladders, the network and the bias as schematics. Every figure comes from `.ci/run` on a clean clone of d50a63b
 with an empty HOME, 2026-12-21 (`signoff run` of signoff/pomelo.toml and signoff/schematic.toml); the table is written
 by `tools/datasheet_table.py` from that run's values.
 
 <!-- electrical characteristics: written by tools/datasheet_table.py -->
 | parameter | conditions | min | typ | max | unit | limit | netlist |
 |---|---|---|---|---|---|---|---|
-| Open-loop DC gain of the amplifier | code 512, high range, real load | 138.931 | 143.718 | 145.527 | dB | >= 90 dB | extracted amplifier |
-| Loop phase margin | code 512, both ranges | 71.7643 | 74.1908 | 82.1147 | deg | >= 60 deg | extracted amplifier |
-| Common-mode loop phase margin | code 512, high range | 61.3522 | 68.9871 | 84.6618 | deg | >= 45 deg | extracted amplifier |
-| booster_p loop phase margin | code 512 | 67.2657 | 69.575 | 71.8082 | deg | >= 45 deg | extracted amplifier |
-| booster_n loop phase margin | code 512 | 78.4801 | 80.3767 | 81.9042 | deg | >= 45 deg | extracted amplifier |
-| Full-scale settling to 0.05 % | 0 -> 1023 -> 0, high range, 2 pF per output | 130.981 | 144.478 | 152.288 | ns | <= 250 ns | extracted amplifier |
-| Carry glitch impulse | 127 <-> 128, 255 <-> 256, 511 <-> 512, high range | 0.285375 | 0.285375 | 0.411155 | nV s | <= 0.6 nV s | extracted amplifier |
-| Carry glitch peak | 127 <-> 128, 255 <-> 256, 511 <-> 512, high range | 13.3616 | 14.9056 | 18.374 | mV | <= 40 mV | extracted amplifier |
-| Output noise density | 100 kHz, code 512, high range (.noise) | 58.5257 | 63.8378 | 73.4532 | nV/rtHz | <= 80 nV/rtHz | extracted amplifier |
+| Open-loop DC gain of the amplifier | code 512, high range, real load | 140.253 | 144.505 | 146.759 | dB | >= 90 dB | extracted amplifier |
+| Loop phase margin | code 512, both ranges | 71.4781 | 73.8102 | 81.3207 | deg | >= 60 deg | extracted amplifier |
+| Common-mode loop phase margin | code 512, high range | 59.7768 | 68.0572 | 76.3753 | deg | >= 45 deg | extracted amplifier |
+| booster_p loop phase margin | code 512 | 67.3117 | 69.5903 | 71.8195 | deg | >= 45 deg | extracted amplifier |
+| booster_n loop phase margin | code 512 | 78.7356 | 80.5393 | 81.9695 | deg | >= 45 deg | extracted amplifier |
+| Full-scale settling to 0.05 % | 0 -> 1023 -> 0, high range, 2 pF per output | 131.596 | 147.74 | 152.723 | ns | <= 250 ns | extracted amplifier |
+| Carry glitch impulse | 127 <-> 128, 255 <-> 256, 511 <-> 512, high range | 0.19975 | 0.286108 | 0.411923 | nV s | <= 0.6 nV s | extracted amplifier |
+| Carry glitch peak | 127 <-> 128, 255 <-> 256, 511 <-> 512, high range | 13.5798 | 15.0338 | 18.6162 | mV | <= 40 mV | extracted amplifier |
+| Output noise density | 100 kHz, code 512, high range (.noise) | 58.5702 | 63.6579 | 73.0951 | nV/rtHz | <= 80 nV/rtHz | extracted amplifier |
 | Full scale, high range | OUTP - OUTN, code 1023 minus code 0 | 1.59809 | 1.59818 | 1.59818 | V | 1.568 to 1.632 V | extracted amplifier |
-| Full scale, low range | OUTP - OUTN, code 1023 minus code 0 | 0.799075 | 0.799108 | 0.799122 | V | 0.784 to 0.816 V | extracted amplifier |
-| Ratio of the two full scales | corners | 1.99983 | 1.99995 | 1.99995 |  | 1.998 to 2.002 | extracted amplifier |
-| Ratio of the two full scales | 20 mismatch samples, tt | 1.99894 | - | 2.00101 |  | 1.998 to 2.002 | extracted amplifier |
+| Full scale, low range | OUTP - OUTN, code 1023 minus code 0 | 0.799075 | 0.799109 | 0.799121 | V | 0.784 to 0.816 V | extracted amplifier |
+| Ratio of the two full scales | corners | 1.99989 | 1.99995 | 1.99997 |  | 1.998 to 2.002 | extracted amplifier |
+| Ratio of the two full scales | 20 mismatch samples, tt | 1.99887 | - | 2.00101 |  | 1.998 to 2.002 | extracted amplifier |
 | INL, high range | 20 mismatch samples, tt, endpoint line | 0.168181 | - | 0.503852 | LSB | <= 1 LSB | schematic ladders, model |
 | INL, high range | corners, no mismatch | 0.153141 | 0.182369 | 0.21021 | LSB | <= 1 LSB | schematic ladders, model |
-| Settled deviation from the endpoint line | short code sequence, both ranges | 0.0566611 | 0.0679804 | 0.0817372 | LSB | <= 1 LSB | extracted amplifier |
-| Settled deviation from the endpoint line | 10 mismatch samples, tt | 0.0727383 | - | 0.295012 | LSB | <= 1 LSB | extracted amplifier |
-| Settled deviation, with the sequencer | long code sequence, range changes, tt | 0.117035 | 0.117035 | 0.117035 | LSB | <= 1 LSB | extracted amplifier |
-| Full scale, high range, with the sequencer | long code sequence, tt | 1.5982 | 1.5982 | 1.5982 | V | 1.568 to 1.632 V | extracted amplifier |
+| Settled deviation from the endpoint line | short code sequence, both ranges | 0.0566618 | 0.0679802 | 0.081736 | LSB | <= 1 LSB | extracted amplifier |
+| Settled deviation from the endpoint line | 10 mismatch samples, tt | 0.072771 | - | 0.29493 | LSB | <= 1 LSB | extracted amplifier |
+| Settled deviation, with the sequencer | long code sequence, range changes, tt | 0.1171 | 0.1171 | 0.1171 | LSB | <= 1 LSB | extracted amplifier |
+| Full scale, high range, with the sequencer | long code sequence, tt | 1.59819 | 1.59819 | 1.59819 | V | 1.568 to 1.632 V | extracted amplifier |
 | Full scale, low range, with the sequencer | long code sequence, tt | 0.799107 | 0.799107 | 0.799107 | V | 0.784 to 0.816 V | extracted amplifier |
-| Output offset | code 512, high range, 20 mismatch samples | -3.95841 | - | 5.06515 | mV | -10 to 10 mV | extracted amplifier |
-| Output common mode against VCM | code 512, 20 mismatch samples | -19.3303 | - | 3.2833 | mV | -25 to 25 mV | extracted amplifier |
-| Supply current (VDD) | tt, either range | 0.97612 | 0.976221 | 0.976221 | mA | <= 1.4 mA | extracted amplifier |
-| Start-up to valid output | supply ramp and forced states, both ranges | 0.9748 | 0.9758 | 1.056 | us | <= 10 us | extracted amplifier |
-| Restart from latch states | 4 mismatch samples, tt | 0.2903 | - | 0.3729 | us | <= 10 us | extracted amplifier |
-| Least VDS - Vdsat of the amplifier | codes 0, 512, 1023 | 51.1583 | 71.8447 | 71.8447 | mV | >= 50 mV | schematic |
-| Least VDS - Vdsat of the amplifier | 20 mismatch samples, tt | 57.6652 | - | 74.7699 | mV | >= 50 mV | schematic |
-| Model against transistors, settling | tt, high range | 10.2 | 10.2 | 10.2 | % | <= 15 % | model and extracted amplifier |
+| Output offset | code 512, high range, 20 mismatch samples at tt and at ss_cold | -4.38363 | - | 4.81332 | mV | -10 to 10 mV | extracted amplifier |
+| Output common mode against VCM | code 512, 20 mismatch samples at tt and at ss_cold | -7.73147 | - | 8.42284 | mV | -25 to 25 mV | extracted amplifier |
+| Supply current (VDD) | tt, either range | 1.00929 | 1.00949 | 1.00949 | mA | <= 1.4 mA | extracted amplifier |
+| Start-up to valid output | supply ramp and forced states, both ranges | 1.07 | 1.132 | 1.225 | us | <= 10 us | extracted amplifier |
+| Restart from latch states | 4 mismatch samples, tt | 0.7044 | - | 0.7992 | us | <= 10 us | extracted amplifier |
+| Least VDS - Vdsat of the amplifier | codes 0, 512, 1023 | 64.9125 | 82.1524 | 83.5126 | mV | >= 50 mV | schematic |
+| Least VDS - Vdsat of the amplifier | 20 mismatch samples at each corner | 54.9319 | - | 92.5563 | mV | >= 50 mV | schematic |
+| Model against transistors, settling | tt, high range | 12.86 | 12.86 | 12.86 | % | <= 15 % | model and extracted amplifier |
 | SFDR, 1 kHz full-scale sine | model | 76.7 | 76.7 | 76.73 | dBc | >= 66 dBc | model |
 | Sequencer bench: failed checks | RTL around the model | 0 | 0 | 0 |  | <= 0 | RTL in Icarus |
 | Sequencer bench: checks made | RTL around the model | 1593 | 1593 | 1593 |  | >= 100 | RTL in Icarus |
@@ -147,21 +147,22 @@ switch's own transient at midscale. The routed block has no DRC or antenna viola
 ## Glitch, offset and output common mode
 
 The glitch is measured at the carries 127 <-> 128, 255 <-> 256 and 511 <-> 512 in the high range, each edge followed
-by a 5 us hold: the area of |OUTP - OUTN - final| over the hold, against the DC point of the final code. The worst
-edge is 128 -> 127, with 0.29 nV s and 14.9 mV at tt and at most 0.41 nV s (ss_hot) and 18.4 mV (ss_cold) over the
-corners. The MIM delay trims on the ladders' two top legs set the major carry (0.12 nV s and 10.1 mV at tt, at most
-0.27 nV s and 16.5 mV), which gave 0.85 to 1.66 nV s and 59 to 83 mV without them. The carry 127 <-> 128 has no trim.
-At ff_cold the transient settles 67 uV (0.04 LSB) from the DC point of code 255 that ngspice's transient operating
-point finds, and that offset over the 5 us hold gives 0.33 of the 0.38 nV s read at 256 -> 255. The bench prints
-each carry's figures; those above are from the CI run named below, and the offset at ff_cold was read from the
-waveform of `signoff sim signoff/pomelo.toml glitch --corner ff_cold`, 2026-12-21 (amplifier cells extracted).
+by a 5 us hold: the area of |OUTP - OUTN - final| over the hold, where the final is the level that the hold settles
+to (the mean over its last 0.5 us), which must lie within 0.4 mV of the DC point of the final code. The worst edge is
+128 -> 127, with 0.29 nV s and 15.0 mV at tt and at most 0.41 nV s (ss_hot) and 18.6 mV (ss_cold) over the corners.
+The MIM delay trims on the ladders' two top legs set the major carry, which gave 0.85 to 1.66 nV s and 59 to 83 mV
+without them; the carry 127 <-> 128 has no trim. The bench prints each carry's figures; those above are from the CI
+run named below.
 
-Over 20 fixed-seed mismatch samples at tt, the output offset at code 512 in the high range (ideal 0 V) is -4.0 to
-+5.1 mV with a standard deviation of 2.6 mV (3.3 LSB), and the output common mode sits -19.3 to +3.3 mV from VCM with
-a mean of -6.9 mV and a standard deviation of 6.5 mV. The full-scale ratio of the two ranges stays within 1.99894 to
-2.00101.
+Over 20 fixed-seed mismatch samples at tt, the output offset at code 512 in the high range (ideal 0 V) is -4.2 to
++4.8 mV with a standard deviation of 2.6 mV (3.3 LSB), and the output common mode sits -6.6 to +8.4 mV from VCM with
+a mean of +1.5 mV and a standard deviation of 4.1 mV. Over 20 samples at ss_cold the offset is -4.4 to +4.8 mV
+(2.7 mV) and the common mode -7.7 to +6.9 mV from VCM (mean +0.2 mV, 4.0 mV). The offset's and common mode's spread
+at ss_hot and ff_cold is not simulated. The full-scale ratio of the two ranges stays within 1.99887 to 2.00101 over
+20 samples at tt. The amplifier's least VDS - Vdsat under mismatch is at least 71.8, 63.5, 62.2 and 54.9 mV over 20
+samples at tt, ss_hot, ss_cold and ff_cold (schematic).
 
-Figures from `.ci/run` on a clean clone of 62f7ae5, 2026-12-21 (amplifier cells extracted), as in the electrical
+Figures from `.ci/run` on a clean clone of d50a63b, 2026-12-21 (amplifier cells extracted), as in the electrical
 characteristics.
 
 ## Main curves
@@ -203,12 +204,12 @@ Loop gain and phase at code 512 in both ranges: crossover 14.2 MHz with 74.2 deg
 |---|---|---|---|---|
 | ota_main | 187.0 x 67.8 | 12676 | 1481 | ![ota_main](plots/ota_main_layout.png) |
 | booster_p | 31.4 x 67.5 | 2117 | 276 | ![booster_p](plots/booster_p_layout.png) |
-| booster_n | 37.3 x 67.4 | 2510 | 356 | ![booster_n](plots/booster_n_layout.png) |
-| cmfb_main | 35.6 x 101.5 | 3617 | 291 | ![cmfb_main](plots/cmfb_main_layout.png) |
+| booster_n | 45.5 x 69.4 | 3154 | 407 | ![booster_n](plots/booster_n_layout.png) |
+| cmfb_main | 64.1 x 101.9 | 6533 | 410 | ![cmfb_main](plots/cmfb_main_layout.png) |
 
-Areas from the cells' own configurations in the CI run of 16b596a; extracted wiring capacitance from their
-extraction (capacitance only), unchanged since the cells were drawn. Each cell is clean in Magic's DRC and the kit's
-KLayout deck and matches its schematic in LVS in that run. The ladders, the
+Areas and extracted wiring capacitance (capacitance only) from the cells' own configurations in the CI run of
+d50a63b, 2026-12-21; the sizes from the bounding boxes of the layouts that run drew. Each cell is clean in Magic's DRC
+and the kit's KLayout deck and matches its schematic in LVS in that run. The ladders, the
 feedback network, the bias and the sequencer's placement beside the core are not drawn.
 
 ## Not covered

@@ -88,7 +88,7 @@ current than the copy, and the copy's BNG load was larger than the real one.
 
 ## Layout
 
-The cell is drawn by `layout/booster_n.tcl` by the plan of booster_p, and measures 37.3 x 67.4 um (2510 um²). The
+The cell is drawn by `layout/booster_n.tcl` by the plan of booster_p, and measures 45.5 x 69.4 um (3154 um²). The
 bottom NMOS row holds the folding sinks MS1/MS2 between the CMFB tails MT3/MT4 and the pairs ME1/ME2 and ME4/ME3,
 with the cascodes MC1/MC2 in line above them. In the n-well, the next row holds the input pair M1/M2 in ABBA order,
 repeated, with an end dummy on each side, the two fingers of the tail MT either side of it, and the PMOS cascodes
@@ -97,7 +97,8 @@ its cascode, around the CMFB diodes in the order MD2 MD1 MD1 MD2. The output MIM
 spines and ports are arranged as in booster_p, mirrored about the axis, and every signal port ends on metal3 at the
 bottom edge.
 
-Extracted by `signoff run signoff/booster_n.toml -j 2` (2026-12-20), the wiring adds 356 fF in all. That includes
-39.2 and 38.5 fF on OUTN and OUTP, 20.8 fF on each of G1 and G2, and 19.0 and 17.6 fF on F1 and F2. The phase
-margin of the booster's loop in the boost bench with the extracted cell, with the final bias and cmfb sizes
-(`make test` through `.ci/run` on a clean clone of f27ae63, 2026-12-20), is 80.5 deg at tt, 82.0 deg at ss_hot, 80.7 deg at ss_cold and 78.8 deg at ff_cold.
+With the wider cascodes, loads and CMFB diodes, the extraction in the clean-clone CI run of d50a63b (2026-12-21)
+adds 407 fF of wiring in all (356 fF before). The phase margin of the booster's loop in the boost bench with the
+extracted cell is 80.5 deg at tt, 82.0 deg at ss_hot, 80.7 deg at ss_cold and 78.7 deg at ff_cold, its CM loop's
+62.0, 65.5, 65.6 and 58.8 deg, and the loop gain at 1 kHz is 67.6 dB at ss_cold against 63.0 dB before (`signoff sim
+signoff/pomelo.toml boost --corner ss_cold --samples 0`, 2026-12-21).

@@ -59,20 +59,19 @@ Supply at tt: error pair 2 x 9.5 uA plus mirrors 2 x 27.9 uA, 75 uA.
 
 ## Results
 
-Each figure is read on the whole DAC with the four amplifier cells extracted (`signoff sim signoff/pomelo.toml
-BENCH --corner C`, benches and other cells of 6f0a4b2), except the headroom, which `signoff/schematic.toml` reads on
-schematics, 2026-12-21. The sample rows give the least and the greatest of the 20 samples, whose sigma is 5.7 mV at
-both corners. Over the six crossings (`signoff/crossings/crossings.toml`, schematic) the CM phase margin is 61.1 deg
-(ss, RC low, -40 C) to 77.5 deg.
+The sample rows and the CM phase margin are from the clean-clone CI run of d50a63b (`.ci/run`, 2026-12-21), on the
+whole DAC with the four amplifier cells extracted; the tails' margin is from the same run's `signoff/schematic.toml`
+(schematic); the CM error without mismatch is from `signoff sim signoff/pomelo.toml offset --corner C --samples 0`
+on the design with the 80/1 pair (2026-12-21). Over the six crossings (`make crossings` on b8de489, schematic) the CM
+phase margin is 63.0 deg (ss, RC low, -40 C) to 78.4 deg.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | run |
-|---|---|---|---|---|---|
-| output CM error, code 512, no mismatch (mV) | 2.6 | 0.4 | 0.2 | 4.3 | `offset --samples 0` |
-| output CM error, 20 fixed-seed samples (mV) | -8.8 to 10.7 | - | -11.3 to 8.5 | - | `offset --samples 20` |
-| output offset, the same samples (mV) | -3.9 to 5.3 | - | -4.0 to 5.4 | - | `offset --samples 20` |
-| CM phase margin (deg) | 66.1 | 74.4 | 75.2 | 57.5 | `cmloop --samples 0` |
-| CM crossover (MHz) | 8.9 | 6.0 | 9.3 | 12.0 | `cmloop --samples 0` |
-| tails MET1/MET2, least VDS - Vdsat (mV) | 74.9 | 61.9 | 57.1 | 89.0 | `headroom` (schematic) |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output CM error, code 512, no mismatch (mV) | 2.6 | 0.4 | 0.2 | 4.3 |
+| output CM error, 20 fixed-seed samples (mV) | -6.6 to 8.4 | - | -7.7 to 6.9 | - |
+| output offset, the same samples (mV) | -4.2 to 4.8 | - | -4.4 to 4.8 | - |
+| CM phase margin (deg) | 68.1 | 76.4 | 76.3 | 59.8 |
+| amplifier's least VDS - Vdsat under mismatch, 20 samples (mV) | 71.8 | 63.5 | 62.2 | 54.9 |
 
 ## Error pair width
 
@@ -88,7 +87,8 @@ until CS1/CS2 doubled with it (62.2 deg). A shorter pair (80/0.5) gave no room: 
 Current errors after the error pair are referred to its input through Gm_e, and errors of the trim current through
 the loop's 12 Gm_e. By hand, the largest terms are the tail pair MET1/MET2 (12.8 um^2 each), MPB, and the VBN diode
 in bias_casc, which moves the tails and the stage-1 sinks in opposite senses. Over 20 fixed-seed samples the output
-CM error has a sigma of 5.7 mV at tt and at ss_cold, against 6.5 mV at tt before MD and the L = 3 tails. Larger
+CM error has a sigma of 4.1 mV at tt and 4.0 mV at ss_cold (CI run of d50a63b), against 6.5 mV at tt before MD and
+the L = 3 tails. Larger
 loads (MPA/MPB 16/1, MPM 48/1) took about 0.4 mV off that sigma and 5 deg off the CM phase margin at ff_cold, so
 they were not taken.
 
@@ -109,6 +109,6 @@ about a common centroid with an empty slot on the axis, and a grounded dummy str
 over the array, and CS1 and CS2 mirror each other below it. OUTP and OUTN leave at the bottom corners, CMC1 and
 CMC2 at the sides, and VDD, VBN and VCM at the top.
 
-The cell measures 41.5 x 101.9 um, 4224 um^2 (cmfb_main.area_um2), with 321 fF of extracted wiring capacitance
-(cmfb_main.wiring_fF). It is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in LVS
-(`signoff run signoff/cmfb_main.toml --only drc,lvs`, 2026-12-21).
+The cell measures 64.1 x 101.9 um, 6533 um^2 (cmfb_main.area_um2), with 410 fF of extracted wiring capacitance
+(cmfb_main.wiring_fF); the error pair's row sets the width. It is clean in Magic's DRC and the kit's KLayout deck and
+matches its schematic in LVS (configuration cmfb_main in the clean-clone CI run of d50a63b, 2026-12-21).

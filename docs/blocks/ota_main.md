@@ -34,7 +34,8 @@ INP to OUTP is non-inverting. In amp the boosters are wired inverting and crosse
 Start-up (design review, R4): the PMOS folding source is 191 uA at tt. With both outputs at 0 V the input pair is
 off, so the whole folding current goes toward X. The sinks at full CM trim can take more than that:
 - MNS gives 10 uA.
-- MNT at full range gives 215-255 uA, from cmfb_main's range. That is 13 x a CMC diode current of 17-20 uA.
+- MNT at full range gives about 216 uA, four times the CMC diode's current at the top of cmfb_main's range
+  (by hand; cmfb_main's note).
 
 So X falls and stage 2 lets go of the outputs. With the outputs held at 0 V, X sits at 0.14-0.23 V at every
 corner run.
@@ -53,7 +54,7 @@ NMOS 2 um per 10 uA, both at L = 0.5).
 | MPC1, MPC2 | 96/0.5, 12 | 111 uA | Contract density, so VREFBP gives BPS = VDD - 0.30 V. gm/Id 13 |
 | MNC1, MNC2 | 24/0.5, 12 | 111 uA | Contract density, so VREFBN gives BNS = 0.30 V. gm/Id 13 |
 | MNS1, MNS2 | 2/1 | 9 uA | 1 VBN unit: a floor of sink current when the trim is off |
-| MNT1, MNT2 | 36/1.5, 12 | 110 uA | 8 x the 4.5/1.5 CMC diode in cmfb_main (same L). L = 1.5 for flicker; 12 fingers for a low Vdsat (gm/Id 10.0), which keeps 50 mV of margin at every crossing |
+| MNT1, MNT2 | 36/1.5, 12 | 110 uA | 4 x the 9/1.5 CMC diode in cmfb_main (3/1.5 fingers, same L). L = 1.5 for flicker; 12 fingers for a low Vdsat (gm/Id 10.0), which keeps 50 mV of margin at every crossing |
 | M21, M22 | 60/0.5, 6 | 148 uA | gm/Id 16, gm2 2.4 mS (output pole). W sets X = VGS = 0.70 V at tt |
 | MP21, MP22 | 120/1, 15 | 148 uA | 15 VBP units. L = 1 for ro. VSD - Vdsat = 0.18 V at OUT = 1.31 V, ss_hot |
 | RZ1, RZ2 | res_high_po 2 x 4 | - | about 0.75 kOhm, held above 1/gm2 at every corner and crossing (0.49 kOhm at ff, 1.71 V, 125 C); 2 x 2.5 left only 33 Ohm there |
