@@ -286,7 +286,9 @@ take; *low* misleads a reader or a bench without changing the circuit.
        and ``--corner ss_cold``, amplifier cells extracted, 2026-12-21); headroom under mismatch at least 65.6,
        51.8, 48.9 and 54.9 mV at tt, ss_hot, ss_cold and ff_cold with the 80/1 pair, 62.2 mV at ss_cold with the
        160/1 pair (``signoff sim signoff/schematic.toml headroom``, same day). Every seed at both sampled corners
-       found its point by Newton: no log of those runs shows the transient operating point. The clean-clone CI figures are in the last section.
+       found its point by Newton: no log of those runs shows the transient operating point. Counted before adding
+       them (same runs, user time): the 20 offset samples at ss_cold 2.2 CPU-minutes, the 80 headroom samples
+       8.8 CPU-minutes. The clean-clone CI figures are in the last section.
    * - S7
      - The CM loop's degeneration follows the poly while its pole follows the transistors (51.7 deg at ss, res low,
        125 C), and MNF removes its current ahead of MND, so the CM gain has a dead zone.
