@@ -441,7 +441,8 @@ Runs
 
 - Margin work (S6, S7, S13, V1 to V5): ``.ci/run`` on a clean clone of d50a63b with an empty HOME, 2026-12-21:
   every configuration in signoff/ ends in SIGNOFF PASS (the four amplifier cells extracted), 18.5 minutes on 8
-  cores, 97 CPU-minutes; none of its 423 run logs shows ngspice's transient operating point. Crossings: ``make
+  cores, 97 CPU-minutes; none of its 423 run logs shows ngspice's transient operating point. A second clean-clone
+  run on 9a80918 gave the same figures in 22.3 minutes and 122 CPU-minutes, again with no transient operating point. Crossings: ``make
   crossings`` on b8de489, 2026-12-21. Design-time runs: ``signoff sim signoff/schematic.toml headroom`` at each
   corner with 20 samples, ``signoff sim signoff/pomelo.toml offset`` at tt and ss_cold, ``boost`` at ss_cold and
   ff_cold, and a 1 mV gate shift on each bias_casc device in turn (ss_hot), 2026-12-21.

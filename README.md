@@ -42,7 +42,8 @@ extracted netlists (Magic, capacitance only) in every row; the ladders, the feed
 schematics with junction areas and estimated wire loads, and signoff labels such a mixed run "schematic" in the
 table's `from` column ("configured" for the sequencer's RTL and flow rows). The figures come from `.ci/run` (`make
 test`) on a clean clone of d50a63b with an empty HOME, 2026-12-21: 18.5 minutes on 8 cores, 97 CPU-minutes (user and
-system time of `/usr/bin/time` around it). The table
+system time of `/usr/bin/time` around it). A second run on 9a80918 (docs and a schematic comment changed) gave the same
+table in 22.3 minutes and 122 CPU-minutes on the same machine. The table
 is written by `tools/results_table.py` from that run's `build/signoff/config_pomelo/spec/values.csv`, with each row's
 state from signoff's own report. Each cell is the worst value at that corner over both ranges and, for rows with
 mismatch samples, over the fixed-seed samples (20 for `inl`, `output_cm_error`, `output_offset` and
