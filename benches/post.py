@@ -75,11 +75,12 @@ SAT_MARGIN = 25e-3
 AMP_CELLS = {"xota": 17, "xbp": 17, "xbn": 19, "xcm": 11, "xbias": 15}
 # A dummy has drain and source on one net, so it carries no current and reads a VDS of zero, or a few uV where a
 # transient operating point (-40 C) leaves its internal drain and source nodes apart; a biased device of the
-# amplifier carries at least 1 uA. The drawn cells hold 12 dummies (ota_main 2, booster_p 2, booster_n 2, cmfb_main
-# 6), the schematics none.
+# amplifier carries at least 1 uA. Only a drawn cell has dummies, and an extracted cell lists more devices than its
+# schematic (one per finger), so a cell listed with its schematic's count may have none: a dead branch there is no
+# dummy.
 DUMMY_VDS = 1e-3
 DUMMY_ID = 1e-12
-DUMMIES_MAX = 12
+DUMMIES_DRAWN = {"xota": 2, "xbp": 2, "xbn": 2, "xcm": 6, "xbias": 0}
 # The devices that work in triode by design, each with its own VDS window. bias_casc's MNC0 (MPC0) is the drop that
 # the VBN (VBP) sinks see under their cascodes, 0.20 to 0.31 V over the corners: below 0.15 V a sink leaves
 # saturation, above 0.40 V its cascode does. A branch without its current reads near 0 V.
@@ -151,9 +152,12 @@ def held_point(path, op):
             raise m.MeasureError(f"not the working point ({where}): the triode device {key} has VDS {vds * 1e3:.4g} mV, "
                                  f"outside {bound[0] * 1e3:g} to {bound[1] * 1e3:g} mV")
     dummies = [r for r in devices if abs(r[1]) < DUMMY_VDS and abs(r[3]) < DUMMY_ID]
-    if len(dummies) > DUMMIES_MAX:
-        raise m.MeasureError(f"not the working point ({where}): {len(dummies)} devices of the amplifier carry no "
-                             f"current, more than the {DUMMIES_MAX} dummies drawn")
+    for cell, least in AMP_CELLS.items():
+        idle = sum(1 for r, c in zip(devices, cells) if c == cell and r in dummies)
+        drawn = DUMMIES_DRAWN[cell] if counts[cell] > least else 0
+        if idle > drawn:
+            raise m.MeasureError(f"not the working point ({where}): {idle} devices of {cell} carry no current, more "
+                                 f"than the {drawn} dummies drawn")
     margins = sorted((abs(r[1]) - abs(r[2]), r) for r in devices if r not in dummies)
     if not margins:
         raise m.MeasureError(f"{path}: no biased device of the amplifier")

@@ -134,10 +134,21 @@ def test_the_margin_is_judged_at_the_stated_value_on_either_sign_of_vds(tmp_path
 
 def test_dummies_are_left_out_up_to_those_drawn(tmp_path):
     path = str(tmp_path / "sat_op")
-    write_sat(path, cells({"xcm": [DUMMY] * (post.DUMMIES_MAX - 1), "xota": [DUMMY_COLD]}))
+    # a drawn cell lists more devices than its schematic, and its own dummies are left out
+    write_sat(path, cells({"xcm": [DUMMY] * 6, "xota": [DUMMY_COLD, DUMMY]}))
     assert post.held_point(path, OP)[0] > 0.05
-    write_sat(path, cells({"xcm": [DUMMY] * (post.DUMMIES_MAX + 1)}))
-    with pytest.raises(m.MeasureError, match="13 devices of the amplifier carry no current"):
+    write_sat(path, cells({"xcm": [DUMMY] * 7}))
+    with pytest.raises(m.MeasureError, match="7 devices of xcm carry no current, more than the 6 dummies drawn"):
+        post.held_point(path, OP)
+    # a cell listed as its schematic (no extra device) has no dummies, so a dead device there is refused
+    devices = cells()
+    devices["xbn"] = devices["xbn"][:-1] + [DUMMY]
+    write_sat(path, devices)
+    with pytest.raises(m.MeasureError, match="1 devices of xbn carry no current, more than the 0 dummies drawn"):
+        post.held_point(path, OP)
+    # bias_casc is never drawn
+    write_sat(path, cells({"xbias": [DUMMY]}))
+    with pytest.raises(m.MeasureError, match="1 devices of xbias carry no current, more than the 0 dummies drawn"):
         post.held_point(path, OP)
     # a device with no drop but a current is no dummy, nor is one without current but with a drop of 2 mV
     for row in ((1e-7, 0.05, 5e-6), (2e-3, 0.05, 1e-20)):
