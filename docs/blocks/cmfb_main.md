@@ -40,13 +40,14 @@ is 12 times the tail current above the standing trim current, about 110 uA per s
 ## Sizes
 
 Operating points at tt, code 512, whole DAC: the offset bench's deck and operating point with cmfb_main as its
-schematic and the other amplifier cells extracted, currents and gm read from ngspice's device table (2026-12-21).
+schematic and the other amplifier cells extracted, currents and gm read from ngspice's device table (2026-12-21); ME1/ME2 at their present width from the
+schematic headroom run of the clean-clone CI run of 9a80918 (tt, code 512).
 
 | device | W/L (um), nf | current | gm/Id | reason |
 |---|---|---|---|---|
 | RS1, RS2 | res_high_po 1 x 370 | - | - | about 121 kOhm (>= 100 kOhm) per output; CM only, so 1 um wide |
 | CS1, CS2 | cap_mim_m3_1 20 x 10 | - | - | 0.42 pF: sense node flat past f_cm against the pair's gates |
-| ME1, ME2 | 160/1, 16 | 9.3 uA | - | weak inversion; wide for a low VGS, so the tails keep their margin at ss_cold under mismatch |
+| ME1, ME2 | 160/1, 16 | 9.5 uA | 24 | weak inversion; wide for a low VGS, so the tails keep their margin at ss_cold under mismatch |
 | MD | 1/1 | - | - | triode, gate on VDD: about 5.3 kOhm at tt, 3.2 to 9.5 kOhm over the four corners |
 | CD | cap_mim_m3_1 17 x 28 | - | - | about 1 pF across MD: zero near 30 MHz |
 | MET1, MET2 | 4.25/3 | 9.5 uA | 8.1 | split tails from VBN; L = 3 tracks the stage-1 sinks over temperature, area for matching |
